@@ -1,0 +1,131 @@
+# CCRO design table
+
+from dataclasses import dataclass, field, replace
+
+KITS = ("sky130",)
+
+# Smallest drawn nfet_01v8 and pfet_01v8
+MIN_WIDTH = 0.42
+MIN_LENGTH = 0.15
+
+# Layout grid in um; every drawn size is a whole number of these
+GRID = 0.005
+
+
+class DesignError(ValueError):
+    """A design table that the generators refuse."""
+
+
+@dataclass(frozen=True)
+class Device:
+    """One transistor of a cell, sizes in um."""
+
+    kind: str
+    w: float
+    l: float
+
+    @property
+    def model(self):
+        return f"sky130_fd_pr__{self.kind}_01v8"
+
+
+@dataclass(frozen=True)
+class Design:
+    """Array shape and every device size, read by the netlist, layout and bench generators."""
+
+    stages: int = 5
+    rings: int = 7
+    stagger: int = 1
+    kit: str = "sky130"
+
+    # Main gate: NAND2, two series nFETs and two parallel pFETs
+    main_n: Device = field(default_factory=lambda: Device("nfet", 1.30, 0.15))
+    main_p: Device = field(default_factory=lambda: Device("pfet", 2.00, 0.15))
+
+    # Coupling gate: tri-state inverter, enable devices at the rails
+    couple_n: Device = field(default_factory=lambda: Device("nfet", 0.55, 0.50))
+    couple_p: Device = field(default_factory=lambda: Device("pfet", 2.20, 0.50))
+
+    # Enable buffer: EN to ENB
+    buffer_n: Device = field(default_factory=lambda: Device("nfet", 1.00, 0.15))
+    buffer_p: Device = field(default_factory=lambda: Device("pfet", 2.00, 0.15))
+
+    # Supply and the strength ratio the sizing aims at
+    vdd: float = 1.8
+    ratio_target: float = 6.0
+
+    def __post_init__(self):
+        check(self)
+
+    @property
+    def nodes(self):
+        return self.stages * self.rings
+
+    @property
+    def phases(self):
+        return 2 * self.stages * self.rings
+
+    def devices(self):
+        return {name: getattr(self, name) for name in
+                ("main_n", "main_p", "couple_n", "couple_p", "buffer_n", "buffer_p")}
+
+    def enable_stage(self, ring):
+        """Stage that holds the enable cell of a ring."""
+        if not 0 <= ring < self.rings:
+            raise DesignError(f"ring {ring} is outside 0 to {self.rings - 1}")
+        return (ring * self.stagger) % self.stages
+
+    def with_(self, **changes):
+        return replace(self, **changes)
+
+
+def on_grid(value):
+    return abs(value / GRID - round(value / GRID)) < 1e-6
+
+
+def check(design):
+    """Refuse a design table that no generator can build."""
+    if design.kit not in KITS:
+        raise DesignError(f"kit '{design.kit}' is not supported; the generators know {', '.join(KITS)}")
+    for name in ("stages", "rings", "stagger"):
+        value = getattr(design, name)
+        if not isinstance(value, int) or isinstance(value, bool):
+            raise DesignError(f"{name} must be a whole number, not {value!r}")
+    if design.stages < 3 or design.stages % 2 == 0:
+        raise DesignError(f"stages must be odd and at least 3, not {design.stages}")
+    if design.rings < 2:
+        raise DesignError(f"rings must be at least 2, not {design.rings}")
+    if design.stagger % design.stages == 0:
+        raise DesignError(f"stagger {design.stagger} is a multiple of {design.stages} stages, "
+                          "so every ring would restart in phase")
+    if not 1.0 <= design.vdd <= 2.0:
+        raise DesignError(f"supply {design.vdd} V is outside the 1.8 V devices' range")
+
+    # Device kinds and sizes
+    kinds = {"main_n": "nfet", "main_p": "pfet", "couple_n": "nfet", "couple_p": "pfet",
+             "buffer_n": "nfet", "buffer_p": "pfet"}
+    for name, device in design.devices().items():
+        if not isinstance(device, Device):
+            raise DesignError(f"{name} must be a Device, not {device!r}")
+        if device.kind != kinds[name]:
+            raise DesignError(f"{name} must be an {kinds[name]}, not {device.kind}")
+        for label, value in (("w", device.w), ("l", device.l)):
+            if not isinstance(value, (int, float)) or isinstance(value, bool):
+                raise DesignError(f"{name}.{label} must be a number, not {value!r}")
+            if not on_grid(value):
+                raise DesignError(f"{name}.{label} = {value} um is off the {GRID} um grid")
+        if device.w < MIN_WIDTH - 1e-9 or device.l < MIN_LENGTH - 1e-9:
+            raise DesignError(f"{name} {device.w}/{device.l} is below the minimum device "
+                              f"{MIN_WIDTH}/{MIN_LENGTH}")
+
+    # Coupling devices: longer channel than the main gate, never the minimum device
+    for name in ("couple_n", "couple_p"):
+        device = getattr(design, name)
+        if device.l <= design.main_n.l:
+            raise DesignError(f"{name} channel {device.l} um must be longer than the main gate's "
+                              f"{design.main_n.l} um")
+        if device.w <= MIN_WIDTH + 1e-9 and device.l <= MIN_LENGTH + 1e-9:
+            raise DesignError(f"{name} is at the minimum device; coupling devices must be larger")
+
+
+DESIGN = Design()

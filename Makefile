@@ -1,0 +1,39 @@
+# urban-lattice build
+
+PYTHON ?= python3
+VENV := .venv
+PY := $(VENV)/bin/python
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+CELLS := ccro_inv_main ccro_inv_couple ccro_node ccro_enable
+
+.PHONY: all venv build netlists layout test signoff clean
+
+all: build
+
+# Python environment
+$(VENV)/done: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(PY) -m pip install --quiet --upgrade pip
+	$(PY) -m pip install --quiet -e ".[test]"
+	touch $@
+
+venv: $(VENV)/done
+
+# Netlists from the Hdl21 generators
+netlists: venv
+	$(PY) -m urban_lattice.netlist --out build/netlists $(CELLS)
+
+# Layouts from the Magic Tcl writers
+layout: venv
+	$(PY) -m urban_lattice.layout --out build/gds $(CELLS)
+
+build: netlists layout
+
+test: venv
+	$(PY) -m pytest
+
+signoff: build
+	signoff run signoff/ccro.toml
+
+clean:
+	rm -rf build

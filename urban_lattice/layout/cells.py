@@ -1,0 +1,344 @@
+# CCRO cell layouts
+
+from dataclasses import dataclass
+
+from ..design import DESIGN
+from .tcl import Rect, Script
+
+# Device generator geometry (nf 1, no gate contacts), um
+DIFF_EXT = 0.29      # diffusion beyond the gate edge
+CONT_OFF = 0.145     # contact centre beyond the gate edge
+CONT_W = 0.17        # contact width
+CONT_INSET = 0.06    # contact end inside the diffusion end
+
+# Own drawing rules, um
+EDGE = 0.25          # diffusion to the cell side
+TAP_GAP = 0.30       # substrate tap to device diffusion
+PAD_N = 0.37         # lower gate-contact row above the nFETs
+ROW_STEP = 0.60      # lower to upper gate-contact row
+PAD_P = 0.37         # upper gate-contact row below the pFETs
+BLOCK_GAP = 0.40     # diffusion to diffusion between gates
+RAIL = 0.48          # supply rail width
+STRAP = 0.20         # metal 1 strap width
+WELL_TAP = 0.18      # n-well around the n tap
+
+CELLS = ("ccro_inv_main", "ccro_inv_couple", "ccro_node", "ccro_enable")
+
+
+@dataclass
+class Rows:
+    """Vertical plan shared by every cell, so that the cells abut."""
+
+    n_bottom: float
+    n_top: float
+    pad_low: float
+    pad_high: float
+    p_bottom: float
+    p_top: float
+    vss_tap: float
+    vdd_tap: float
+    height: float
+    well_bottom: float
+    well_top: float
+
+
+def rows(design):
+    n_width = max(d.w for d in design.devices().values() if d.kind == "nfet")
+    p_width = max(d.w for d in design.devices().values() if d.kind == "pfet")
+    vss_tap = RAIL / 2
+    n_bottom = vss_tap + 0.17 + TAP_GAP
+    n_top = n_bottom + n_width
+    pad_low = n_top + PAD_N
+    pad_high = pad_low + ROW_STEP
+    p_bottom = pad_high + PAD_P
+    p_top = p_bottom + p_width
+    vdd_tap = p_top + TAP_GAP + 0.17
+    height = vdd_tap + RAIL / 2
+    well_bottom = round(((n_top + 0.34) + (p_bottom - 0.18)) / 2 / 0.005) * 0.005
+    well_top = vdd_tap + 0.17 + WELL_TAP
+    return Rows(n_bottom, n_top, pad_low, pad_high, p_bottom, p_top, vss_tap, vdd_tap, height,
+                well_bottom, well_top)
+
+
+def contact_x(device, gate_x, side):
+    """Centre of a source or drain contact column, side -1 left or +1 right."""
+    return gate_x + side * (device.l / 2 + CONT_OFF)
+
+
+def gate_pitch(left, right):
+    """Gate to gate distance of two devices that share one contact column."""
+    return (left.l + right.l) / 2 + 2 * CONT_OFF
+
+
+class Cell:
+    """One cell being drawn: device rows, gate contacts, straps and ports."""
+
+    def __init__(self, name, design=DESIGN):
+        self.name = name
+        self.design = design
+        self.rows = rows(design)
+        self.script = Script(name)
+        self.count = 0
+
+    # Devices
+    def n_centre(self, device):
+        return self.rows.n_bottom + device.w / 2
+
+    def p_centre(self, device):
+        return self.rows.p_top - device.w / 2
+
+    def nfet(self, device, x):
+        self.count += 1
+        self.script.place(device, x, self.n_centre(device), f"n{self.count}")
+
+    def pfet(self, device, x):
+        self.count += 1
+        self.script.place(device, x, self.p_centre(device), f"p{self.count}")
+
+    def contact(self, device, gate_x, side, row):
+        """Rectangle of a drawn contact column."""
+        x = contact_x(device, gate_x, side)
+        centre = self.n_centre(device) if row == "n" else self.p_centre(device)
+        half = device.w / 2 - CONT_INSET
+        return Rect(x - CONT_W / 2, centre - half, x + CONT_W / 2, centre + half)
+
+    # Connections
+    def to_rail(self, device, gate_x, side, row):
+        """Run local interconnect from a contact column to its supply tap."""
+        box = self.contact(device, gate_x, side, row)
+        if row == "n":
+            self.script.paint("li", Rect(box.x0, self.rows.vss_tap, box.x1, box.y0))
+        else:
+            self.script.paint("li", Rect(box.x0, box.y1, box.x1, self.rows.vdd_tap))
+
+    def via_up(self, box):
+        """Cover a contact column with mcon and metal 1; return the metal."""
+        self.script.paint("viali", box)
+        metal = Rect(box.x0 - 0.03, box.y0 - 0.06, box.x1 + 0.03, box.y1 + 0.06)
+        self.script.paint("metal1", metal)
+        return metal
+
+    def gate_pad(self, x, y, via=False):
+        """Poly contact with local interconnect, mcon and a metal 1 pad."""
+        self.script.paint("poly", Rect.centred(x, y, 0.27, 0.33))
+        self.script.paint("pc", Rect.centred(x, y, 0.17, 0.17))
+        self.script.paint("li", Rect.centred(x, y, 0.17, 0.33))
+        self.script.paint("viali", Rect.centred(x, y, 0.17, 0.17))
+        pad = Rect.centred(x, y, 0.26, 0.36)
+        self.script.paint("metal1", pad)
+        if via:
+            self.script.paint("via1", Rect.centred(x, y, 0.26, 0.26))
+            self.script.paint("metal2", Rect.centred(x, y, 0.32, 0.32))
+        return pad
+
+    def poly(self, x, length, y0, y1):
+        self.script.paint("poly", Rect(x - length / 2, y0, x + length / 2, y1))
+
+    def metal(self, rect):
+        self.script.paint("metal1", rect)
+
+    # Cell frame
+    def frame(self, width):
+        """Supply rails, substrate and well taps, n-well, and the supply ports."""
+        rows = self.rows
+        tap_x0, tap_x1 = 0.20, width - 0.20
+        self.script.paint("metal1", Rect(0, rows.vss_tap - RAIL / 2, width, rows.vss_tap + RAIL / 2))
+        self.script.paint("metal1", Rect(0, rows.vdd_tap - RAIL / 2, width, rows.vdd_tap + RAIL / 2))
+        self.script.paint("psd", Rect(tap_x0, rows.vss_tap - 0.17, tap_x1, rows.vss_tap + 0.17))
+        self.script.paint("psc", Rect(tap_x0 + 0.12, rows.vss_tap - 0.085, tap_x1 - 0.12, rows.vss_tap + 0.085))
+        self.script.paint("viali", Rect(tap_x0 + 0.12, rows.vss_tap - 0.085, tap_x1 - 0.12, rows.vss_tap + 0.085))
+        self.script.paint("li", Rect(tap_x0 + 0.04, rows.vss_tap - 0.085, tap_x1 - 0.04, rows.vss_tap + 0.085))
+        self.script.paint("nwell", Rect(0, rows.well_bottom, width, rows.well_top))
+        self.script.paint("nsd", Rect(tap_x0, rows.vdd_tap - 0.17, tap_x1, rows.vdd_tap + 0.17))
+        self.script.paint("nsc", Rect(tap_x0 + 0.12, rows.vdd_tap - 0.085, tap_x1 - 0.12, rows.vdd_tap + 0.085))
+        self.script.paint("viali", Rect(tap_x0 + 0.12, rows.vdd_tap - 0.085, tap_x1 - 0.12, rows.vdd_tap + 0.085))
+        self.script.paint("li", Rect(tap_x0 + 0.04, rows.vdd_tap - 0.085, tap_x1 - 0.04, rows.vdd_tap + 0.085))
+        self.script.port("VSS", "metal1", Rect(0, rows.vss_tap - RAIL / 2, width, rows.vss_tap + RAIL / 2))
+        self.script.port("VDD", "metal1", Rect(0, rows.vdd_tap - RAIL / 2, width, rows.vdd_tap + RAIL / 2))
+        self.width = width
+
+
+@dataclass
+class Spot:
+    """Where a drawn gate put the nets that the cell wires or labels."""
+
+    left: float
+    right: float
+    out_n: Rect = None
+    out_p: Rect = None
+    pads: dict = None
+
+
+def main_gate(cell, left, second="VDD"):
+    """NAND2 main gate; second input tied to VDD or brought to a pad."""
+    design = cell.design
+    n, p = design.main_n, design.main_p
+    x_b = left + n.l / 2 + DIFF_EXT
+    x_a = x_b + gate_pitch(n, n)
+    rows = cell.rows
+
+    # Devices: nB at VSS, nA at the output; pB and pA in parallel
+    cell.nfet(n, x_b)
+    cell.nfet(n, x_a)
+    cell.pfet(p, x_b)
+    cell.pfet(p, x_a)
+
+    # Gates run from the nFETs to the pFETs
+    n_top = cell.n_centre(n) + n.w / 2
+    p_bottom = cell.p_centre(p) - p.w / 2
+    cell.poly(x_b, n.l, n_top, p_bottom)
+    cell.poly(x_a, n.l, n_top, p_bottom)
+
+    # Supplies
+    cell.to_rail(n, x_b, -1, "n")
+    cell.to_rail(p, x_b, -1, "p")
+    cell.to_rail(p, x_a, +1, "p")
+
+    # Output contacts up to metal 1
+    out_n = cell.via_up(cell.contact(n, x_a, +1, "n"))
+    out_p = cell.via_up(cell.contact(p, x_b, +1, "p"))
+
+    # Inputs
+    pads = {"IN": cell.gate_pad(x_a, rows.pad_low)}
+    if second == "VDD":
+        # Tie the second input to the pB source column in local interconnect
+        cell.script.paint("poly", Rect.centred(x_b, rows.pad_high, 0.27, 0.33))
+        cell.script.paint("pc", Rect.centred(x_b, rows.pad_high, 0.17, 0.17))
+        column = cell.contact(p, x_b, -1, "p")
+        cell.script.paint("li", Rect(column.x0, rows.pad_high - 0.165, x_b + 0.085, rows.pad_high + 0.165))
+        cell.script.paint("li", Rect(column.x0, rows.pad_high - 0.165, column.x1, column.y0))
+    else:
+        pads[second] = cell.gate_pad(x_b, rows.pad_high, via=True)
+    right = x_a + n.l / 2 + DIFF_EXT
+    return Spot(left, right, out_n, out_p, pads)
+
+
+def couple_gate(cell, left, en_via=False):
+    """Tri-state coupling gate with the enable devices at the rails."""
+    design = cell.design
+    n, p = design.couple_n, design.couple_p
+    length = max(n.l, p.l)
+    x_s = left + length / 2 + DIFF_EXT
+    x_e = x_s + gate_pitch(n, n)
+    rows = cell.rows
+
+    # Devices: signal pair at the output, enable pair at the rails
+    cell.nfet(n, x_s)
+    cell.nfet(n, x_e)
+    cell.pfet(p, x_s)
+    cell.pfet(p, x_e)
+
+    # Signal gate runs through; enable gates stop at their own pads
+    n_top = cell.n_centre(n) + n.w / 2
+    p_bottom = cell.p_centre(p) - p.w / 2
+    cell.poly(x_s, n.l, n_top, p_bottom)
+    cell.poly(x_e, n.l, n_top, rows.pad_low)
+    cell.poly(x_e, p.l, rows.pad_high, p_bottom)
+
+    # Supplies
+    cell.to_rail(n, x_e, +1, "n")
+    cell.to_rail(p, x_e, +1, "p")
+
+    # Output contacts up to metal 1
+    out_n = cell.via_up(cell.contact(n, x_s, -1, "n"))
+    out_p = cell.via_up(cell.contact(p, x_s, -1, "p"))
+
+    pads = {
+        "IN": cell.gate_pad(x_s, rows.pad_low),
+        "EN": cell.gate_pad(x_e, rows.pad_low, via=en_via),
+        "ENB": cell.gate_pad(x_e, rows.pad_high),
+    }
+    right = x_e + length / 2 + DIFF_EXT
+    return Spot(left, right, out_n, out_p, pads)
+
+
+def enable_buffer(cell, left):
+    """EN to ENB inverter; returns the output strap."""
+    design = cell.design
+    n, p = design.buffer_n, design.buffer_p
+    x_g = left + n.l / 2 + DIFF_EXT
+    rows = cell.rows
+
+    cell.nfet(n, x_g)
+    cell.pfet(p, x_g)
+    cell.poly(x_g, n.l, cell.n_centre(n) + n.w / 2, cell.p_centre(p) - p.w / 2)
+    cell.to_rail(n, x_g, -1, "n")
+    cell.to_rail(p, x_g, -1, "p")
+
+    # Output: both drains to one metal 1 column right of the device
+    out_n = cell.via_up(cell.contact(n, x_g, +1, "n"))
+    out_p = cell.via_up(cell.contact(p, x_g, +1, "p"))
+    column_x = out_n.x1 + 0.30
+    cell.metal(Rect(out_n.x0, out_n.y0, column_x + STRAP / 2, out_n.y1))
+    cell.metal(Rect(out_p.x0, out_p.y0, column_x + STRAP / 2, out_p.y1))
+    column = Rect(column_x - STRAP / 2, out_n.y0, column_x + STRAP / 2, out_p.y1)
+    cell.metal(column)
+    pads = {"EN": cell.gate_pad(x_g, rows.pad_low)}
+    return Spot(left, column.x1 - DIFF_EXT, column, column, pads)
+
+
+def output_column(cell, x, spots):
+    """Tie every gate's output contacts to one metal 1 column at x; return it."""
+    bottom = min(s.out_n.y0 for s in spots)
+    top = max(s.out_p.y1 for s in spots)
+    for spot in spots:
+        n_box, p_box = spot.out_n, spot.out_p
+        cell.metal(Rect(min(n_box.x0, x - STRAP / 2), n_box.y0, max(n_box.x1, x + STRAP / 2), n_box.y1))
+        cell.metal(Rect(min(p_box.x0, x - STRAP / 2), p_box.y0, max(p_box.x1, x + STRAP / 2), p_box.y1))
+    column = Rect(x - STRAP / 2, bottom, x + STRAP / 2, top)
+    cell.metal(column)
+    return column
+
+
+def draw(name, design=DESIGN):
+    """Return the Magic script of one cell."""
+    if name not in CELLS:
+        raise ValueError(f"unknown cell '{name}'; known cells are {', '.join(CELLS)}")
+    cell = Cell(name, design)
+
+    if name == "ccro_inv_main":
+        main = main_gate(cell, EDGE)
+        x_out = main.right + BLOCK_GAP / 2
+        out = output_column(cell, x_out, [main])
+        cell.frame(x_out + STRAP / 2 + EDGE)
+        cell.script.port("IN", "metal1", main.pads["IN"])
+
+    elif name == "ccro_inv_couple":
+        left = EDGE + STRAP
+        x_out = left - BLOCK_GAP / 2
+        couple = couple_gate(cell, left)
+        out = output_column(cell, x_out, [couple])
+        cell.frame(couple.right + EDGE)
+        for port in ("IN", "EN", "ENB"):
+            cell.script.port(port, "metal1", couple.pads[port])
+
+    else:
+        second = "EN" if name == "ccro_enable" else "VDD"
+        main = main_gate(cell, EDGE, second)
+        x_out = main.right + BLOCK_GAP / 2
+        couple = couple_gate(cell, main.right + BLOCK_GAP, en_via=(name == "ccro_enable"))
+        out = output_column(cell, x_out, [main, couple])
+        cell.script.port("IN", "metal1", main.pads["IN"])
+        cell.script.port("CIN", "metal1", couple.pads["IN"])
+        cell.script.port("EN", "metal1", couple.pads["EN"])
+        cell.script.port("ENB", "metal1", couple.pads["ENB"])
+        right = couple.right
+
+        if name == "ccro_enable":
+            # Buffer right of the coupling gate, EN in on metal 1, ENB out on metal 1
+            buffer = enable_buffer(cell, couple.right + BLOCK_GAP)
+            en, enb, gate = couple.pads["EN"], couple.pads["ENB"], buffer.pads["EN"]
+            cell.metal(Rect(en.x0, en.centre[1] - STRAP / 2, gate.x1, en.centre[1] + STRAP / 2))
+            cell.metal(Rect(enb.x0, enb.centre[1] - STRAP / 2, buffer.out_n.x1, enb.centre[1] + STRAP / 2))
+
+            # Second input of the main gate to EN on metal 2
+            second_pad = main.pads["EN"]
+            y_high, y_low = second_pad.centre[1], en.centre[1]
+            x_en = en.centre[0]
+            cell.script.paint("metal2", Rect(second_pad.centre[0] - 0.16, y_high - 0.16, x_en + 0.16, y_high + 0.16))
+            cell.script.paint("metal2", Rect(x_en - 0.16, y_low - 0.16, x_en + 0.16, y_high + 0.16))
+            right = buffer.out_n.x1
+        cell.frame(right + EDGE)
+
+    cell.script.port("OUT", "metal1", out)
+    return cell

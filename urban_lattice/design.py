@@ -1,5 +1,6 @@
 # CCRO design table
 
+import math
 from dataclasses import dataclass, field, replace
 
 KITS = ("sky130",)
@@ -43,8 +44,8 @@ class Design:
     main_p: Device = field(default_factory=lambda: Device("pfet", 2.00, 0.15))
 
     # Coupling gate: tri-state inverter, enable devices at the rails
-    couple_n: Device = field(default_factory=lambda: Device("nfet", 0.55, 0.50))
-    couple_p: Device = field(default_factory=lambda: Device("pfet", 2.20, 0.50))
+    couple_n: Device = field(default_factory=lambda: Device("nfet", 0.52, 0.50))
+    couple_p: Device = field(default_factory=lambda: Device("pfet", 2.31, 0.50))
 
     # Enable buffer: EN to ENB
     buffer_n: Device = field(default_factory=lambda: Device("nfet", 1.00, 0.15))
@@ -83,6 +84,11 @@ def on_grid(value):
     return abs(value / GRID - round(value / GRID)) < 1e-6
 
 
+def is_number(value):
+    """A finite int or float, never a bool or a string."""
+    return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
+
+
 def check(design):
     """Refuse a design table that no generator can build."""
     if design.kit not in KITS:
@@ -98,8 +104,10 @@ def check(design):
     if design.stagger % design.stages == 0:
         raise DesignError(f"stagger {design.stagger} is a multiple of {design.stages} stages, "
                           "so every ring would restart in phase")
-    if not 1.0 <= design.vdd <= 2.0:
-        raise DesignError(f"supply {design.vdd} V is outside the 1.8 V devices' range")
+    if not is_number(design.vdd) or not 1.0 <= design.vdd <= 2.0:
+        raise DesignError(f"supply {design.vdd!r} V is outside the 1.8 V devices' range")
+    if not is_number(design.ratio_target) or design.ratio_target <= 1:
+        raise DesignError(f"strength ratio target {design.ratio_target!r} must be a number above 1")
 
     # Device kinds and sizes
     kinds = {"main_n": "nfet", "main_p": "pfet", "couple_n": "nfet", "couple_p": "pfet",
@@ -110,7 +118,7 @@ def check(design):
         if device.kind != kinds[name]:
             raise DesignError(f"{name} must be an {kinds[name]}, not {device.kind}")
         for label, value in (("w", device.w), ("l", device.l)):
-            if not isinstance(value, (int, float)) or isinstance(value, bool):
+            if not is_number(value):
                 raise DesignError(f"{name}.{label} must be a number, not {value!r}")
             if not on_grid(value):
                 raise DesignError(f"{name}.{label} = {value} um is off the {GRID} um grid")
@@ -118,14 +126,13 @@ def check(design):
             raise DesignError(f"{name} {device.w}/{device.l} is below the minimum device "
                               f"{MIN_WIDTH}/{MIN_LENGTH}")
 
-    # Coupling devices: longer channel than the main gate, never the minimum device
+    # Coupling devices: longer channel than every main device, so never the minimum device
+    main_length = max(design.main_n.l, design.main_p.l)
     for name in ("couple_n", "couple_p"):
         device = getattr(design, name)
-        if device.l <= design.main_n.l:
+        if device.l <= main_length:
             raise DesignError(f"{name} channel {device.l} um must be longer than the main gate's "
-                              f"{design.main_n.l} um")
-        if device.w <= MIN_WIDTH + 1e-9 and device.l <= MIN_LENGTH + 1e-9:
-            raise DesignError(f"{name} is at the minimum device; coupling devices must be larger")
+                              f"{main_length} um")
 
 
 DESIGN = Design()

@@ -30,6 +30,7 @@ def build(name, out_dir, work_dir, design=DESIGN):
     if run_dir.exists():
         shutil.rmtree(run_dir)
     run_dir.mkdir(parents=True)
+    out_dir.mkdir(parents=True, exist_ok=True)
     gds = out_dir.resolve() / f"{name}.gds"
     if gds.exists():
         gds.unlink()

@@ -1,0 +1,36 @@
+# Kit devices and cell caching
+
+import functools
+
+import sky130_hdl21 as sky130
+from sky130_hdl21 import Sky130MosParams
+
+from ..design import DESIGN, Design, DesignError, check
+
+PRIMITIVES = {
+    "nfet": sky130.primitives.NMOS_1p8V_STD,
+    "pfet": sky130.primitives.PMOS_1p8V_STD,
+}
+
+
+def mos(device):
+    """Kit transistor of one design-table device, one finger."""
+    # Round to the layout grid so that float noise never reaches the netlist
+    params = Sky130MosParams(w=round(device.w, 3), l=round(device.l, 3), nf=1)
+    return PRIMITIVES[device.kind](params)
+
+
+def cell(build):
+    """Turn a builder into a generator with one module per design table."""
+    modules = {}
+
+    @functools.wraps(build)
+    def generator(design=DESIGN):
+        if not isinstance(design, Design):
+            raise DesignError(f"{build.__name__} needs a Design, not {design!r}")
+        check(design)
+        if design not in modules:
+            modules[design] = build(design)
+        return modules[design]
+
+    return generator

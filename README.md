@@ -1,0 +1,44 @@
+# urban-lattice
+
+urban-lattice is a Python library of SKY130 layout primitives and the cyclic-coupled ring oscillator (CCRO) built from them. The CCRO is the phase quantizer of a duty-cycled time-to-digital converter: 7 rings of 5 stages, whose 35 nodes give 70 unique threshold crossings per period. Each node is driven by a strong main gate from the previous stage of its ring and a weak tri-state coupling gate from the same stage of the previous ring.
+
+Hdl21 generators with sky130-hdl21 write the netlists, Python writes Magic Tcl that draws the layouts with Magic's sky130 device generators, ngspice runs the benches, and the machine's `signoff` command signs off. Every size comes from one design table, `urban_lattice/design.py`.
+
+## Set-up on a fresh machine
+
+You need a machine with Magic, netgen, ngspice, the sky130A kit under `$PDK_ROOT` and the `signoff` command on `PATH`. Two commands do all the rest:
+
+| command | does |
+|---|---|
+| `make signoff` | makes the Python environment `.venv`, builds every netlist and layout into `build/`, and runs `signoff run signoff/ccro.toml` |
+| `make test` | makes `.venv` and runs the tests |
+
+`.ci/run` is the CI job. It installs what it needs, runs `make test`, rebuilds `build/`, runs `signoff run signoff/ccro.toml`, prints `signoff/pending`, and fails when sign-off fails.
+
+## Sign-off
+
+`signoff` is a tool that this project needs but does not contain. Only `SIGNOFF PASS` on the last line of `signoff run signoff/ccro.toml` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which also lists every cell, bench, view and fault of the specification that is not built yet. The locked limits `signoff/ccro.limits.toml` and `signoff/ccro_corners.limits.toml` are copies of the specification's files and are never edited here.
+
+## Cells
+
+| cell | content |
+|---|---|
+| `ccro_inv_main` | main gate, NAND2 topology with the second input tied to VDD |
+| `ccro_inv_couple` | tri-state coupling inverter, enable devices at the rails |
+| `ccro_node` | unit node cell: one main gate and one coupling gate with shared taps |
+| `ccro_enable` | enable cell (main gate with EN on its second input, its coupling gate) and the EN to ENB buffer |
+
+`doc/cells.rst` gives the device sizes and the measured strength ratios, and `doc/design_review.rst` the known faults of the plan with the test or run that covers each.
+
+## Make targets
+
+| target | does |
+|---|---|
+| `make build` | netlists into `build/netlists`, layouts into `build/gds` |
+| `make test` | unit tests of the design table, the generators and the benches |
+| `make signoff` | `signoff run signoff/ccro.toml` on the built tree |
+| `make strength` | DC strength-ratio bench of the main and coupling gates at tt |
+
+## Packages
+
+The Makefile installs `hdl21` 7.0.0 and `sky130-hdl21` 7.0.0 (import name `sky130_hdl21`), `numpy`, `pytest` and `klayout` from PyPI into `.venv`. All are served under their own names.

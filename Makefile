@@ -6,7 +6,7 @@ PY := $(VENV)/bin/python
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CELLS := ccro_inv_main ccro_inv_couple ccro_node ccro_enable
 
-.PHONY: all venv build netlists layout test signoff clean
+.PHONY: all venv build netlists layout test signoff strength clean
 
 all: build
 
@@ -34,6 +34,10 @@ test: venv
 
 signoff: build
 	signoff run signoff/ccro.toml
+
+# DC strength ratios of the main and coupling gates at tt
+strength: netlists
+	$(PY) -m urban_lattice.benches.strength --corner tt --out doc/runs/strength_tt.txt --check
 
 clean:
 	rm -rf build

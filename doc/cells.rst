@@ -1,0 +1,253 @@
+CCRO cells
+==========
+
+Every node of the CCRO is driven by two gates. The main gate is strong and takes
+the previous stage of its own ring. The coupling gate is weak and takes the same
+stage of the previous ring. The main gate is drawn as a NAND2 with its second
+input tied to VDD, so that the enable cell, whose second input is EN, has the
+same enabled delay device for device. The coupling gate is a tri-state inverter
+with its enable devices at the rails and its signal devices at the output, and it
+is made weak by a longer channel rather than a narrower one.
+
+Every size comes from the design table (``urban_lattice/design.py``), which the
+netlist generator, the layout generator and the benches all read. Only
+nfet_01v8 and pfet_01v8 are used.
+
+Cells
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 40 40
+
+   * - Cell
+     - Ports, in netlist order
+     - Contents
+   * - ``ccro_inv_main``
+     - IN OUT VDD VSS
+     - Main gate. Two series nFETs, the one at OUT driven by IN and the one at
+       VSS by VDD, and two parallel pFETs, one driven by IN and one by VDD
+       (always off).
+   * - ``ccro_inv_couple``
+     - IN OUT EN ENB VDD VSS
+     - Coupling gate. Two series nFETs with EN on the one at VSS, and two
+       series pFETs with ENB on the one at VDD. IN drives the two devices at
+       OUT.
+   * - ``ccro_node``
+     - IN CIN OUT EN ENB VDD VSS
+     - Unit node cell. One ``ccro_inv_main`` from IN and one
+       ``ccro_inv_couple`` from CIN onto OUT.
+   * - ``ccro_enable``
+     - IN CIN OUT EN ENB VDD VSS
+     - Enable cell. A main gate whose second input is EN (subcircuit
+       ``ccro_main_enable``), one ``ccro_inv_couple`` from CIN, and the enable
+       buffer (subcircuit ``ccro_enable_buffer``) that drives ENB from EN.
+
+With EN low the main gate of the enable cell forces its node high, which stops
+the ring, and ENB high tri-states every coupling gate.
+
+Devices
+-------
+
+W and L are in um. The count is the number of transistors of that size in the
+cell, including those inside its subcircuits.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 40 8 8 8 8
+
+   * - Cell
+     - Device (design table, instances)
+     - Type
+     - W
+     - L
+     - Count
+   * - ``ccro_inv_main``
+     - main_n (mna at OUT, mnb at VSS)
+     - nfet
+     - 1.30
+     - 0.15
+     - 2
+   * - ``ccro_inv_main``
+     - main_p (mpa, mpb)
+     - pfet
+     - 2.00
+     - 0.15
+     - 2
+   * - ``ccro_inv_couple``
+     - couple_n (mns at OUT, mne at VSS)
+     - nfet
+     - 0.52
+     - 0.50
+     - 2
+   * - ``ccro_inv_couple``
+     - couple_p (mps at OUT, mpe at VDD)
+     - pfet
+     - 2.31
+     - 0.50
+     - 2
+   * - ``ccro_node``
+     - main_n (main.mna, main.mnb)
+     - nfet
+     - 1.30
+     - 0.15
+     - 2
+   * - ``ccro_node``
+     - main_p (main.mpa, main.mpb)
+     - pfet
+     - 2.00
+     - 0.15
+     - 2
+   * - ``ccro_node``
+     - couple_n (couple.mns, couple.mne)
+     - nfet
+     - 0.52
+     - 0.50
+     - 2
+   * - ``ccro_node``
+     - couple_p (couple.mps, couple.mpe)
+     - pfet
+     - 2.31
+     - 0.50
+     - 2
+   * - ``ccro_enable``
+     - main_n (main.mna, main.mnb)
+     - nfet
+     - 1.30
+     - 0.15
+     - 2
+   * - ``ccro_enable``
+     - main_p (main.mpa, main.mpb)
+     - pfet
+     - 2.00
+     - 0.15
+     - 2
+   * - ``ccro_enable``
+     - couple_n (couple.mns, couple.mne)
+     - nfet
+     - 0.52
+     - 0.50
+     - 2
+   * - ``ccro_enable``
+     - couple_p (couple.mps, couple.mpe)
+     - pfet
+     - 2.31
+     - 0.50
+     - 2
+   * - ``ccro_enable``
+     - buffer_n (buffer.mn)
+     - nfet
+     - 1.00
+     - 0.15
+     - 1
+   * - ``ccro_enable``
+     - buffer_p (buffer.mp)
+     - pfet
+     - 2.00
+     - 0.15
+     - 1
+
+Strength ratio
+--------------
+
+The strength ratio r is the main gate's current divided by the coupling gate's
+current, with the output held at VDD/2 and the input at the rail, at tt, 27 C and
+1.8 V, with the coupling gate enabled (EN at VDD, ENB at 0 V). The pull-down
+ratio takes the input at VDD and the pull-up ratio the input at 0 V. The two must
+agree so that one number describes the cell, and the design table sets the
+target to 6.
+
+The sizing rule is that each ratio lies within 5 % of the target and that the
+pull-up ratio lies within 5 % of the pull-down ratio. The main gate and the
+coupling channel length (0.50 um) are fixed, and the coupling widths were chosen
+on a 0.01 um grid as the values that bring each ratio closest to 6.
+
+The strength bench writes an operating-point deck with the four gates, each
+output held by its own voltage source, runs ngspice in its own folder under
+``build/strength/``, and prints the four currents and the two ratios. A missing
+netlist, a netlist with other ports, a failed ngspice run, a missing or garbled
+value, or a current that is zero or negative stops it with a message and a
+non-zero exit. With ``--check`` it also fails when the sizing rule is broken.
+
+The figures below were made by these commands, and the second one wrote
+``doc/runs/strength_tt.txt``::
+
+   python -m urban_lattice.netlist --out build/netlists ccro_inv_main ccro_inv_couple
+   python -m urban_lattice.benches.strength --corner tt --out doc/runs/strength_tt.txt --check
+
+.. list-table:: Currents and ratios at tt, 27 C, 1.8 V
+   :header-rows: 1
+
+   * - Figure
+     - Main gate
+     - Coupling gate
+     - Ratio
+   * - Pull-down current (uA)
+     - 322.966
+     - 53.9328
+     - 5.9883
+   * - Pull-up current (uA)
+     - 267.715
+     - 44.5804
+     - 6.0052
+
+Both ratios lie within 0.2 % of 6, and the pull-up ratio is 0.3 % above the
+pull-down ratio.
+
+Hand calculation
+~~~~~~~~~~~~~~~~
+
+The pull-down ratio is compared with a hand calculation in
+``tests/test_strength.py`` (``test_pulldown_ratio_against_hand_calculation``).
+Two equal nFETs in series with both gates at VDD are taken as one nFET of twice
+the length, with a current of
+k' (W/L) (Vov VD - VD^2/2) / (1 + VD/(Ec L)). Both stacks see the same VGS and
+VD, so only the widths, the lengths and the critical field Ec remain:
+
+   r = (1.30/0.52) (1.00/0.30) (1 + 0.9/(1.00 Ec)) / (1 + 0.9/(0.30 Ec))
+
+Ec is fitted at one point, from the current ratio of single nFETs 1.30/0.30 and
+1.30/1.00 at VGS 1.8 V and VDS 0.9 V, which the test simulates (375.32 uA and
+155.25 uA, so Ec = 4.64 V/um). The hand calculation then gives r = 6.04 against
+5.99 from the bench, and the test allows 10 %. The square law alone
+(Ec infinite) would give 8.33. The test prints its figures when you run::
+
+   python -m pytest tests/test_strength.py -k hand_calculation -s
+
+Other corners
+~~~~~~~~~~~~~
+
+The same bench runs at any corner with ``--corner``, ``--temp`` and ``--vdd``.
+The sizing rule applies at tt only. The table below was made on the same
+netlists by these commands, each writing the file named in its ``--out``::
+
+   python -m urban_lattice.benches.strength --corner ss --temp 125 --vdd 1.62 --out doc/runs/strength_ss_125C_1.62V.txt
+   python -m urban_lattice.benches.strength --corner ff --temp -40 --vdd 1.98 --out doc/runs/strength_ff_-40C_1.98V.txt
+   python -m urban_lattice.benches.strength --corner sf --temp -40 --vdd 1.62 --out doc/runs/strength_sf_-40C_1.62V.txt
+
+.. list-table:: Ratios at the other CI corners
+   :header-rows: 1
+
+   * - Corner
+     - Pull-down ratio
+     - Pull-up ratio
+     - Pull-up over pull-down
+   * - ss, 125 C, 1.62 V
+     - 6.7796
+     - 6.2691
+     - 0.925
+   * - ff, -40 C, 1.98 V
+     - 5.2791
+     - 5.0557
+     - 0.958
+   * - sf, -40 C, 1.62 V
+     - 5.4931
+     - 7.3358
+     - 1.335
+
+Note that the ratio follows the corner, because the short main devices and the
+long coupling devices do not move together. At sf, -40 C, 1.62 V the pull-up
+ratio is 34 % above the pull-down ratio, so the two edges of a node are coupled
+unequally there. This is the corner that gave the worst edge balance in the
+design review (Design review, finding 13), and the edge-balance study must read
+its figures there rather than rely on the tt balance.

@@ -1,0 +1,248 @@
+Design review
+=============
+
+The CCRO is an array of N = 5 stages by M = 7 rings, whose 35 nodes must give 70
+distinct threshold crossings in every period. Before any design work, its plan
+(urban-lattice architecture) was put through a design review against the
+requirements and the locked limits. Each finding was shown with a concrete
+failing case, from schematic ngspice runs of the starting-point array or from
+arithmetic on the plan, and the plan was then changed. The tables below list
+every finding, so you can see why a rule of the plan exists and which test or
+run will hold it.
+
+No finding relaxed a requirement or a limit. The 0.25 tq tolerance for merged
+crossings and every locked row stand as they were, and one CI corner was added.
+
+Reading the tables
+------------------
+
+Each row gives the failing case, the severity that the review gave it, the fix
+now in the plan (or the reason why none was taken) and the test or run that
+covers it. Where that test or run is not built yet, the last column says so and
+names, in parentheses, the piece of work that will build it.
+
+Findings of the design review
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 32 7 32 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix in the plan
+     - Covered by
+   * - 1
+     - Read at half the supply, the offset of the falling edges spans 2.0 tq
+       over the corners (mode 4 of the starting point sits at -1.40 tq at sf,
+       -40 C, 1.62 V and at +0.61 tq at fs, 125 C, 1.62 V), so no single sizing
+       holds 70 phases everywhere. At tt, mode 5 counts only 36 phases.
+     - high
+     - Every crossing is taken at the trip point of the main gate at the same
+       corner, found from an operating point of one extra main gate with its
+       input tied to its output. The mode-4 offset then lies between -0.12 and
+       -0.28 tq at the five corners run. The pull-up to pull-down balance is
+       centred on the signed offsets of every stable mode at every corner.
+     - Edge-balance study over the 35 corners and every stable mode, and a
+       phase counter test with a skewed duty cycle. Both are not built yet
+       (edge-balance study, phase counter tests).
+   * - 2
+     - Taking the 180-degree term from a rising crossing near a falling one
+       misses true antiphase pairs once the duty cycle is off. A 5x6 array in
+       mode 3 shows a nearest rising-to-falling gap of 0.53 tq at tt and 1.0 tq
+       at ff, -40 C, 1.98 V, so the term reads zero while 20 phases are counted
+       against 10 from theory. The M = 6 fault would then pass.
+     - high
+     - Both terms use rising crossings alone. An in-phase pair is two rising
+       crossings within 0.25 tq, and an antiphase pair is two rising crossings
+       half a period apart within 0.25 tq.
+     - Phase counter test with an M = 6 crossing list offset by 0.5 tq in duty
+       cycle, and the ``m6_antiphase`` fault. Not built yet (phase counter tests,
+       sign-off fault entries).
+   * - 3
+     - If the folded placement lists are read as a left-to-right order, the
+       coupling wires span 6, 5, 4, 3, 2, 1 and 3 pitches. At 0.12 fF/um this
+       gives 2.05 tq of step deviation and 63 phases at tt.
+     - high
+     - Stages are placed 0, 4, 1, 3, 2 from left to right and rings 0, 6, 1,
+       5, 2, 4, 3 from top to bottom. Wires of one pitch are stretched to the
+       two-pitch length.
+     - Tiler test of every wire span for the design table and for the M = 6
+       and M = 9 copies. Not built yet (array tiler).
+   * - 4
+     - A seed that is exactly symmetric keeps an unstable mode alive long
+       enough to be taken for a stable one. Mode 6 at tt lasted 28 periods and
+       fell into mode 5 at period 45. At period 16 it read 59 phases, 0.98 tq of
+       step deviation and 6.36 mW.
+     - high
+     - Every seed places one ring a tenth of a mode step off. A mode is stable
+       only when its ring-offset error shrinks and it ends in the mode that was
+       seeded, and the figures are taken over stable modes alone.
+     - Phase counter and mode reader tests, the ``stable_modes`` row of the
+       ``modes`` bench, and the 5x5 and 5x9 runs. Not built yet (phase counter
+       tests, modes bench, theory against simulation).
+   * - 5
+     - The CI budget overruns the 60-minute limit. One model load costs 10.5 s,
+       and the NAND2 and tri-state cell costs 1.23 s per period as a schematic
+       with a 2 ps step (3.55 s with full dummy cells). The earlier plan added
+       up to about 180 CPU minutes, near 90 minutes on 2 cores.
+     - high
+     - All seeds of one corner share one ngspice process, each seed runs about
+       6 periods, start-up and mismatch runs stop 3 periods after lock, the time
+       step is near tq (0.8 s per period, no figure moved by more than
+       0.01 tq), and edge cells carry one dummy finger per row. The estimate is
+       now about 90 CPU minutes at four CI corners, to be measured on the first
+       extracted array.
+     - Timed ``signoff run -j 2`` on the first full layout. Not built yet (first
+       full layout and sign-off run).
+   * - 6
+     - The lock rule accepts mode 0, so a start-up study would favour a stagger
+       that restarts every ring in phase. With d = 0 every offset reads 0.000
+       and lock is reported 0.6 periods after EN, with 10 phases.
+     - medium
+     - Lock requires a mode i from 1 to M-1. The design table refuses a
+       stagger d that is a multiple of N, and the start-up bench reports the
+       phases of the mode it reaches.
+     - Design-table test of the stagger in ``tests/test_design.py``. The mode
+       reader test with every crossing in phase is not built yet (mode reader
+       tests).
+   * - 7
+     - Roughly half of the 20 random start-up states turn out to be one state.
+       A disabled ring settles to its stopped pattern within 0.3 ns (41 mV left
+       at 250 ps, 5 mV at 300 ps), so any EN edge more than half a period after
+       the start sees the same state.
+     - medium
+     - Random starts hold EN high from the first instant, and the settled
+       disabled state is a start of its own.
+     - The ``startup`` bench. Not built yet (startup bench).
+   * - 8
+     - The M = 9 fault always fails the unique-phase row on its upper bound,
+       so it never tests the merging of phases. A mode with 90 good phases
+       fails a maximum of 70 even with a counter that never merges, and 5x9
+       mode 3 is stable at tt with 30 phases.
+     - medium
+     - A second M = 9 fault entry must fail the in-phase term of the
+       unique-phase row.
+     - The ``m9_inphase_term`` fault. Not built yet (sign-off fault entries).
+   * - 9
+     - Slowing the ring does not cut its power, and the worst stable mode sets
+       the power row. The starting point at tt draws 4.06, 4.12 and 4.98 mW in
+       modes 3, 4 and 5. Adding 2.3 fF to every node moves the period from
+       290.6 to 355.6 ps with the power unchanged. At equal drive the NAND2 and
+       tri-state cell draws 4.72 mW in mode 4 and 5.46 mW in mode 5.
+     - medium
+     - The drive is sized from the supply current of the worst mode at tt,
+       with widths near 0.55 of the equal-drive cell. The coupling gate gets its
+       weakness from channel length.
+     - The ``active_power`` row of the ``modes`` bench. Not built yet (modes
+       bench).
+   * - 10
+     - The minimum-size column fault makes the column stronger when the
+       design's coupling devices have long channels. At tt a 0.42/0.15 device
+       drives 29 % more current than a 0.42/0.30 one.
+     - low
+     - The fault is named ``min_size_column``, and its patch states that it sets
+       the minimum size rather than weakening the column.
+     - The ``min_size_column`` fault. Not built yet (sign-off fault entries).
+   * - 11
+     - The strength ratio of the starting point is not the r = 6 that the
+       sweep starts from. Its pull-down ratio is 4.3 and its pull-up ratio 6.2
+       at a gate-source voltage of 1.8 V and a drain-source voltage of 0.9 V.
+     - low
+     - The ratio r is defined on pull-down currents, and the pull-up ratio must
+       match it.
+     - The DC strength-ratio bench (``urban_lattice.benches.strength``), with
+       its results in CCRO cells, section Strength ratio. The ratio sweep
+       itself is not built yet (strength-ratio sweep).
+   * - 12
+     - With d = 1 the array starts in mode 3, not in mode 4 as the plan
+       suggested. From the stopped state the starting-point array locked in
+       mode 3 after 1.4 periods.
+     - low
+     - The plan names no target mode. The start-up study records the mode
+       that the array reaches.
+     - The ``startup`` bench. Not built yet (startup bench).
+   * - 13
+     - The CI corners are the frequency extremes, not the extremes of edge
+       balance, so a merge would appear only in ``make corners``. Plain
+       inverters centred at tt give 70 phases at the three CI corners but 35 at
+       sf, -40 C, 1.62 V and at fs, 125 C, 1.62 V. With the planned cell read
+       at the trip point, mode 5 sits at -0.61 tq at sf, -40 C, 1.62 V and at
+       -0.73 tq (62 phases) at ss, -40 C, 1.62 V, against at most -0.44 tq at
+       the three CI corners.
+     - high
+     - The sf, -40 C, 1.62 V corner is added to the CI corners. A trim of the
+       pull-up was also proposed and not taken. The trip-point crossing level
+       and the centring leave margin in the scratch runs, while a trim would add
+       a port and a calibration that the specification does not have.
+     - The corner is in the locked CI corner list. The benches that sign-off
+       runs there and the ``make corners`` run are not built yet (modes bench,
+       corner run).
+   * - 14
+     - Start-up lock fires on a transient while phases are still merging.
+       With d = 1 at tt, lock is read at period 1, while periods 1 to 3 show
+       66, 64 and 56 unique phases and all 70 appear only at period 6. The
+       same happens at ff, -40 C, 1.98 V and at ss, 125 C, 1.62 V.
+     - medium
+     - A start-up period is locked only when all 2NM phases are unique and
+       the step deviation is within 0.1 tq of its final value. Lock is the
+       first period of the last unbroken run of three locked periods, and a
+       start that is still moving at the end of its window is lengthened.
+     - Lock detection tests with a settling crossing list, and the ``startup``
+       bench. Not built yet (phase counter tests, startup bench).
+
+After these fixes, a scratch run of the planned cells (urban-lattice
+architecture, section Starting point, second table) gave 70 phases in modes 3,
+4 and 5 at seven of the eight corners run. Mode 5 at ss, -40 C, 1.62 V gave 62
+phases at an offset of -0.73 tq. That offset is the open design question for the
+edge-balance and ratio studies.
+
+Findings of the second review of the plan
+-----------------------------------------
+
+The second review of the plan found two more failing cases. The port-load study
+measured the second one on the schematic array.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 32 7 32 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Status
+   * - 1
+     - The stability test throws out stable modes that settle with a large
+       phase error. A seed starts 1 tq off (a tenth of the 10 tq mode step).
+       A mode that settles stably 1.2 tq away from its ideal offsets, where
+       crossings merge, reads as "error grew" and drops out of every figure,
+       and so does any stable state more than 2 tq off. The rows need only one
+       stable mode, so they pass while the array can still start in the bad
+       mode.
+     - high
+     - Stability is judged by convergence to the run's own steady pattern.
+       Two opposite perturbations of the seed must converge to the same
+       pattern, and every converged pattern enters the figures whatever its
+       phase error.
+     - Not built yet (phase counter, modes bench). The rule is listed in
+       ``signoff/pending``.
+   * - 2
+     - All 35 ports are bare ring nodes, and the sampling bank of a later
+       release will be wired straight to them. Routes to the edge of the array
+       will differ by 10 to 20 um, about 2 fF, near 10 % of a node's load. At
+       0.07 tq per 1 % of stage delay this would move the loaded node by about
+       0.7 tq, past the 0.5 tq step-deviation limit. The schematic array at tt
+       bears this out. A load on one node moves it by 0.69 tq/fF in mode 3,
+       0.18 tq/fF in mode 4 and 0.38 tq/fF in mode 5, and 2 fF raises the step
+       deviation to 0.97, 0.57 and 2.01 tq, with 64 phases left in mode 5.
+       2 fF on every node of one stage gives 0.44, 0.58 and 0.92 tq.
+     - high
+     - Every bench loads each port with the sampling bank's input and routing
+       load, and the datasheet states the load difference that the ports
+       allow.
+     - Measured by the port-load study (Port-load study, sections One loaded
+       node and One loaded column). The port loads in the benches and the
+       allowed load in the datasheet are not built yet (modes bench,
+       datasheet). The item is listed in ``signoff/pending``.

@@ -1,0 +1,296 @@
+# Port-load study analysis
+
+import math
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+from urban_lattice.benches import port_load
+from urban_lattice.benches.port_load import StudyError
+from urban_lattice.design import DESIGN
+
+PERIOD = 700e-12
+TQ = PERIOD / 70
+VDD = 1.8
+
+
+def ideal_crossings(start=123e-12):
+    return [start + index * TQ for index in range(70)]
+
+
+def mode_waves(mode, delays=None, periods=4, step=1e-12, trip=VDD / 2, current=-1e-3):
+    """Sine waves of every node with the mode's phases; delays in tq per node name."""
+    delays = delays or {}
+    time = np.arange(0, periods * PERIOD, step)
+    columns = {"time": time}
+    for k in range(DESIGN.stages):
+        for j in range(DESIGN.rings):
+            name = port_load.node(k, j)
+            phase = k * (math.pi + math.pi / DESIGN.stages) + j * 2 * math.pi * mode / DESIGN.rings
+            rise = phase / (2 * math.pi) * PERIOD + delays.get(name, 0.0) * TQ + 5e-12
+            columns[f"v({name})"] = VDD / 2 + VDD / 2 * np.sin(2 * math.pi * (time - rise) / PERIOD)
+    columns["v(trip)"] = np.full_like(time, trip)
+    columns["i(vdd)"] = np.full_like(time, current)
+    return columns
+
+
+def write_waves(path, columns):
+    names = list(columns)
+    data = np.column_stack([columns[name] for name in names])
+    lines = [" ".join(names)] + [" ".join(f"{value:.9e}" for value in row) for row in data]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def as_read(columns):
+    return {name.lower(): values for name, values in columns.items()}
+
+
+# Steps and unique phases
+
+
+def test_ideal_crossings_give_no_deviation_and_70_phases():
+    crossings = ideal_crossings()
+    print("ideal list: 70 crossings one tq apart")
+    assert port_load.step_deviation(crossings, PERIOD) == pytest.approx(0, abs=1e-9)
+    assert port_load.unique_phases(crossings, PERIOD) == 70
+
+
+def test_ideal_crossings_in_any_order():
+    crossings = ideal_crossings()[::-1]
+    assert port_load.step_deviation(crossings, PERIOD) == pytest.approx(0, abs=1e-9)
+    assert port_load.unique_phases(crossings, PERIOD) == 70
+
+
+@pytest.mark.parametrize("gap, unique", [(0.24, 69), (0.26, 70)])
+def test_merge_tolerance_edges(gap, unique):
+    crossings = ideal_crossings()
+    crossings[11] = crossings[10] + gap * TQ
+    print(f"gap {gap} tq gives {port_load.unique_phases(crossings, PERIOD)} phases")
+    assert port_load.unique_phases(crossings, PERIOD) == unique
+
+
+def test_merge_across_the_period_wrap():
+    crossings = ideal_crossings(start=0.1 * TQ)
+    crossings[-1] = crossings[0] + PERIOD - 0.2 * TQ
+    assert port_load.unique_phases(crossings, PERIOD) == 69
+
+
+@pytest.mark.parametrize("first, second", [(0.3, 0.6), (0.6, 0.3)])
+def test_step_deviation_takes_the_largest(first, second):
+    crossings = ideal_crossings()
+    crossings[5] += first * TQ
+    crossings[40] += second * TQ
+    assert port_load.step_deviation(crossings, PERIOD) == pytest.approx(0.6, abs=1e-9)
+
+
+def test_step_deviation_counts_the_wrap_step():
+    crossings = ideal_crossings(start=0.0)
+    crossings[-1] -= 0.7 * TQ
+    assert port_load.step_deviation(crossings, PERIOD) == pytest.approx(0.7, abs=1e-9)
+
+
+def test_too_few_crossings_fail():
+    with pytest.raises(StudyError, match="cannot give a step"):
+        port_load.step_deviation([1e-12], PERIOD)
+
+
+def test_crossings_beyond_one_period_fail():
+    crossings = ideal_crossings()
+    crossings[-1] += 2 * TQ
+    with pytest.raises(StudyError, match="more than one period"):
+        port_load.unique_phases(crossings, PERIOD)
+
+
+# Mode reader
+
+
+def ideal_rising(mode, start=0.0):
+    return np.array([[start + (k * (0.5 + 0.5 / DESIGN.stages) + j * mode / DESIGN.rings) % 1 * PERIOD
+                      for j in range(DESIGN.rings)] for k in range(DESIGN.stages)])
+
+
+@pytest.mark.parametrize("mode", range(1, 7))
+def test_mode_of_ideal_crossings(mode):
+    offsets = port_load.ring_offsets(ideal_rising(mode), PERIOD, DESIGN.rings)
+    found, error = port_load.read_mode(offsets, DESIGN.rings)
+    assert (found, error) == (mode, pytest.approx(0, abs=1e-9))
+
+
+@pytest.mark.parametrize("first, second", [(0.1, 0.3), (0.3, 0.1)])
+def test_mode_error_takes_the_largest(first, second):
+    rising = ideal_rising(3)
+    rising[1, 2] += first * PERIOD / DESIGN.rings
+    rising[4, 5] -= second * PERIOD / DESIGN.rings
+    found, error = port_load.read_mode(port_load.ring_offsets(rising, PERIOD, DESIGN.rings),
+                                       DESIGN.rings)
+    assert (found, error) == (3, pytest.approx(0.3, abs=1e-9))
+
+
+def test_mode_reader_refuses_wrong_shape():
+    with pytest.raises(StudyError, match="stages x 7 rings"):
+        port_load.ring_offsets(np.zeros((5, 6)), PERIOD, DESIGN.rings)
+
+
+# Waveform file
+
+
+def test_measure_sine_array(tmp_path):
+    path = write_waves(tmp_path / "waves.txt", mode_waves(4))
+    figures = port_load.measure(port_load.read_waveforms(path), DESIGN, vdd=VDD)
+    print(f"sine array: period {figures.period * 1e12:.3f} ps, step deviation "
+          f"{figures.step_dev:.2e} tq, {figures.unique} phases, mode {figures.mode}")
+    assert figures.period == pytest.approx(PERIOD, rel=1e-6)
+    assert figures.tq == pytest.approx(TQ, rel=1e-6)
+    assert figures.step_dev < 1e-3
+    assert figures.unique == 70
+    assert figures.mode == 4
+    assert figures.offset_error_tq < 1e-3
+    assert figures.power == pytest.approx(1.8e-3, rel=1e-9)
+    assert figures.level == pytest.approx(0.9)
+
+
+def test_measure_sees_one_late_node():
+    bare = port_load.measure(as_read(mode_waves(3)), DESIGN, vdd=VDD)
+    loaded = port_load.measure(as_read(mode_waves(3, {"P_2_3": 0.4})), DESIGN, vdd=VDD)
+    rise, fall = port_load.shift(loaded, bare, 2, 3)
+    print(f"node 0.4 tq late: shift {rise:+.4f} / {fall:+.4f} tq, step deviation {loaded.step_dev:.3f}")
+    assert rise == pytest.approx(0.4, abs=1e-3)
+    assert fall == pytest.approx(0.4, abs=1e-3)
+    assert port_load.shift(loaded, bare, 1, 3) == pytest.approx((0, 0), abs=1e-3)
+    assert loaded.step_dev == pytest.approx(0.4, abs=1e-3)
+
+
+def test_missing_waveform_file_fails(tmp_path):
+    with pytest.raises(StudyError, match="missing"):
+        port_load.read_waveforms(tmp_path / "waves.txt")
+
+
+@pytest.mark.parametrize("text, message", [
+    ("", "no data rows"),
+    ("time v(p_0_0)\n", "no data rows"),
+    ("1 2\n3 4\n5 6\n", "no header"),
+    ("time v(a) v(a)\n0 1 1\n1 1 1\n", "no header"),
+    ("time v(a)\n0 1\n1e-12 0.x\n", "not numeric"),
+    ("time v(a)\n0 1\n1e-12\n", "1 fields"),
+    ("time v(a)\n0 1\n1e-12 nan\n", "not finite"),
+    ("time v(a)\n1e-12 1\n0 1\n", "does not increase"),
+])
+def test_garbled_waveform_file_fails(tmp_path, text, message):
+    path = tmp_path / "waves.txt"
+    path.write_text(text)
+    with pytest.raises(StudyError, match=message):
+        port_load.read_waveforms(path)
+
+
+def test_missing_column_fails():
+    waves = as_read(mode_waves(4))
+    del waves["v(trip)"]
+    with pytest.raises(StudyError, match="no column v\\(trip\\)"):
+        port_load.measure(waves, DESIGN, vdd=VDD)
+
+
+def test_stopped_node_fails():
+    waves = as_read(mode_waves(4))
+    waves["v(p_3_5)"] = np.full_like(waves["time"], VDD)
+    with pytest.raises(StudyError, match="P_3_5 has 0 rising crossings"):
+        port_load.measure(waves, DESIGN, vdd=VDD)
+
+
+def test_glitching_node_fails():
+    waves = as_read(mode_waves(4))
+    waves["v(p_1_1)"] = VDD / 2 + VDD / 2 * np.sin(4 * math.pi * waves["time"] / PERIOD)
+    with pytest.raises(StudyError, match="P_1_1 has 2 rising crossings"):
+        port_load.measure(waves, DESIGN, vdd=VDD)
+
+
+def test_stopped_array_fails():
+    waves = as_read(mode_waves(4, periods=1))
+    with pytest.raises(StudyError, match="has 1 rising crossings, a period needs 2"):
+        port_load.measure(waves, DESIGN, vdd=VDD)
+
+
+def test_moving_trip_level_fails():
+    waves = as_read(mode_waves(4))
+    waves["v(trip)"] = waves["v(trip)"] + np.linspace(0, 5e-3, len(waves["time"]))
+    with pytest.raises(StudyError, match="not settled"):
+        port_load.measure(waves, DESIGN, vdd=VDD)
+
+
+# Deck
+
+
+def test_array_wiring_and_enable_stages():
+    lines = port_load.array_lines(DESIGN, {"P_2_3": 2e-15})
+    instances = {line.split()[0]: line.split()[1:] for line in lines if line.startswith("X_")}
+    assert len(instances) == 35
+    assert instances["X_0_0"][:3] == ["P_4_0", "P_0_6", "P_0_0"]
+    assert instances["X_2_3"][:3] == ["P_1_3", "P_2_2", "P_2_3"]
+    enables = sorted(name for name, ports in instances.items() if ports[-1] == "ccro_enable")
+    assert enables == sorted(f"X_{DESIGN.enable_stage(j)}_{j}" for j in range(7))
+    assert "C_P_2_3 P_2_3 VSS 2e-15" in lines
+
+
+def test_seed_puts_rising_crossings_at_the_mode_phases():
+    seeds = port_load.seed_voltages(DESIGN, 4, VDD, skew_ring=3, skew_steps=0.0)
+    assert seeds["P_0_0"] == pytest.approx(VDD / 2)
+    skewed = port_load.seed_voltages(DESIGN, 4, VDD, skew_ring=3, skew_steps=0.1)
+    assert skewed["P_0_3"] != pytest.approx(seeds["P_0_3"])
+    assert skewed["P_0_2"] == pytest.approx(seeds["P_0_2"])
+
+
+def test_merge_keeps_one_copy_of_each_subcircuit():
+    block = ".SUBCKT a\n+ X Y\nm1 X Y 0 0 n\n.ENDS"
+    merged = port_load.merge_subcircuits([block, block + "\n.SUBCKT b\n+ Z\n.ENDS"])
+    assert merged.count(".SUBCKT a") == 1 and merged.count(".SUBCKT b") == 1
+
+
+def test_merge_refuses_two_different_subcircuits():
+    with pytest.raises(StudyError, match="disagree on subcircuit a"):
+        port_load.merge_subcircuits([".SUBCKT a\n.ENDS", ".SUBCKT a\nr1 x y 1\n.ENDS"])
+
+
+def test_library_needs_pdk_root(monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(StudyError, match="PDK_ROOT is not set"):
+        port_load.pdk_library("tt")
+
+
+def test_library_refuses_a_missing_kit(monkeypatch, tmp_path):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
+    with pytest.raises(StudyError, match="is missing"):
+        port_load.pdk_library("tt")
+
+
+# Command line
+
+
+def test_command_reports_missing_waveforms(tmp_path, capsys):
+    code = port_load.main(["--out", str(tmp_path), "--cases", "bare_m4", "--measure-only"])
+    message = capsys.readouterr().err
+    print(message)
+    assert code == 1
+    assert "waveform file" in message and "is missing" in message
+
+
+def test_command_refuses_unknown_case(tmp_path):
+    with pytest.raises(SystemExit):
+        port_load.main(["--out", str(tmp_path), "--cases", "bare_m9", "--measure-only"])
+
+
+# Short ngspice run
+
+
+def test_short_array_run(tmp_path):
+    result = subprocess.run(
+        [sys.executable, "-m", "urban_lattice.benches.port_load", "--out", str(tmp_path),
+         "--cases", "bare_m4", "--periods", "6", "--jobs", "1"],
+        capture_output=True, text=True)
+    print(result.stdout)
+    assert result.returncode == 0, result.stderr
+    fields = result.stdout.strip().splitlines()[-1].split()
+    assert fields[:3] == ["bare_m4", "4", "4"]
+    assert 0.7 < float(fields[6]) < 1.0
+    assert float(fields[7]) > 0

@@ -1,0 +1,509 @@
+# Port-load study with its own simple crossing analysis
+
+import argparse
+import math
+import os
+import shutil
+import subprocess
+import sys
+import time as clock
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from urban_lattice.design import DESIGN
+
+# Crossings closer than this many tq count as one phase
+MERGE_TQ = 0.25
+
+# Seed: one ring this fraction of a mode step off
+SKEW_STEPS = 0.1
+SKEW_RING = 3
+
+# Loaded node and loaded stage
+LOADED_NODE = (2, 3)
+LOADED_STAGE = 2
+
+CELLS = ("ccro_inv_main", "ccro_node", "ccro_enable")
+WAVES = "waves.txt"
+DECK = "array.cir"
+
+
+class StudyError(RuntimeError):
+    """A waveform or run that the study cannot measure."""
+
+
+def node(k, j):
+    return f"P_{k}_{j}"
+
+
+# Waveform file
+
+
+def read_waveforms(path):
+    """Columns of an ngspice wrdata file (wr_singlescale, wr_vecnames), keyed by lower-case name."""
+    path = Path(path)
+    if not path.is_file():
+        raise StudyError(f"waveform file {path} is missing")
+    lines = [line for line in path.read_text(errors="replace").splitlines() if line.strip()]
+    if len(lines) < 3:
+        raise StudyError(f"waveform file {path} holds no data rows")
+
+    names = [name.lower() for name in lines[0].split()]
+    if not names or names[0] != "time" or len(set(names)) != len(names):
+        raise StudyError(f"waveform file {path} has no header of unique names starting with time")
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        if len(fields) != len(names):
+            raise StudyError(f"waveform file {path} line {number}: {len(fields)} fields, "
+                             f"header has {len(names)}")
+        try:
+            rows.append([float(value) for value in fields])
+        except ValueError:
+            raise StudyError(f"waveform file {path} line {number} is not numeric: {line[:60]!r}")
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise StudyError(f"waveform file {path} holds a value that is not finite")
+    if np.any(np.diff(data[:, 0]) <= 0):
+        raise StudyError(f"waveform file {path} has time that does not increase")
+    return {name: data[:, index] for index, name in enumerate(names)}
+
+
+def column(waves, name):
+    key = name.lower()
+    if key not in waves:
+        raise StudyError(f"waveforms have no column {name}")
+    return waves[key]
+
+
+# Crossings
+
+
+def crossing_times(time, values, level, rising):
+    """Times where values cross level in one direction, linear between samples."""
+    below = values < level
+    if rising:
+        index = np.nonzero(below[:-1] & ~below[1:])[0]
+    else:
+        index = np.nonzero(~below[:-1] & below[1:])[0]
+    v0, v1 = values[index], values[index + 1]
+    t0, t1 = time[index], time[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def periods(time, reference, level):
+    """Rising crossings of the reference node that bound each full period."""
+    starts = crossing_times(time, reference, level, rising=True)
+    if len(starts) < 2:
+        raise StudyError(f"reference node has {len(starts)} rising crossings, a period needs 2")
+    return starts
+
+
+def node_edges(time, values, level, start, period, name):
+    """The one rising and one falling crossing of a node in [start, start + period)."""
+    edges = []
+    for rising in (True, False):
+        times = crossing_times(time, values, level, rising)
+        inside = times[(times >= start) & (times < start + period)]
+        if len(inside) != 1:
+            kind = "rising" if rising else "falling"
+            raise StudyError(f"{name} has {len(inside)} {kind} crossings in the period "
+                             f"from {start * 1e12:.1f} ps, expected 1")
+        edges.append(float(inside[0]))
+    return edges
+
+
+# Phase figures
+
+
+def steps(crossings, period):
+    """Gaps between crossings adjacent in time, the last wrapping into the next period."""
+    ordered = np.sort(np.asarray(crossings, dtype=float))
+    if len(ordered) < 2:
+        raise StudyError(f"{len(ordered)} crossings cannot give a step")
+    if ordered[-1] - ordered[0] >= period:
+        raise StudyError("crossings span more than one period")
+    return np.append(np.diff(ordered), ordered[0] + period - ordered[-1])
+
+
+def step_deviation(crossings, period):
+    """Largest |step - tq| / tq, with tq the period over the number of crossings."""
+    gaps = steps(crossings, period)
+    tq = period / len(gaps)
+    return float(np.max(np.abs(gaps - tq)) / tq)
+
+
+def unique_phases(crossings, period, tolerance=MERGE_TQ):
+    """Groups of crossings, where a gap under the tolerance (in tq) merges neighbours."""
+    gaps = steps(crossings, period)
+    tq = period / len(gaps)
+    return int(np.count_nonzero(gaps >= tolerance * tq))
+
+
+def ring_offsets(rising, period, rings):
+    """Offset of each ring from the one before, per column, in units of 2 pi / M."""
+    rising = np.asarray(rising, dtype=float)
+    if rising.ndim != 2 or rising.shape[1] != rings:
+        raise StudyError(f"rising crossings must be stages x {rings} rings, not {rising.shape}")
+    delay = rising - np.roll(rising, 1, axis=1)
+    return np.mod(delay / period * rings, rings)
+
+
+def read_mode(offsets, rings):
+    """Mode i and the largest offset error (in mode steps) from ring offsets."""
+    offsets = np.asarray(offsets, dtype=float)
+    mode = int(round(float(np.median(offsets)))) % rings
+    error = np.mod(offsets - mode + rings / 2, rings) - rings / 2
+    return mode, float(np.max(np.abs(error)))
+
+
+# Array figures
+
+
+@dataclass
+class Figures:
+    period: float
+    tq: float
+    level: float
+    step_dev: float
+    unique: int
+    mode: int
+    offset_error_tq: float
+    middle_error_tq: float
+    power: float
+    rising: np.ndarray = field(repr=False)
+    falling: np.ndarray = field(repr=False)
+    start: float = 0.0
+
+    @property
+    def frequency(self):
+        return 1 / self.period
+
+    def position(self, times):
+        """Crossing times as tq after the window start."""
+        return (np.asarray(times) - self.start) / self.tq
+
+
+def trip_level(waves):
+    trip = column(waves, "v(trip)")
+    if np.ptp(trip) > 1e-3:
+        raise StudyError(f"trip-point gate moved by {np.ptp(trip) * 1e3:.1f} mV, not settled")
+    return float(np.mean(trip))
+
+
+def supply_power(time, current, vdd, start, stop):
+    """Average power drawn from a supply source over [start, stop]."""
+    inside = (time > start) & (time < stop)
+    grid = np.concatenate(([start], time[inside], [stop]))
+    drawn = -np.interp(grid, time, current) * vdd
+    return float(np.sum((drawn[1:] + drawn[:-1]) * np.diff(grid)) / 2 / (stop - start))
+
+
+def window_edges(waves, level, start, period, design):
+    time = column(waves, "time")
+    rising = np.zeros((design.stages, design.rings))
+    falling = np.zeros((design.stages, design.rings))
+    for k in range(design.stages):
+        for j in range(design.rings):
+            name = node(k, j)
+            rising[k, j], falling[k, j] = node_edges(time, column(waves, f"v({name})"), level,
+                                                     start, period, name)
+    return rising, falling
+
+
+def measure(waves, design=DESIGN, vdd=None):
+    """Figures of the last full period of node (0, 0), and the mode error halfway through."""
+    vdd = design.vdd if vdd is None else vdd
+    time = column(waves, "time")
+    level = trip_level(waves)
+    starts = periods(time, column(waves, f"v({node(0, 0)})"), level)
+
+    # Last full period
+    start, stop = starts[-2], starts[-1]
+    period = stop - start
+    rising, falling = window_edges(waves, level, start, period, design)
+    crossings = np.concatenate((rising.ravel(), falling.ravel()))
+    tq = period / len(crossings)
+    mode, error = read_mode(ring_offsets(rising, period, design.rings), design.rings)
+
+    # Middle full period, for the trend of the mode error
+    middle = (len(starts) - 1) // 2
+    middle_period = starts[middle + 1] - starts[middle]
+    middle_rising, _ = window_edges(waves, level, starts[middle], middle_period, design)
+    _, middle_error = read_mode(ring_offsets(middle_rising, middle_period, design.rings),
+                                design.rings)
+
+    steps_per_mode = len(crossings) / design.rings
+    return Figures(period=period, tq=tq, level=level,
+                   step_dev=step_deviation(crossings, period),
+                   unique=unique_phases(crossings, period), mode=mode,
+                   offset_error_tq=error * steps_per_mode,
+                   middle_error_tq=middle_error * steps_per_mode,
+                   power=supply_power(time, column(waves, "i(vdd)"), vdd, start, stop),
+                   rising=rising, falling=falling, start=start)
+
+
+def shift(loaded, bare, k, j):
+    """Move of node (k, j)'s rising and falling crossings, in tq, against the array's median move."""
+    moves = []
+    for edge in ("rising", "falling"):
+        moved = loaded.position(getattr(loaded, edge)) - bare.position(getattr(bare, edge))
+        moves.append(moved)
+    moves = np.array(moves)
+    moves = np.mod(moves + 35, 70) - 35
+    moves -= np.median(moves)
+    return float(moves[0, k, j]), float(moves[1, k, j])
+
+
+# Deck
+
+
+def seed_voltages(design, mode, vdd, skew_ring=SKEW_RING, skew_steps=SKEW_STEPS):
+    """Half-sine initial voltages whose rising crossings sit at the mode's phases.
+
+    Only the phase of each node enters, so the same voltages seed any period."""
+    voltages = {}
+    for k in range(design.stages):
+        for j in range(design.rings):
+            phase = k * (math.pi + math.pi / design.stages) + j * 2 * math.pi * mode / design.rings
+            if j == skew_ring:
+                phase += skew_steps * 2 * math.pi / design.rings
+            voltages[node(k, j)] = vdd / 2 * (1 - math.sin(phase))
+    return voltages
+
+
+def pdk_library(corner):
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise StudyError("PDK_ROOT is not set, so the sky130A models cannot be found")
+    library = Path(root) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
+    if not library.is_file():
+        raise StudyError(f"model library {library} is missing")
+    return f".lib \"{library}\" {corner}"
+
+
+def array_lines(design, loads):
+    """Instances of the stage by ring array, enable cells at their staggered stages."""
+    lines = []
+    for j in range(design.rings):
+        enable = design.enable_stage(j)
+        for k in range(design.stages):
+            cell = "ccro_enable" if k == enable else "ccro_node"
+            ports = (node((k - 1) % design.stages, j), node(k, (j - 1) % design.rings), node(k, j),
+                     "VDD", "ENB", "VDD", "VSS")
+            lines.append(f"X_{k}_{j} {' '.join(ports)} {cell}")
+    for name, farads in loads.items():
+        lines.append(f"C_{name} {name} VSS {farads:.6g}")
+    return lines
+
+
+def merge_subcircuits(texts):
+    """One copy of every .SUBCKT from several netlists; copies of one name must match."""
+    blocks = {}
+    for text in texts:
+        current = None
+        for line in text.splitlines():
+            word = line.split()[0].upper() if line.split() else ""
+            if word == ".SUBCKT":
+                if len(line.split()) < 2:
+                    raise StudyError(f"netlist has a .SUBCKT without a name: {line!r}")
+                current = [line]
+            elif current is not None:
+                current.append(line)
+                if word == ".ENDS":
+                    name = current[0].split()[1]
+                    block = "\n".join(current)
+                    if blocks.setdefault(name, block) != block:
+                        raise StudyError(f"netlists disagree on subcircuit {name}")
+                    current = None
+        if current is not None:
+            raise StudyError("netlist ends inside a .SUBCKT")
+    return "* cells of the port-load study, merged from urban_lattice.netlist\n\n" + \
+        "\n\n".join(blocks.values()) + "\n"
+
+
+def write_deck(folder, design, mode, loads, period_guess, periods_run, max_step,
+               corner="tt", temp=27, vdd=None):
+    """One transient deck of the seeded array, with netlists written beside it."""
+    from urban_lattice.netlist import write_netlist
+
+    vdd = design.vdd if vdd is None else vdd
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    cells = [write_netlist(cell, folder / f"{cell}.spice", design).read_text()
+             for cell in CELLS]
+    (folder / "cells.spice").write_text(merge_subcircuits(cells))
+
+    seeds = seed_voltages(design, mode, vdd)
+    names = [node(k, j) for k in range(design.stages) for j in range(design.rings)]
+    stop = periods_run * period_guess
+    lines = [
+        f"* CCRO {design.stages}x{design.rings} port-load study, mode {mode}",
+        pdk_library(corner),
+        ".include cells.spice",
+        f".temp {temp}",
+        f"VDD VDD 0 {vdd}",
+        "VSS VSS 0 0",
+        "* trip-point gate on its own supply",
+        f"VTRIP VTRIPSUPPLY 0 {vdd}",
+        "X_trip trip trip VTRIPSUPPLY VSS ccro_inv_main",
+        *array_lines(design, loads),
+        ".ic " + " ".join(f"v({name})={seeds[name]:.4f}" for name in names),
+        ".control",
+        "set num_threads=1",
+        "set rndseed=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "option numdgt=7",
+        f"tran {max_step:.4g} {stop:.6g} 0 {max_step:.4g}",
+        f"wrdata {WAVES} " + " ".join(f"v({name})" for name in names) + " v(trip) i(vdd)",
+        "quit",
+        ".endc",
+        ".end",
+    ]
+    (folder / DECK).write_text("\n".join(lines) + "\n")
+    (folder / ".spiceinit").write_text("set num_threads=1\n")
+    return folder / DECK
+
+
+# Runs
+
+
+@dataclass
+class Case:
+    name: str
+    mode: int
+    loads: dict
+
+
+def cases(design, modes, farads=2e-15, small=0.5e-15, large=20e-15):
+    """The unloaded array in each mode, then single-node loads and one loaded column."""
+    loaded = node(*LOADED_NODE)
+    column_nodes = {node(LOADED_STAGE, ring): farads for ring in range(design.rings)}
+    for mode in modes:
+        yield Case(f"bare_m{mode}", mode, {})
+        for value in (small, farads, large):
+            yield Case(f"node_{value * 1e15:g}f_m{mode}", mode, {loaded: value})
+        yield Case(f"column_{farads * 1e15:g}f_m{mode}", mode, column_nodes)
+
+
+def start(case, folder, args, design):
+    run_folder = Path(folder) / case.name
+    if run_folder.exists():
+        shutil.rmtree(run_folder)
+    write_deck(run_folder, design, case.mode, case.loads, args.period, args.periods,
+               args.step, vdd=design.vdd)
+    log = open(run_folder / "ngspice.log", "w")
+    process = subprocess.Popen(["ngspice", "-b", DECK], cwd=run_folder, stdout=log,
+                               stderr=subprocess.STDOUT)
+    return process, log, run_folder
+
+
+def run_all(selected, folder, args, design):
+    """Run every case, at most args.jobs ngspice processes at once."""
+    pending = list(selected)
+    running = []
+    folders = {}
+    while pending or running:
+        while pending and len(running) < args.jobs:
+            case = pending.pop(0)
+            print(f"start {case.name}", flush=True)
+            process, log, run_folder = start(case, folder, args, design)
+            running.append((case, process, log, clock.monotonic()))
+            folders[case.name] = run_folder
+        for entry in list(running):
+            case, process, log, began = entry
+            if process.poll() is None:
+                continue
+            log.close()
+            running.remove(entry)
+            if process.returncode != 0:
+                raise StudyError(f"ngspice failed on {case.name}, see {folders[case.name]}/ngspice.log")
+            print(f"done {case.name} in {clock.monotonic() - began:.0f} s", flush=True)
+        clock.sleep(0.5)
+    return folders
+
+
+def report(selected, folders, design, command):
+    """Result lines for every case, with shifts against the unloaded run of its mode."""
+    sizes = ", ".join(f"{name} {device.w:g}/{device.l:g}" for name, device in design.devices().items())
+    lines = [f"# written by urban_lattice.benches.port_load: {command}",
+             f"# schematic {design.stages}x{design.rings} array, tt, 27 C, {design.vdd} V, stagger "
+             f"{design.stagger}, crossings at the main gate's trip point, ideal load capacitors to VSS",
+             f"# design table: {sizes}",
+             f"# shifts are of {node(*LOADED_NODE)} (node) and the mean of its ring's rising "
+             "crossings (ring) against the unloaded run of the same mode, less the median shift "
+             "of all 70 crossings; nan where the mode changed",
+             "# case mode_seeded mode_read period_ps freq_mhz tq_ps trip_v power_mw step_dev_tq "
+             "unique middle_error_tq last_error_tq node_rise_shift_tq node_fall_shift_tq "
+             "node_rise_shift_ps ring_rise_shift_tq"]
+    figures = {}
+    for case in selected:
+        print(f"measure {case.name}", flush=True)
+        figures[case.name] = measure(read_waveforms(folders[case.name] / WAVES), design)
+    for case in selected:
+        result = figures[case.name]
+        bare = figures.get(f"bare_m{case.mode}")
+        rise = fall = ring = float("nan")
+        if bare is not None and case.loads and bare.mode == result.mode:
+            rise, fall = shift(result, bare, *LOADED_NODE)
+            ring = np.mean([shift(result, bare, stage, LOADED_NODE[1])[0]
+                            for stage in range(design.stages)])
+        lines.append(
+            f"{case.name} {case.mode} {result.mode} {result.period * 1e12:.1f} "
+            f"{result.frequency / 1e6:.1f} {result.tq * 1e12:.2f} {result.level:.4f} "
+            f"{result.power * 1e3:.3f} {result.step_dev:.3f} {result.unique} "
+            f"{result.middle_error_tq:.2f} {result.offset_error_tq:.2f} {rise:+.3f} {fall:+.3f} "
+            f"{rise * result.tq * 1e12:+.2f} {ring:+.3f}")
+        print(lines[-1], flush=True)
+    return lines
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m urban_lattice.benches.port_load",
+                                     description="Port-load study of the schematic CCRO array")
+    parser.add_argument("--out", default="build/port_load", help="run folder")
+    parser.add_argument("--result", help="result text file")
+    parser.add_argument("--modes", type=int, nargs="+", default=[3, 4, 5])
+    parser.add_argument("--cases", nargs="+", help="case names to run (default every case)")
+    parser.add_argument("--period", type=float, default=700e-12, help="period guess in s, which sets the run length")
+    parser.add_argument("--periods", type=int, default=30, help="guessed periods simulated")
+    parser.add_argument("--step", type=float, default=5e-12, help="largest time step in s")
+    parser.add_argument("--measure-only", action="store_true",
+                        help="measure the waveforms already in the run folder")
+    parser.add_argument("--jobs", type=int, default=2, choices=(1, 2))
+    args = parser.parse_args(argv)
+
+    design = DESIGN
+    selected = list(cases(design, args.modes))
+    if args.cases:
+        unknown = set(args.cases) - {case.name for case in selected}
+        if unknown:
+            parser.error(f"unknown cases {', '.join(sorted(unknown))}")
+        selected = [case for case in selected if case.name in args.cases]
+
+    # Run and measure
+    command = "python -m urban_lattice.benches.port_load " + " ".join(
+        argv if argv is not None else sys.argv[1:])
+    try:
+        if args.measure_only:
+            folders = {case.name: Path(args.out) / case.name for case in selected}
+        else:
+            folders = run_all(selected, args.out, args, design)
+        lines = report(selected, folders, design, command.strip())
+    except StudyError as error:
+        print(f"port_load: error: {error}", file=sys.stderr)
+        return 1
+
+    # Write results
+    if args.result:
+        Path(args.result).parent.mkdir(parents=True, exist_ok=True)
+        Path(args.result).write_text("\n".join(lines) + "\n")
+        print(f"wrote {args.result}", flush=True)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

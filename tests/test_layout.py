@@ -119,6 +119,12 @@ def test_unknown_cell_fails():
         main(["ccro_nothing"])
 
 
+def test_unequal_gate_lengths_refused():
+    longer = DESIGN.with_(couple_p=Device("pfet", DESIGN.couple_p.w, DESIGN.couple_p.l + 0.10))
+    with pytest.raises(ValueError, match="couple gate"):
+        layout_cells.draw("ccro_node", longer)
+
+
 def test_off_grid_size_refused():
     with pytest.raises(DesignError, match="grid"):
         DESIGN.with_(main_n=Device("nfet", 1.3003, 0.15))

@@ -169,6 +169,14 @@ class Spot:
     pads: dict = None
 
 
+def columns(cell, n, p, xs):
+    """Place an nFET and a pFET at each gate column; return the gap between them."""
+    for x in xs:
+        cell.nfet(n, x)
+        cell.pfet(p, x)
+    return cell.n_centre(n) + n.w / 2, cell.p_centre(p) - p.w / 2
+
+
 def main_gate(cell, left, second="VDD"):
     """NAND2 main gate; second input tied to VDD or brought to a pad."""
     design = cell.design
@@ -178,14 +186,9 @@ def main_gate(cell, left, second="VDD"):
     rows = cell.rows
 
     # Devices: nB at VSS, nA at the output; pB and pA in parallel
-    cell.nfet(n, x_b)
-    cell.nfet(n, x_a)
-    cell.pfet(p, x_b)
-    cell.pfet(p, x_a)
+    n_top, p_bottom = columns(cell, n, p, (x_b, x_a))
 
     # Gates run from the nFETs to the pFETs
-    n_top = cell.n_centre(n) + n.w / 2
-    p_bottom = cell.p_centre(p) - p.w / 2
     cell.poly(x_b, n.l, n_top, p_bottom)
     cell.poly(x_a, n.l, n_top, p_bottom)
 
@@ -217,20 +220,14 @@ def couple_gate(cell, left, en_via=False):
     """Tri-state coupling gate with the enable devices at the rails."""
     design = cell.design
     n, p = design.couple_n, design.couple_p
-    length = max(n.l, p.l)
-    x_s = left + length / 2 + DIFF_EXT
+    x_s = left + n.l / 2 + DIFF_EXT
     x_e = x_s + gate_pitch(n, n)
     rows = cell.rows
 
     # Devices: signal pair at the output, enable pair at the rails
-    cell.nfet(n, x_s)
-    cell.nfet(n, x_e)
-    cell.pfet(p, x_s)
-    cell.pfet(p, x_e)
+    n_top, p_bottom = columns(cell, n, p, (x_s, x_e))
 
     # Signal gate runs through; enable gates stop at their own pads
-    n_top = cell.n_centre(n) + n.w / 2
-    p_bottom = cell.p_centre(p) - p.w / 2
     cell.poly(x_s, n.l, n_top, p_bottom)
     cell.poly(x_e, n.l, n_top, rows.pad_low)
     cell.poly(x_e, p.l, rows.pad_high, p_bottom)
@@ -248,7 +245,7 @@ def couple_gate(cell, left, en_via=False):
         "EN": cell.gate_pad(x_e, rows.pad_low, via=en_via),
         "ENB": cell.gate_pad(x_e, rows.pad_high),
     }
-    right = x_e + length / 2 + DIFF_EXT
+    right = x_e + n.l / 2 + DIFF_EXT
     return Spot(left, right, out_n, out_p, pads)
 
 
@@ -259,9 +256,8 @@ def enable_buffer(cell, left):
     x_g = left + n.l / 2 + DIFF_EXT
     rows = cell.rows
 
-    cell.nfet(n, x_g)
-    cell.pfet(p, x_g)
-    cell.poly(x_g, n.l, cell.n_centre(n) + n.w / 2, cell.p_centre(p) - p.w / 2)
+    n_top, p_bottom = columns(cell, n, p, (x_g,))
+    cell.poly(x_g, n.l, n_top, p_bottom)
     cell.to_rail(n, x_g, -1, "n")
     cell.to_rail(p, x_g, -1, "p")
 
@@ -294,6 +290,13 @@ def draw(name, design=DESIGN):
     """Return the Magic script of one cell."""
     if name not in CELLS:
         raise ValueError(f"unknown cell '{name}'; known cells are {', '.join(CELLS)}")
+
+    # Each gate column is one poly line, so its nFET and pFET share a length
+    for gate in ("main", "couple", "buffer"):
+        n, p = getattr(design, f"{gate}_n"), getattr(design, f"{gate}_p")
+        if abs(n.l - p.l) > 1e-9:
+            raise ValueError(f"{gate} gate: nFET length {n.l} um and pFET length {p.l} um differ, "
+                             "and the layout draws each gate column as one poly line")
     cell = Cell(name, design)
 
     if name == "ccro_inv_main":

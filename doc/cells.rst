@@ -147,6 +147,73 @@ cell, including those inside its subcircuits.
      - 0.15
      - 1
 
+Layout
+------
+
+Every cell is drawn by ``python -m urban_lattice.layout``, which writes a Magic
+Tcl script per cell under ``build/layout/`` and runs it in batch Magic with the
+kit's magicrc. Each transistor is a subcell drawn by the kit's device generator
+(``sky130::sky130_fd_pr__nfet_01v8_draw`` and the pFET equivalent) at the
+design table's W and L, and the script places the subcells and draws the gate
+contacts, local interconnect, metal and taps around them. Magic writes the GDS
+into ``build/gds/``.
+
+All four cells share one height, so they abut in rows. VSS runs on metal 1
+along the bottom over a p+ substrate tap, and VDD along the top over an n+ tap
+in the n-well. The nFETs sit in the lower half with their bottoms aligned, and
+the pFETs in the upper half with their tops aligned. Two rows of poly contacts
+lie between them: the lower row carries IN, CIN and EN, and the upper row
+carries ENB and the second input of the main gate. Series devices share their
+middle contact column. Each gate's output contacts are joined on metal 1 to one
+vertical OUT strap between the main and the coupling gate. In the enable cell,
+EN reaches the main gate's second input on metal 2, and the buffer output
+drives ENB on metal 1. Every port is a labelled metal 1 shape in the cell
+itself.
+
+The layout needs the nFET and the pFET of one gate to share a channel length,
+because each gate column is one poly line, and it refuses a design table that
+breaks this.
+
+The sizes and the extracted wiring capacitance below come from
+``signoff run signoff/ccro.toml`` (``build/signoff/ccro/report.json``, figures
+``CELL.area_um2`` and ``CELL.wiring_fF``) on the design table above, where every
+cell passed DRC, LVS and extraction.
+
+.. list-table:: Cell sizes
+   :header-rows: 1
+
+   * - Cell
+     - Width (um)
+     - Height (um)
+     - Area (um2)
+     - Wiring capacitance (fF)
+   * - ``ccro_inv_main``
+     - 1.97
+     - 6.37
+     - 12.87
+     - 3.26
+   * - ``ccro_inv_couple``
+     - 2.57
+     - 6.37
+     - 16.79
+     - 3.93
+   * - ``ccro_node``
+     - 3.94
+     - 6.37
+     - 25.75
+     - 6.23
+   * - ``ccro_enable``
+     - 5.44
+     - 6.37
+     - 35.55
+     - 8.97
+
+The widths and the rail-to-rail height are printed by the layout command. The
+area is the layout's bounding box, which also holds the n-well beyond the VDD
+rail, so it is slightly more than width times height. Note that the cell
+is taller than the 5.5 um that the plan's area estimate allows for, because the
+pFETs are drawn as single fingers (2.31 um for the coupling pFET).
+
 Strength ratio
 --------------
 

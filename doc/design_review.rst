@@ -240,9 +240,16 @@ measured the second one on the schematic array.
        2 fF on every node of one stage gives 0.44, 0.58 and 0.92 tq.
      - high
      - Every bench loads each port with the sampling bank's input and routing
-       load, and the datasheet states the load difference that the ports
-       allow.
+       load, the array routes every port with the same load, and the datasheet
+       states the load difference that the ports allow. A small output buffer
+       in every node cell was simulated and not taken. It keeps the ring within
+       0.37 tq, but its own delay moves by 2.7 to 8 ps/fF, so no candidate
+       holds the outputs within 0.5 tq at a 2 fF difference, and it adds 0.6
+       to 2.3 mW. The difference the ports tolerate is about 0.17 fF bare and
+       0.9 fF behind the best buffer (interpolated), so matched port loads are
+       the fix.
      - Measured by the port-load study (Port-load study, sections One loaded
-       node and One loaded column). The port loads in the benches and the
+       node, One loaded column and Buffered ports). Still open: the matched
+       port routing (array tiler), the port loads in the benches and the
        allowed load in the datasheet are not built yet (modes bench,
        datasheet). The item is listed in ``signoff/pending``.

@@ -294,3 +294,233 @@ def test_short_array_run(tmp_path):
     assert fields[:3] == ["bare_m4", "4", "4"]
     assert 0.7 < float(fields[6]) < 1.0
     assert float(fields[7]) > 0
+
+
+# Buffered ports
+
+
+def buffered_waves(mode, buffer, rise_delay=30e-12, fall_delay=20e-12, late=None, **options):
+    """Sine array with each output one buffer delay after its node, inverted for an odd chain."""
+    columns = mode_waves(mode, **options)
+    time = columns["time"]
+    inverted = port_load.inverts(buffer)
+    late = late or {}
+    for k in range(DESIGN.stages):
+        for j in range(DESIGN.rings):
+            source = columns[f"v({port_load.node(k, j)})"]
+            # Delay the node's rising half by one delay and its falling half by the other
+            rising = np.gradient(source) > 0
+            delay = np.where(rising, rise_delay, fall_delay) + late.get(port_load.output(k, j), 0.0) * TQ
+            wave = np.interp(time - delay, time, source)
+            columns[f"v({port_load.output(k, j)})"] = VDD - wave if inverted else wave
+    columns["v(qtrip)"] = np.full_like(time, VDD / 2)
+    return as_read(columns)
+
+
+def test_inverted_output_pairs_with_the_opposite_node_edge():
+    rising, falling = np.array([100e-12]), np.array([450e-12])
+    out_rising, out_falling = np.array([470e-12]), np.array([130e-12])
+    after_rise, after_fall = port_load.follow_delays(rising, falling, out_rising, out_falling,
+                                                     PERIOD, inverted=True)
+    print(f"inverted: {after_rise[0] * 1e12:.1f} ps after the rise, {after_fall[0] * 1e12:.1f} ps after the fall")
+    assert after_rise[0] == pytest.approx(30e-12)
+    assert after_fall[0] == pytest.approx(20e-12)
+
+
+def test_in_phase_output_pairs_with_the_same_node_edge():
+    after_rise, after_fall = port_load.follow_delays(
+        np.array([100e-12]), np.array([450e-12]), np.array([125e-12]), np.array([490e-12]),
+        PERIOD, inverted=False)
+    assert (after_rise[0], after_fall[0]) == (pytest.approx(25e-12), pytest.approx(40e-12))
+
+
+def test_output_delay_across_the_window_wrap():
+    after_rise, _ = port_load.follow_delays(
+        np.array([690e-12]), np.array([340e-12]), np.array([360e-12]), np.array([15e-12]),
+        PERIOD, inverted=True)
+    assert after_rise[0] == pytest.approx(25e-12)
+
+
+def test_wrong_inversion_sense_fails():
+    with pytest.raises(StudyError, match="inversion sense is wrong"):
+        port_load.follow_delays(np.array([100e-12]), np.array([450e-12]),
+                                np.array([470e-12]), np.array([130e-12]), PERIOD, inverted=False)
+
+
+@pytest.mark.parametrize("buffer", ["inv1", "chain"])
+def test_measure_buffered_sine_array(buffer):
+    waves = buffered_waves(4, buffer, rise_delay=30e-12, fall_delay=25e-12)
+    ring = port_load.measure(waves, DESIGN, vdd=VDD)
+    ports = port_load.measure_ports(waves, ring, DESIGN, buffer)
+    print(f"{buffer}: delays {np.mean(ports.after_rise) * 1e12:.2f} / "
+          f"{np.mean(ports.after_fall) * 1e12:.2f} ps, step deviation {ports.step_dev:.3f} tq")
+    assert np.mean(ports.after_rise) == pytest.approx(30e-12, abs=0.2e-12)
+    assert np.mean(ports.after_fall) == pytest.approx(25e-12, abs=0.2e-12)
+    # Rising and falling crossings alternate, so a 5 ps gap between the delays is 0.5 tq
+    assert ports.step_dev == pytest.approx(0.5, abs=0.02)
+    assert ports.unique == 70
+
+
+def test_measure_ports_of_a_bare_array_are_the_nodes():
+    ring = port_load.measure(as_read(mode_waves(4)), DESIGN, vdd=VDD)
+    ports = port_load.measure_ports({}, ring, DESIGN, None)
+    assert ports.step_dev == ring.step_dev and np.all(ports.rising == ring.rising)
+    assert np.all(ports.after_rise == 0)
+
+
+def test_measure_ports_needs_the_output_trip_level():
+    waves = buffered_waves(4, "inv2")
+    del waves["v(qtrip)"]
+    ring = port_load.measure(waves, DESIGN, vdd=VDD)
+    with pytest.raises(StudyError, match="no column v\\(qtrip\\)"):
+        port_load.measure_ports(waves, ring, DESIGN, "inv2")
+
+
+def test_late_output_gives_its_shift_and_sensitivity():
+    nominal = buffered_waves(3, "inv1", rise_delay=25e-12, fall_delay=25e-12)
+    loaded = buffered_waves(3, "inv1", rise_delay=25e-12, fall_delay=25e-12, late={"Q_2_3": 0.3})
+    figures = []
+    for waves in (nominal, loaded):
+        ring = port_load.measure(waves, DESIGN, vdd=VDD)
+        figures.append((ring, port_load.measure_ports(waves, ring, DESIGN, "inv1")))
+    found = port_load.compare(*figures[1], *figures[0], 2e-15)
+    print(f"output 0.3 tq late: shift {found['port_rise']:+.3f} / {found['port_fall']:+.3f} tq, "
+          f"{found['sens_tq']:+.3f} tq/fF, tolerated {found['tolerated_port'] * 1e15:.2f} fF")
+    assert found["port_rise"] == pytest.approx(0.3, abs=0.02)
+    assert found["port_fall"] == pytest.approx(0.3, abs=0.02)
+    assert found["sens_tq"] == pytest.approx(0.15, abs=0.01)
+    assert found["sens_ps"] == pytest.approx(0.15 * TQ * 1e12, rel=0.07)
+    assert found["node_shift"] == pytest.approx(0, abs=1e-3)
+    # Nominal outputs are evenly spaced, so the step reaches 0.5 tq at 0.5 / 0.15 fF
+    assert found["tolerated_port"] == pytest.approx(0.5 / 0.15 * 1e-15, rel=0.07)
+    assert found["tolerated_node"] == pytest.approx(20e-15)
+
+
+# Buffer candidates
+
+
+@pytest.mark.parametrize("name", ["inv3", "INV1", "inv 1", "", None])
+def test_garbled_buffer_name_fails(name):
+    with pytest.raises(StudyError, match="unknown buffer"):
+        port_load.buffer_stages(name)
+
+
+def test_command_refuses_garbled_buffer(tmp_path, capsys):
+    with pytest.raises(SystemExit):
+        port_load.main(["--study", "buffer", "--buffers", "inv1", "chian", "--out", str(tmp_path),
+                        "--measure-only"])
+    message = capsys.readouterr().err
+    print(message)
+    assert "unknown buffer 'chian'" in message
+
+
+@pytest.mark.parametrize("name, stages, last, inverted", [
+    ("inv1", 1, "port_inv_0", True), ("inv2", 1, "port_inv_0", True),
+    ("chain", 2, "port_inv_1", False)])
+def test_buffer_subcircuits(name, stages, last, inverted):
+    lines, found = port_load.buffer_subcircuits(name)
+    text = "\n".join(lines)
+    assert found == last and port_load.inverts(name) == inverted
+    assert text.count(".SUBCKT port_inv_") == stages
+    assert text.count("sky130_fd_pr__nfet_01v8") == stages == text.count("sky130_fd_pr__pfet_01v8")
+    assert "l=0.15" in text and ".SUBCKT port_buffer A Y VDD VSS" in text
+    for n_width, p_width in port_load.BUFFERS[name]:
+        assert f"nfet_01v8 w={n_width:g} " in text and f"pfet_01v8 w={p_width:g} " in text
+
+
+def test_buffered_deck_probes_every_output(tmp_path, monkeypatch):
+    library = tmp_path / "kit" / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
+    library.parent.mkdir(parents=True)
+    library.write_text("* stand-in library\n")
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "kit"))
+    deck = port_load.write_deck(tmp_path / "run", DESIGN, 4, {"Q_2_3": 7e-15}, PERIOD, 2, 5e-12,
+                                buffer="chain").read_text()
+    assert deck.count(" port_buffer\n") == 35
+    assert "XQ_2_3 P_2_3 Q_2_3 VDD VSS port_buffer" in deck
+    assert "X_qtrip qtrip qtrip VQTRIPSUPPLY VSS port_inv_1" in deck
+    assert " v(Q_4_6) v(qtrip) v(trip) i(vdd)" in deck
+
+
+def test_buffer_cases_pair_each_mismatch_with_its_nominal():
+    found = {case.name: case for case in port_load.buffer_cases(DESIGN, [3], ["inv2"])}
+    assert sorted(found) == ["inv2_2f_m3", "inv2_m3", "wired_5f_m3"]
+    mismatch = found["inv2_2f_m3"]
+    assert mismatch.against == "inv2_m3" and mismatch.buffer == "inv2"
+    assert mismatch.loads["Q_2_3"] == pytest.approx(7e-15)
+    assert mismatch.loads["Q_2_2"] == pytest.approx(5e-15) and len(mismatch.loads) == 35
+    assert found["wired_5f_m3"].buffer is None and len(found["wired_5f_m3"].loads) == 35
+
+
+# Largest and least
+
+
+@pytest.mark.parametrize("values, expected", [
+    ((0.2, -0.5), -0.5), ((-0.5, 0.2), -0.5), ((0.3, 0.1), 0.3), ((0.1, 0.3), 0.3)])
+def test_largest_keeps_the_sign(values, expected):
+    assert port_load.largest(values) == expected
+
+
+@pytest.mark.parametrize("values", [(), (0.1, float("nan"))])
+def test_largest_of_nothing_fails(values):
+    with pytest.raises(StudyError, match="cannot take the largest"):
+        port_load.largest(values)
+
+
+def one_moved(index, move):
+    positions = np.arange(70, dtype=float) + 0.5
+    moves = np.zeros(70)
+    moves[index] = move
+    return positions, moves
+
+
+def test_tolerated_load_of_one_moved_crossing():
+    load = port_load.tolerated_load([one_moved(10, 0.4)], 2e-15)
+    print(f"0.4 tq at 2 fF: tolerated {load * 1e15:.3f} fF")
+    assert load == pytest.approx(2.5e-15, rel=1e-3)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_tolerated_load_takes_the_least_set(order):
+    sets = [one_moved(10, 0.4), one_moved(20, 0.8)][::order]
+    assert port_load.tolerated_load(sets, 2e-15) == pytest.approx(1.25e-15, rel=1e-3)
+
+
+@pytest.mark.parametrize("move, expected", [(0.51, 0.0), (0.49, 0.04e-15)])
+def test_tolerated_load_either_side_of_the_limit(move, expected):
+    # Nominal step already past, or 0.01 tq inside, the limit; 0.25 tq more per fF
+    positions, moves = one_moved(10, 0.5)
+    positions[10] += move
+    load = port_load.tolerated_load([(positions, moves)], 2e-15)
+    assert load == pytest.approx(expected, abs=1e-18)
+
+
+def test_tolerated_load_stops_at_the_top():
+    assert port_load.tolerated_load([one_moved(10, 0.01)], 2e-15) == pytest.approx(20e-15)
+    assert port_load.tolerance_basis(20e-15, 2e-15) == "beyond"
+    assert port_load.tolerance_basis(1e-15, 2e-15) == "interpolated"
+    assert port_load.tolerance_basis(3e-15, 2e-15) == "extrapolated"
+
+
+@pytest.mark.parametrize("sets, applied, message", [
+    ([one_moved(1, 0.1)], 0.0, "must be positive"),
+    ([], 2e-15, "no crossing set"),
+    ([(np.zeros(70), np.zeros(69))], 2e-15, "70 positions and 69 moves"),
+    ([(np.full(70, np.nan), np.zeros(70))], 2e-15, "not finite"),
+])
+def test_tolerated_load_refuses_garbled_input(sets, applied, message):
+    with pytest.raises(StudyError, match=message):
+        port_load.tolerated_load(sets, applied)
+
+
+def test_short_buffered_run(tmp_path):
+    result = subprocess.run(
+        [sys.executable, "-m", "urban_lattice.benches.port_load", "--study", "buffer",
+         "--out", str(tmp_path), "--cases", "inv1_m4", "--periods", "5", "--jobs", "1",
+         "--no-reuse"],
+        capture_output=True, text=True)
+    print(result.stdout)
+    assert result.returncode == 0, result.stderr
+    fields = result.stdout.strip().splitlines()[-1].split()
+    assert fields[:4] == ["inv1_m4", "inv1", "4", "4"]
+    assert 0.7 < float(fields[8]) < 1.0
+    assert float(fields[16]) > 0 and float(fields[17]) > 0

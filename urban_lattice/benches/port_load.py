@@ -29,6 +29,21 @@ CELLS = ("ccro_inv_main", "ccro_node", "ccro_enable")
 WAVES = "waves.txt"
 DECK = "array.cir"
 
+# Output buffer candidates: (nFET, pFET) width in um of each inverter, input first
+BUFFERS = {
+    "inv1": ((0.42, 0.84),),
+    "inv2": ((0.84, 1.68),),
+    "chain": ((0.42, 0.84), (1.26, 2.52)),
+}
+BUFFER_LENGTH = 0.15
+
+# Sampler load on every buffered output, and the extra load on one of them
+OUTPUT_LOAD = 5e-15
+MISMATCH = 2e-15
+
+# Step deviation limit in tq
+STEP_LIMIT = 0.5
+
 
 class StudyError(RuntimeError):
     """A waveform or run that the study cannot measure."""
@@ -36,6 +51,21 @@ class StudyError(RuntimeError):
 
 def node(k, j):
     return f"P_{k}_{j}"
+
+
+def output(k, j):
+    return f"Q_{k}_{j}"
+
+
+def buffer_stages(name):
+    """Inverter widths of a buffer candidate, input stage first."""
+    if name not in BUFFERS:
+        raise StudyError(f"unknown buffer {name!r}, expected one of {', '.join(BUFFERS)}")
+    return BUFFERS[name]
+
+
+def inverts(name):
+    return len(buffer_stages(name)) % 2 == 1
 
 
 # Waveform file
@@ -186,10 +216,10 @@ class Figures:
         return (np.asarray(times) - self.start) / self.tq
 
 
-def trip_level(waves):
-    trip = column(waves, "v(trip)")
+def trip_level(waves, name="v(trip)"):
+    trip = column(waves, name)
     if np.ptp(trip) > 1e-3:
-        raise StudyError(f"trip-point gate moved by {np.ptp(trip) * 1e3:.1f} mV, not settled")
+        raise StudyError(f"trip-point gate {name} moved by {np.ptp(trip) * 1e3:.1f} mV, not settled")
     return float(np.mean(trip))
 
 
@@ -201,13 +231,13 @@ def supply_power(time, current, vdd, start, stop):
     return float(np.sum((drawn[1:] + drawn[:-1]) * np.diff(grid)) / 2 / (stop - start))
 
 
-def window_edges(waves, level, start, period, design):
+def window_edges(waves, level, start, period, design, net=node):
     time = column(waves, "time")
     rising = np.zeros((design.stages, design.rings))
     falling = np.zeros((design.stages, design.rings))
     for k in range(design.stages):
         for j in range(design.rings):
-            name = node(k, j)
+            name = net(k, j)
             rising[k, j], falling[k, j] = node_edges(time, column(waves, f"v({name})"), level,
                                                      start, period, name)
     return rising, falling
@@ -245,8 +275,8 @@ def measure(waves, design=DESIGN, vdd=None):
                    rising=rising, falling=falling, start=start)
 
 
-def shift(loaded, bare, k, j):
-    """Move of node (k, j)'s rising and falling crossings, in tq, against the array's median move."""
+def crossing_moves(loaded, bare):
+    """Move of every rising and falling crossing, in tq, against the median move of all of them."""
     moves = []
     for edge in ("rising", "falling"):
         moved = loaded.position(getattr(loaded, edge)) - bare.position(getattr(bare, edge))
@@ -254,7 +284,122 @@ def shift(loaded, bare, k, j):
     moves = np.array(moves)
     moves = np.mod(moves + 35, 70) - 35
     moves -= np.median(moves)
+    return moves
+
+
+def shift(loaded, bare, k, j):
+    """Move of node (k, j)'s rising and falling crossings, in tq, against the array's median move."""
+    moves = crossing_moves(loaded, bare)
     return float(moves[0, k, j]), float(moves[1, k, j])
+
+
+# Buffered outputs
+
+
+@dataclass
+class PortFigures:
+    level: float
+    step_dev: float
+    unique: int
+    after_rise: np.ndarray = field(repr=False)
+    after_fall: np.ndarray = field(repr=False)
+    rising: np.ndarray = field(repr=False)
+    falling: np.ndarray = field(repr=False)
+    start: float = 0.0
+    tq: float = 1.0
+
+    def position(self, times):
+        """Crossing times as tq after the window start."""
+        return (np.asarray(times) - self.start) / self.tq
+
+
+def follow_delays(node_rising, node_falling, out_rising, out_falling, period, inverted):
+    """Delay from each node edge to the output edge it causes.
+
+    An inverting buffer answers a rising node with a falling output, so its falling
+    crossings pair with the node's rising ones and its rising with the falling."""
+    after_rise = out_falling if inverted else out_rising
+    after_fall = out_rising if inverted else out_falling
+    delays = []
+    for out, cause in ((after_rise, node_rising), (after_fall, node_falling)):
+        delay = np.mod(np.asarray(out, dtype=float) - np.asarray(cause, dtype=float), period)
+        if np.any(delay >= period / 2):
+            raise StudyError(f"an output edge comes {np.max(delay) * 1e12:.1f} ps after its node "
+                             f"edge, over half the {period * 1e12:.1f} ps period, so the buffer's "
+                             "inversion sense is wrong or it does not follow")
+        delays.append(delay)
+    return delays[0], delays[1]
+
+
+def measure_ports(waves, ring, design=DESIGN, buffer=None):
+    """Crossings of the ports in the ring's window: the nodes, or the buffered outputs."""
+    if buffer is None:
+        zeros = np.zeros_like(ring.rising)
+        return PortFigures(level=ring.level, step_dev=ring.step_dev, unique=ring.unique,
+                           after_rise=zeros, after_fall=zeros, rising=ring.rising,
+                           falling=ring.falling, start=ring.start, tq=ring.tq)
+
+    level = trip_level(waves, "v(qtrip)")
+    rising, falling = window_edges(waves, level, ring.start, ring.period, design, net=output)
+    crossings = np.concatenate((rising.ravel(), falling.ravel()))
+    after_rise, after_fall = follow_delays(ring.rising, ring.falling, rising, falling,
+                                           ring.period, inverts(buffer))
+    return PortFigures(level=level, step_dev=step_deviation(crossings, ring.period),
+                       unique=unique_phases(crossings, ring.period), after_rise=after_rise,
+                       after_fall=after_fall, rising=rising, falling=falling, start=ring.start,
+                       tq=ring.tq)
+
+
+def largest(values):
+    """The value of largest magnitude, sign kept."""
+    values = [float(value) for value in values]
+    if not values or not all(math.isfinite(value) for value in values):
+        raise StudyError(f"cannot take the largest of {values}")
+    return max(values, key=abs)
+
+
+def tolerated_load(sets, applied, limit=STEP_LIMIT, top=20e-15, resolution=1e-18):
+    """Least extra load at which any crossing set's step deviation passes the limit.
+
+    Each set is (nominal positions, moves at the applied load), both in tq. Every
+    crossing is moved in proportion to the load, so the answer is interpolated up to
+    the applied load and extrapolated past it. Returns top when no set passes."""
+    if not applied > 0:
+        raise StudyError(f"applied load {applied!r} must be positive")
+    if not sets:
+        raise StudyError("no crossing set to judge")
+    checked = []
+    for nominal, moves in sets:
+        nominal = np.ravel(np.asarray(nominal, dtype=float))
+        moves = np.ravel(np.asarray(moves, dtype=float))
+        if nominal.shape != moves.shape or len(nominal) < 2:
+            raise StudyError(f"crossing set of {len(nominal)} positions and {len(moves)} moves")
+        if not np.all(np.isfinite(nominal)) or not np.all(np.isfinite(moves)):
+            raise StudyError("crossing set holds a value that is not finite")
+        checked.append((nominal, moves))
+
+    def deviation(load):
+        worst = 0.0
+        for nominal, moves in checked:
+            count = len(nominal)
+            moved = np.mod(nominal + moves * load / applied, count)
+            worst = max(worst, step_deviation(moved, count))
+        return worst
+
+    # Scan, then refine the first load past the limit
+    if deviation(0.0) > limit:
+        return 0.0
+    grid = np.linspace(0.0, top, 401)
+    for low, high in zip(grid[:-1], grid[1:]):
+        if deviation(high) > limit:
+            while high - low > resolution:
+                middle = (low + high) / 2
+                if deviation(middle) > limit:
+                    high = middle
+                else:
+                    low = middle
+            return float(high)
+    return float(top)
 
 
 # Deck
@@ -324,8 +469,49 @@ def merge_subcircuits(texts):
         "\n\n".join(blocks.values()) + "\n"
 
 
+def fet_line(name, drain, gate, source, bulk, model, width):
+    """One kit FET, w and l in um, with the diffusion geometry of the project's netlists."""
+    return (f"{name} {drain} {gate} {source} {bulk} sky130_fd_pr__{model} "
+            f"w={width:g} l={BUFFER_LENGTH:g} nf=1 ad={width * 0.29:.6g} as={width * 0.29:.6g} "
+            f"pd={2 * (width + 0.29):.6g} ps={2 * (width + 0.29):.6g} "
+            f"nrd={0.29 / width:.6g} nrs={0.29 / width:.6g} mult=1 m=1")
+
+
+def buffer_subcircuits(name):
+    """Plain SPICE of a buffer candidate (port_buffer A Y VDD VSS) and its stages.
+
+    Returns the text and the name of the last stage, whose trip point is the output's
+    crossing level."""
+    stages = buffer_stages(name)
+    lines = [f"* output buffer {name}: " + ", then ".join(
+        f"nFET {n:g} / pFET {p:g}" for n, p in stages) + f", L {BUFFER_LENGTH:g} um"]
+    for index, (n_width, p_width) in enumerate(stages):
+        lines += [f".SUBCKT port_inv_{index} A Y VDD VSS",
+                  fet_line("xmn", "Y", "A", "VSS", "VSS", "nfet_01v8", n_width),
+                  fet_line("xmp", "Y", "A", "VDD", "VDD", "pfet_01v8", p_width),
+                  ".ENDS"]
+    nets = ["A"] + [f"S{index}" for index in range(1, len(stages))] + ["Y"]
+    lines.append(".SUBCKT port_buffer A Y VDD VSS")
+    for index in range(len(stages)):
+        lines.append(f"X{index} {nets[index]} {nets[index + 1]} VDD VSS port_inv_{index}")
+    lines.append(".ENDS")
+    return lines, f"port_inv_{len(stages) - 1}"
+
+
+def buffer_lines(design, name, vdd):
+    """Buffers from every node to its output, with the last stage's trip-point gate."""
+    lines, last = buffer_subcircuits(name)
+    lines += ["* output trip-point gate on its own supply",
+              f"VQTRIP VQTRIPSUPPLY 0 {vdd}",
+              f"X_qtrip qtrip qtrip VQTRIPSUPPLY VSS {last}"]
+    for k in range(design.stages):
+        for j in range(design.rings):
+            lines.append(f"XQ_{k}_{j} {node(k, j)} {output(k, j)} VDD VSS port_buffer")
+    return lines
+
+
 def write_deck(folder, design, mode, loads, period_guess, periods_run, max_step,
-               corner="tt", temp=27, vdd=None):
+               corner="tt", temp=27, vdd=None, buffer=None):
     """One transient deck of the seeded array, with netlists written beside it."""
     from urban_lattice.netlist import write_netlist
 
@@ -339,6 +525,11 @@ def write_deck(folder, design, mode, loads, period_guess, periods_run, max_step,
     seeds = seed_voltages(design, mode, vdd)
     names = [node(k, j) for k in range(design.stages) for j in range(design.rings)]
     stop = periods_run * period_guess
+    extra, probes = [], ""
+    if buffer is not None:
+        extra = buffer_lines(design, buffer, vdd)
+        probes = " " + " ".join(f"v({output(k, j)})" for k in range(design.stages)
+                                for j in range(design.rings)) + " v(qtrip)"
     lines = [
         f"* CCRO {design.stages}x{design.rings} port-load study, mode {mode}",
         pdk_library(corner),
@@ -350,6 +541,7 @@ def write_deck(folder, design, mode, loads, period_guess, periods_run, max_step,
         f"VTRIP VTRIPSUPPLY 0 {vdd}",
         "X_trip trip trip VTRIPSUPPLY VSS ccro_inv_main",
         *array_lines(design, loads),
+        *extra,
         ".ic " + " ".join(f"v({name})={seeds[name]:.4f}" for name in names),
         ".control",
         "set num_threads=1",
@@ -358,7 +550,7 @@ def write_deck(folder, design, mode, loads, period_guess, periods_run, max_step,
         "set wr_vecnames",
         "option numdgt=7",
         f"tran {max_step:.4g} {stop:.6g} 0 {max_step:.4g}",
-        f"wrdata {WAVES} " + " ".join(f"v({name})" for name in names) + " v(trip) i(vdd)",
+        f"wrdata {WAVES} " + " ".join(f"v({name})" for name in names) + probes + " v(trip) i(vdd)",
         "quit",
         ".endc",
         ".end",
@@ -376,6 +568,9 @@ class Case:
     name: str
     mode: int
     loads: dict
+    buffer: str = None
+    against: str = None
+    mismatch: float = 0.0
 
 
 def cases(design, modes, farads=2e-15, small=0.5e-15, large=20e-15):
@@ -389,12 +584,36 @@ def cases(design, modes, farads=2e-15, small=0.5e-15, large=20e-15):
         yield Case(f"column_{farads * 1e15:g}f_m{mode}", mode, column_nodes)
 
 
+def buffer_cases(design, modes, buffers, load=OUTPUT_LOAD, mismatch=MISMATCH):
+    """Per mode, the nodes wired to the nominal load, then each buffer nominal and mismatched."""
+    loaded = output(*LOADED_NODE)
+    for buffer in buffers:
+        buffer_stages(buffer)
+    for mode in modes:
+        wired = {node(k, j): load for k in range(design.stages) for j in range(design.rings)}
+        yield Case(f"wired_{load * 1e15:g}f_m{mode}", mode, wired)
+        for buffer in buffers:
+            nominal = {output(k, j): load for k in range(design.stages) for j in range(design.rings)}
+            yield Case(f"{buffer}_m{mode}", mode, nominal, buffer)
+            yield Case(f"{buffer}_{mismatch * 1e15:g}f_m{mode}", mode,
+                       {**nominal, loaded: load + mismatch}, buffer,
+                       against=f"{buffer}_m{mode}", mismatch=mismatch)
+
+
+def reused_cases(modes, mismatch=MISMATCH):
+    """Unbuffered runs of the load study, measured again from its run folder."""
+    for mode in modes:
+        yield Case(f"bare_m{mode}", mode, {})
+        yield Case(f"node_{mismatch * 1e15:g}f_m{mode}", mode, {node(*LOADED_NODE): mismatch},
+                   against=f"bare_m{mode}", mismatch=mismatch)
+
+
 def start(case, folder, args, design):
     run_folder = Path(folder) / case.name
     if run_folder.exists():
         shutil.rmtree(run_folder)
     write_deck(run_folder, design, case.mode, case.loads, args.period, args.periods,
-               args.step, vdd=design.vdd)
+               args.step, vdd=design.vdd, buffer=case.buffer)
     log = open(run_folder / "ngspice.log", "w")
     process = subprocess.Popen(["ngspice", "-b", DECK], cwd=run_folder, stdout=log,
                                stderr=subprocess.STDOUT)
@@ -461,6 +680,95 @@ def report(selected, folders, design, command):
     return lines
 
 
+BUFFER_COLUMNS = (
+    "case buffer mode_seeded mode_read period_ps freq_mhz tq_ps node_trip_v port_trip_v power_mw "
+    "node_step_dev_tq node_unique port_step_dev_tq port_unique middle_error_tq last_error_tq "
+    "delay_after_rise_ps delay_after_fall_ps node_shift_tq port_rise_shift_tq port_fall_shift_tq "
+    "port_shift_ps port_sens_ps_per_ff port_sens_tq_per_ff tolerated_node_ff tolerated_port_ff "
+    "tolerated_basis")
+
+
+def tolerance_basis(load, applied, top=20e-15):
+    if load >= top:
+        return "beyond"
+    return "interpolated" if load <= applied else "extrapolated"
+
+
+def compare(result, ports, nominal, nominal_ports, mismatch):
+    """Shifts, sensitivity and tolerated mismatch of a mismatched run against its nominal run."""
+    k, j = LOADED_NODE
+    node_moves = crossing_moves(result, nominal)
+    port_moves = crossing_moves(ports, nominal_ports)
+    node_positions = nominal.position(np.concatenate((nominal.rising.ravel(),
+                                                      nominal.falling.ravel())))
+    port_positions = nominal_ports.position(np.concatenate((nominal_ports.rising.ravel(),
+                                                            nominal_ports.falling.ravel())))
+    port_shift = largest(port_moves[:, k, j])
+    return {
+        "node_shift": largest(node_moves[:, k, j]),
+        "port_rise": float(port_moves[0, k, j]),
+        "port_fall": float(port_moves[1, k, j]),
+        "port_shift_ps": port_shift * result.tq * 1e12,
+        "sens_ps": port_shift * result.tq * 1e12 / (mismatch * 1e15),
+        "sens_tq": port_shift / (mismatch * 1e15),
+        "tolerated_node": tolerated_load([(node_positions, node_moves)], mismatch),
+        "tolerated_port": tolerated_load([(port_positions, port_moves)], mismatch),
+    }
+
+
+def buffer_report(selected, folders, design, command):
+    """Result lines of the buffered study, with each mismatch against its nominal run."""
+    lines = [f"# written by urban_lattice.benches.port_load: {command}",
+             f"# schematic {design.stages}x{design.rings} array, tt, 27 C, {design.vdd} V, stagger "
+             f"{design.stagger}, ideal load capacitors to VSS; node crossings at the main gate's "
+             "trip point, port crossings at the trip point of the buffer's last stage",
+             "# design table: " + ", ".join(f"{name} {device.w:g}/{device.l:g}"
+                                            for name, device in design.devices().items()),
+             "# buffers (nFET/pFET um, L 0.15): " + "; ".join(
+                 f"{name} " + " then ".join(f"{n:g}/{p:g}" for n, p in stages)
+                 for name, stages in BUFFERS.items()),
+             f"# port = Q_k_j for a buffered case, P_k_j for bare and wired; nominal load "
+             f"{OUTPUT_LOAD * 1e15:g} fF on every port of a buffered or wired case, "
+             f"{MISMATCH * 1e15:g} fF more on {output(*LOADED_NODE)} (buffered) or "
+             f"{node(*LOADED_NODE)} (bare); bare_* and node_* are the load study's runs",
+             "# delays are the mean over the 35 ports from a node edge to the port edge it causes "
+             "(the opposite edge for an inverting buffer); shifts are of the loaded port against "
+             "the nominal run of the same mode, less the median shift of all 70 crossings; "
+             "tolerated loads move every crossing in proportion to the load; nan where no "
+             "nominal run or the mode changed",
+             "# " + BUFFER_COLUMNS]
+    figures = {}
+    for case in selected:
+        print(f"measure {case.name}", flush=True)
+        waves = read_waveforms(folders[case.name] / WAVES)
+        ring = measure(waves, design)
+        figures[case.name] = (ring, measure_ports(waves, ring, design, case.buffer))
+
+    for case in selected:
+        result, ports = figures[case.name]
+        nan = float("nan")
+        found = {"node_shift": nan, "port_rise": nan, "port_fall": nan, "port_shift_ps": nan,
+                 "sens_ps": nan, "sens_tq": nan, "tolerated_node": nan, "tolerated_port": nan}
+        basis = "-"
+        if case.against in figures and figures[case.against][0].mode == result.mode:
+            nominal, nominal_ports = figures[case.against]
+            found = compare(result, ports, nominal, nominal_ports, case.mismatch)
+            basis = tolerance_basis(min(found["tolerated_node"], found["tolerated_port"]),
+                                    case.mismatch)
+        lines.append(
+            f"{case.name} {case.buffer or '-'} {case.mode} {result.mode} "
+            f"{result.period * 1e12:.1f} {result.frequency / 1e6:.1f} {result.tq * 1e12:.2f} "
+            f"{result.level:.4f} {ports.level:.4f} {result.power * 1e3:.3f} "
+            f"{result.step_dev:.3f} {result.unique} {ports.step_dev:.3f} {ports.unique} "
+            f"{result.middle_error_tq:.2f} {result.offset_error_tq:.2f} "
+            f"{np.mean(ports.after_rise) * 1e12:.2f} {np.mean(ports.after_fall) * 1e12:.2f} "
+            f"{found['node_shift']:+.3f} {found['port_rise']:+.3f} {found['port_fall']:+.3f} "
+            f"{found['port_shift_ps']:+.2f} {found['sens_ps']:+.2f} {found['sens_tq']:+.3f} "
+            f"{found['tolerated_node'] * 1e15:.2f} {found['tolerated_port'] * 1e15:.2f} {basis}")
+        print(lines[-1], flush=True)
+    return lines
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m urban_lattice.benches.port_load",
                                      description="Port-load study of the schematic CCRO array")
@@ -474,10 +782,24 @@ def main(argv=None):
     parser.add_argument("--measure-only", action="store_true",
                         help="measure the waveforms already in the run folder")
     parser.add_argument("--jobs", type=int, default=2, choices=(1, 2))
+    parser.add_argument("--study", choices=("load", "buffer"), default="load",
+                        help="bare-node loads, or buffered ports")
+    parser.add_argument("--buffers", nargs="+", default=list(BUFFERS),
+                        help=f"buffer candidates of the buffer study ({', '.join(BUFFERS)})")
+    parser.add_argument("--reuse", default="build/port_load",
+                        help="run folder of the load study, whose bare runs the buffer study measures")
+    parser.add_argument("--no-reuse", action="store_true",
+                        help="leave the load study's bare runs out of the buffer study")
     args = parser.parse_args(argv)
 
     design = DESIGN
-    selected = list(cases(design, args.modes))
+    try:
+        if args.study == "buffer":
+            selected = list(buffer_cases(design, args.modes, args.buffers))
+        else:
+            selected = list(cases(design, args.modes))
+    except StudyError as error:
+        parser.error(str(error))
     if args.cases:
         unknown = set(args.cases) - {case.name for case in selected}
         if unknown:
@@ -492,7 +814,12 @@ def main(argv=None):
             folders = {case.name: Path(args.out) / case.name for case in selected}
         else:
             folders = run_all(selected, args.out, args, design)
-        lines = report(selected, folders, design, command.strip())
+        if args.study == "buffer":
+            reused = [] if args.no_reuse else list(reused_cases(args.modes))
+            folders.update({case.name: Path(args.reuse) / case.name for case in reused})
+            lines = buffer_report(reused + selected, folders, design, command.strip())
+        else:
+            lines = report(selected, folders, design, command.strip())
     except StudyError as error:
         print(f"port_load: error: {error}", file=sys.stderr)
         return 1

@@ -28,7 +28,7 @@ You need a machine with Magic, netgen, ngspice, the sky130A kit under `$PDK_ROOT
 | `ccro_node` | unit node cell: one main gate and one coupling gate with shared taps |
 | `ccro_enable` | enable cell (main gate with EN on its second input, its coupling gate) and the EN to ENB buffer |
 
-`doc/cells.rst` gives the device sizes and the measured strength ratios, and `doc/design_review.rst` the known faults of the plan with the test or run that covers each.
+`doc/cells.rst` gives the device sizes, the layouts and the measured strength ratios, `doc/design_review.rst` the known faults of the plan with the test or run that covers each, and `doc/studies/port_load.rst` what a load on the ports does to the phases of the schematic array.
 
 ## Make targets
 

@@ -8,15 +8,15 @@ import subprocess
 import sys
 from pathlib import Path
 
+from urban_lattice.cells.ports import PORTS as CELL_PORTS
 from urban_lattice.design import DESIGN, DesignError
+from urban_lattice.netlist import subckt_ports as netlist_ports
 
 CORNERS = ("tt", "ss", "ff", "sf", "fs")
 CURRENTS = ("main_pulldown_ua", "main_pullup_ua", "couple_pulldown_ua", "couple_pullup_ua")
 RATIOS = ("ratio_pulldown", "ratio_pullup")
-PORTS = {
-    "ccro_inv_main": ("IN", "OUT", "VDD", "VSS"),
-    "ccro_inv_couple": ("IN", "OUT", "EN", "ENB", "VDD", "VSS"),
-}
+BENCH_CELLS = ("ccro_inv_main", "ccro_inv_couple")
+PORTS = {cell: CELL_PORTS[cell] for cell in BENCH_CELLS}
 LIBRARY = "sky130A/libs.tech/combined/sky130.lib.spice"
 DECK = "strength.cir"
 LOG = "ngspice.out"
@@ -39,13 +39,11 @@ def netlist_file(folder, cell):
 
 
 def subckt_ports(path, cell):
-    """Ports of a cell's .subckt line in a netlist file, continuation lines joined."""
-    text = re.sub(r"\n\+", " ", Path(path).read_text(errors="replace"))
-    for line in text.splitlines():
-        fields = line.split()
-        if len(fields) >= 2 and fields[0].lower() == ".subckt" and fields[1].lower() == cell:
-            return tuple(field.upper() for field in fields[2:] if "=" not in field)
-    raise StrengthError(f"netlist {path} holds no .subckt {cell}")
+    """Ports of a cell's .subckt line in a netlist file."""
+    ports = netlist_ports(Path(path).read_text(errors="replace"))
+    if cell not in ports:
+        raise StrengthError(f"netlist {path} holds no .subckt {cell}")
+    return ports[cell]
 
 
 def netlists(folder):

@@ -1,20 +1,12 @@
 # Enable buffer
 
-import hdl21 as h
-
-from .devices import cell, mos
+from .devices import cell, module_with_ports, mos
 
 
 @cell
 def ccro_enable_buffer(design):
     """Inverter from EN to ENB."""
-    module = h.Module(name="ccro_enable_buffer")
-
-    # Ports in netlist order
-    module.EN = h.Input()
-    module.ENB = h.Output()
-    module.VDD = h.Inout()
-    module.VSS = h.Inout()
+    module = module_with_ports("ccro_enable_buffer")
 
     # Inverter
     module.mn = mos(design.buffer_n)(d=module.ENB, g=module.EN, s=module.VSS, b=module.VSS)

@@ -2,21 +2,13 @@
 
 import hdl21 as h
 
-from .devices import cell, mos
+from .devices import cell, module_with_ports, mos
 
 
 @cell
 def ccro_inv_couple(design):
     """Tri-state inverter with the enable devices at the rails."""
-    module = h.Module(name="ccro_inv_couple")
-
-    # Ports in netlist order
-    module.IN = h.Input()
-    module.OUT = h.Output()
-    module.EN = h.Input()
-    module.ENB = h.Input()
-    module.VDD = h.Inout()
-    module.VSS = h.Inout()
+    module = module_with_ports("ccro_inv_couple")
     module.pstack = h.Signal()
     module.nstack = h.Signal()
 

@@ -2,10 +2,13 @@
 
 import functools
 
+import hdl21 as h
+
 import sky130_hdl21 as sky130
 from sky130_hdl21 import Sky130MosParams
 
 from ..design import DESIGN, Design, DesignError, check
+from .ports import DRIVEN, PORTS, SUPPLIES
 
 PRIMITIVES = {
     "nfet": sky130.primitives.NMOS_1p8V_STD,
@@ -34,3 +37,16 @@ def cell(build):
         return modules[design]
 
     return generator
+
+
+def module_with_ports(name):
+    """Empty module with the cell's ports declared in netlist order."""
+    module = h.Module(name=name)
+    for port in PORTS[name]:
+        if port in SUPPLIES:
+            setattr(module, port, h.Inout())
+        elif port in DRIVEN[name]:
+            setattr(module, port, h.Output())
+        else:
+            setattr(module, port, h.Input())
+    return module

@@ -1,26 +1,15 @@
 # Enable node cell
 
-import hdl21 as h
-
 from .buffer import ccro_enable_buffer
 from .couple import ccro_inv_couple
-from .devices import cell
+from .devices import cell, module_with_ports
 from .main import ccro_main_enable
 
 
 @cell
 def ccro_enable(design):
     """Node whose main gate takes EN, with the buffer that makes ENB."""
-    module = h.Module(name="ccro_enable")
-
-    # Ports in netlist order
-    module.IN = h.Input()
-    module.CIN = h.Input()
-    module.OUT = h.Output()
-    module.EN = h.Input()
-    module.ENB = h.Output()
-    module.VDD = h.Inout()
-    module.VSS = h.Inout()
+    module = module_with_ports("ccro_enable")
 
     # Gates and buffer
     module.main = ccro_main_enable(design)(IN=module.IN, EN=module.EN, OUT=module.OUT,

@@ -2,20 +2,12 @@
 
 import hdl21 as h
 
-from .devices import cell, mos
+from .devices import cell, module_with_ports, mos
 
 
 def nand2(name, design, enabled):
     """NAND2 whose second input is VDD, or EN when enabled."""
-    module = h.Module(name=name)
-
-    # Ports in netlist order
-    module.IN = h.Input()
-    if enabled:
-        module.EN = h.Input()
-    module.OUT = h.Output()
-    module.VDD = h.Inout()
-    module.VSS = h.Inout()
+    module = module_with_ports(name)
     module.nstack = h.Signal()
     second = module.EN if enabled else module.VDD
 

@@ -162,7 +162,6 @@ class Cell:
 class Spot:
     """Where a drawn gate put the nets that the cell wires or labels."""
 
-    left: float
     right: float
     out_n: Rect = None
     out_p: Rect = None
@@ -213,7 +212,7 @@ def main_gate(cell, left, second="VDD"):
     else:
         pads[second] = cell.gate_pad(x_b, rows.pad_high, via=True)
     right = x_a + n.l / 2 + DIFF_EXT
-    return Spot(left, right, out_n, out_p, pads)
+    return Spot(right, out_n, out_p, pads)
 
 
 def couple_gate(cell, left, en_via=False):
@@ -246,7 +245,7 @@ def couple_gate(cell, left, en_via=False):
         "ENB": cell.gate_pad(x_e, rows.pad_high),
     }
     right = x_e + n.l / 2 + DIFF_EXT
-    return Spot(left, right, out_n, out_p, pads)
+    return Spot(right, out_n, out_p, pads)
 
 
 def enable_buffer(cell, left):
@@ -270,7 +269,7 @@ def enable_buffer(cell, left):
     column = Rect(column_x - STRAP / 2, out_n.y0, column_x + STRAP / 2, out_p.y1)
     cell.metal(column)
     pads = {"EN": cell.gate_pad(x_g, rows.pad_low)}
-    return Spot(left, column.x1 - DIFF_EXT, column, column, pads)
+    return Spot(column.x1, column, column, pads)
 
 
 def output_column(cell, x, spots):
@@ -340,7 +339,7 @@ def draw(name, design=DESIGN):
             x_en = en.centre[0]
             cell.script.paint("metal2", Rect(second_pad.centre[0] - 0.16, y_high - 0.16, x_en + 0.16, y_high + 0.16))
             cell.script.paint("metal2", Rect(x_en - 0.16, y_low - 0.16, x_en + 0.16, y_high + 0.16))
-            right = buffer.out_n.x1
+            right = buffer.right
         cell.frame(right + EDGE)
 
     cell.script.port("OUT", "metal1", out)

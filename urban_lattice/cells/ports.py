@@ -1,0 +1,22 @@
+# Cell port orders
+
+# Subcircuit ports in the order the layout and sign-off use
+PORTS = {
+    "ccro_inv_main": ("IN", "OUT", "VDD", "VSS"),
+    "ccro_main_enable": ("IN", "EN", "OUT", "VDD", "VSS"),
+    "ccro_inv_couple": ("IN", "OUT", "EN", "ENB", "VDD", "VSS"),
+    "ccro_enable_buffer": ("EN", "ENB", "VDD", "VSS"),
+    "ccro_node": ("IN", "CIN", "OUT", "EN", "ENB", "VDD", "VSS"),
+    "ccro_enable": ("IN", "CIN", "OUT", "EN", "ENB", "VDD", "VSS"),
+}
+
+# Ports each cell drives; every other port but the supplies is an input
+DRIVEN = {
+    "ccro_inv_main": ("OUT",),
+    "ccro_main_enable": ("OUT",),
+    "ccro_inv_couple": ("OUT",),
+    "ccro_enable_buffer": ("ENB",),
+    "ccro_node": ("OUT",),
+    "ccro_enable": ("OUT", "ENB"),
+}
+SUPPLIES = ("VDD", "VSS")

@@ -6,7 +6,7 @@ PY := $(VENV)/bin/python
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CELLS := ccro_inv_main ccro_inv_couple ccro_node ccro_enable
 
-.PHONY: all venv build netlists layout test signoff strength clean
+.PHONY: all venv build netlists layout test signoff strength theory cases clean
 
 all: build
 
@@ -38,6 +38,13 @@ signoff: build
 # DC strength ratios of the main and coupling gates at tt
 strength: netlists
 	$(PY) -m urban_lattice.benches.strength --corner tt --out doc/runs/strength_tt.txt --check
+
+# Mode theory guide and the phase counter's crossing lists
+theory: venv
+	$(PY) -m urban_lattice.theory_guide --out doc/theory.rst
+
+cases: venv
+	$(PY) tests/cases/make_cases.py
 
 clean:
 	rm -rf build

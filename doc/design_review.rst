@@ -44,9 +44,10 @@ Findings of the design review
        input tied to its output. The mode-4 offset then lies between -0.12 and
        -0.28 tq at the five corners run. The pull-up to pull-down balance is
        centred on the signed offsets of every stable mode at every corner.
-     - Edge-balance study over the 35 corners and every stable mode, and a
-       phase counter test with a skewed duty cycle. Both are not built yet
-       (edge-balance study, phase counter tests).
+     - Phase counter test with every falling crossing 0.5 tq late
+       (``tests/test_phases.py``, list ``duty_5x6_mode3``). The edge-balance
+       study over the 35 corners and every stable mode is not built yet
+       (edge-balance study).
    * - 2
      - Taking the 180-degree term from a rising crossing near a falling one
        misses true antiphase pairs once the duty cycle is off. A 5x6 array in
@@ -58,8 +59,8 @@ Findings of the design review
        crossings within 0.25 tq, and an antiphase pair is two rising crossings
        half a period apart within 0.25 tq.
      - Phase counter test with an M = 6 crossing list offset by 0.5 tq in duty
-       cycle, and the ``m6_antiphase`` fault. Not built yet (phase counter tests,
-       sign-off fault entries).
+       cycle, which reads 45 antiphase pairs (``tests/test_phases.py``). The
+       ``m6_antiphase`` fault is not built yet (sign-off fault entries).
    * - 3
      - If the folded placement lists are read as a left-to-right order, the
        coupling wires span 6, 5, 4, 3, 2, 1 and 3 pitches. At 0.12 fF/um this
@@ -79,9 +80,11 @@ Findings of the design review
      - Every seed places one ring a tenth of a mode step off. A mode is stable
        only when its ring-offset error shrinks and it ends in the mode that was
        seeded, and the figures are taken over stable modes alone.
-     - Phase counter and mode reader tests, the ``stable_modes`` row of the
-       ``modes`` bench, and the 5x5 and 5x9 runs. Not built yet (phase counter
-       tests, modes bench, theory against simulation).
+     - Stability tests in ``tests/test_phases.py``: runs whose distance grows
+       and runs that slip into mode 5 are unstable. The rule itself was
+       replaced by the second review, case 1. The ``stable_modes`` row of the
+       ``modes`` bench and the 5x5 and 5x9 runs are not built yet (modes bench,
+       theory against simulation).
    * - 5
      - The CI budget overruns the 60-minute limit. One model load costs 10.5 s,
        and the NAND2 and tri-state cell costs 1.23 s per period as a schematic
@@ -104,9 +107,9 @@ Findings of the design review
      - Lock requires a mode i from 1 to M-1. The design table refuses a
        stagger d that is a multiple of N, and the start-up bench reports the
        phases of the mode it reaches.
-     - Design-table test of the stagger in ``tests/test_design.py``. The mode
-       reader test with every crossing in phase is not built yet (mode reader
-       tests).
+     - Design-table test of the stagger in ``tests/test_design.py``, and the
+       mode reader tests with every ring in phase, which read no mode and never
+       lock (``tests/test_phases.py``).
    * - 7
      - Roughly half of the 20 random start-up states turn out to be one state.
        A disabled ring settles to its stopped pattern within 0.3 ns (41 mV left
@@ -189,8 +192,9 @@ Findings of the design review
        the step deviation is within 0.1 tq of its final value. Lock is the
        first period of the last unbroken run of three locked periods, and a
        start that is still moving at the end of its window is lengthened.
-     - Lock detection tests with a settling crossing list, and the ``startup``
-       bench. Not built yet (phase counter tests, startup bench).
+     - Lock detection tests with settling crossing lists, one of them with a
+       period that breaks the locked run (``tests/test_phases.py``). The
+       ``startup`` bench is not built yet (startup bench).
 
 After these fixes, a scratch run of the planned cells (urban-lattice
 architecture, section Starting point, second table) gave 70 phases in modes 3,
@@ -226,8 +230,10 @@ measured the second one on the schematic array.
        Two opposite perturbations of the seed must converge to the same
        pattern, and every converged pattern enters the figures whatever its
        phase error.
-     - Not built yet (phase counter, modes bench). The rule is listed in
-       ``signoff/pending``.
+     - The rule is ``urban_lattice.phases.stability``, tested with two runs
+       that converge with one ring 2.1 tq late and count as stable
+       (``tests/test_phases.py``). No bench uses it yet (modes bench), and the
+       item stays in ``signoff/pending``.
    * - 2
      - All 35 ports are bare ring nodes, and the sampling bank of a later
        release will be wired straight to them. Routes to the edge of the array

@@ -89,18 +89,28 @@ def is_number(value):
     return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
 
 
+def is_whole(value):
+    return isinstance(value, int) and not isinstance(value, bool)
+
+
+def check_shape(stages, rings):
+    """Refuse an array shape that cannot oscillate as a CCRO."""
+    for name, value in (("stages", stages), ("rings", rings)):
+        if not is_whole(value):
+            raise DesignError(f"{name} must be a whole number, not {value!r}")
+    if stages < 3 or stages % 2 == 0:
+        raise DesignError(f"stages must be odd and at least 3, not {stages}")
+    if rings < 2:
+        raise DesignError(f"rings must be at least 2, not {rings}")
+
+
 def check(design):
     """Refuse a design table that no generator can build."""
     if design.kit not in KITS:
         raise DesignError(f"kit '{design.kit}' is not supported; the generators know {', '.join(KITS)}")
-    for name in ("stages", "rings", "stagger"):
-        value = getattr(design, name)
-        if not isinstance(value, int) or isinstance(value, bool):
-            raise DesignError(f"{name} must be a whole number, not {value!r}")
-    if design.stages < 3 or design.stages % 2 == 0:
-        raise DesignError(f"stages must be odd and at least 3, not {design.stages}")
-    if design.rings < 2:
-        raise DesignError(f"rings must be at least 2, not {design.rings}")
+    check_shape(design.stages, design.rings)
+    if not is_whole(design.stagger):
+        raise DesignError(f"stagger must be a whole number, not {design.stagger!r}")
     if design.stagger % design.stages == 0:
         raise DesignError(f"stagger {design.stagger} is a multiple of {design.stages} stages, "
                           "so every ring would restart in phase")

@@ -1,0 +1,578 @@
+# CCRO phase counter
+
+import argparse
+import csv
+import math
+import numbers
+import re
+import sys
+from collections import defaultdict
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from urban_lattice.design import DesignError, check_shape
+
+EDGES = ("rise", "fall")
+HEADER = ("time", "ring", "stage", "edge")
+
+# Crossings closer than this many tq are one phase
+MERGE_TQ = 0.25
+
+# Rounding allowance on every tolerance, in tq or mode steps, so that a figure exactly
+# on a tolerance reads the same whatever the unit of time
+EPS = 1e-9
+
+# Start-up lock: offset window in mode steps, step-deviation band in tq, run length in periods
+LOCK_OFFSET = 0.2
+LOCK_STEP_TQ = 0.1
+LOCK_PERIODS = 3
+
+# Distance between two seeded runs that counts as converged, in tq. It matches the
+# 0.01 tq by which a simulator setting may move a figure, so a smaller distance is noise.
+CONVERGED_TQ = 0.01
+
+
+class PhaseError(ValueError):
+    """A crossing list or waveform that the counter cannot measure."""
+
+
+@dataclass(frozen=True)
+class Crossing:
+    time: float
+    ring: int
+    stage: int
+    edge: str
+
+    @property
+    def node(self):
+        return (self.stage, self.ring)
+
+
+def name(node):
+    return f"node ({node[0]}, {node[1]})"
+
+
+def shape(stages, rings):
+    try:
+        check_shape(stages, rings)
+    except DesignError as error:
+        raise PhaseError(str(error)) from None
+
+
+# Crossings from waveforms
+
+
+def edge_times(time, values, level):
+    """Rising and falling crossings of level, linear between the two samples around each."""
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if time.ndim != 1 or values.shape != time.shape:
+        raise PhaseError(f"time has shape {time.shape} and the waveform {values.shape}")
+    if len(time) < 2:
+        raise PhaseError(f"a waveform of {len(time)} samples has no crossing")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(values))):
+        raise PhaseError("a waveform holds a value that is not finite")
+    if isinstance(level, bool) or not isinstance(level, numbers.Real) or not math.isfinite(level):
+        raise PhaseError(f"crossing level {level!r} is not a finite number")
+    if np.any(np.diff(time) <= 0):
+        raise PhaseError("waveform time does not increase")
+
+    # A sample exactly on the level keeps the side of the sample before it, so a
+    # waveform that only touches the level does not cross it
+    side = np.sign(values - level)
+    known = np.nonzero(side)[0]
+    if len(known) == 0:
+        return {"rise": np.array([]), "fall": np.array([])}
+    fill = np.maximum.accumulate(np.where(side != 0, np.arange(len(side)), 0))
+    fill[:known[0]] = known[0]
+    side = side[fill]
+
+    result = {}
+    for edge, index in (("rise", np.nonzero((side[:-1] < 0) & (side[1:] > 0))[0]),
+                        ("fall", np.nonzero((side[:-1] > 0) & (side[1:] < 0))[0])):
+        v0, v1 = values[index], values[index + 1]
+        t0, t1 = time[index], time[index + 1]
+        result[edge] = t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+    return result
+
+
+def crossings_from_waves(time, waves, level):
+    """Crossings of every node waveform, keyed by (stage, ring), in time order."""
+    found = []
+    for (stage, ring), values in waves.items():
+        for edge, times in edge_times(time, values, level).items():
+            found.extend(Crossing(float(t), ring, stage, edge) for t in times)
+    return sorted(found, key=lambda crossing: crossing.time)
+
+
+# Crossing list files
+
+
+def whole(text):
+    """A whole number written with ASCII digits only."""
+    if not re.fullmatch(r"-?[0-9]+", text):
+        raise ValueError(text)
+    return int(text)
+
+
+
+def read_crossings(path):
+    """Crossings of a CSV list with the header time,ring,stage,edge; # starts a comment."""
+    path = Path(path)
+    if not path.is_file():
+        raise PhaseError(f"crossing list {path} is missing")
+    try:
+        text = path.read_text(encoding="utf-8-sig")
+    except (OSError, UnicodeDecodeError) as error:
+        raise PhaseError(f"crossing list {path} cannot be read: {error}") from None
+
+    crossings = []
+    header = None
+    for number, line in enumerate(text.splitlines(), start=1):
+        if not line.strip() or line.lstrip().startswith("#"):
+            continue
+        fields = [value.strip() for value in next(csv.reader([line]))]
+        where = f"crossing list {path} line {number}"
+        if header is None:
+            if tuple(fields) != HEADER:
+                raise PhaseError(f"{where}: header must be {','.join(HEADER)}, not {line!r}")
+            header = fields
+            continue
+        if len(fields) != len(HEADER):
+            raise PhaseError(f"{where}: {len(fields)} fields, expected {len(HEADER)}: {line!r}")
+        try:
+            time = float(fields[0])
+            ring = whole(fields[1])
+            stage = whole(fields[2])
+        except ValueError:
+            raise PhaseError(f"{where} is garbled: {line!r}") from None
+        if not math.isfinite(time):
+            raise PhaseError(f"{where}: time {fields[0]} is not finite")
+        if fields[3] not in EDGES:
+            raise PhaseError(f"{where}: edge must be rise or fall, not {fields[3]!r}")
+        crossings.append(Crossing(time, ring, stage, fields[3]))
+
+    if header is None:
+        raise PhaseError(f"crossing list {path} has no header")
+    if not crossings:
+        raise PhaseError(f"crossing list {path} holds no crossing")
+    return crossings
+
+
+def write_crossings(path, crossings, comment=None):
+    """Write a crossing list that read_crossings reads back."""
+    lines = [f"# {text}" for text in (comment or "").splitlines()]
+    lines.append(",".join(HEADER))
+    lines += [f"{c.time:.10e},{c.ring},{c.stage},{c.edge}"
+              for c in sorted(crossings, key=lambda crossing: crossing.time)]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def by_node(crossings, stages, rings):
+    """Crossing times of each node and edge, after checking ranges and the edge order."""
+    shape(stages, rings)
+    nodes = {(k, j): {"rise": [], "fall": []} for j in range(rings) for k in range(stages)}
+    ordered = defaultdict(list)
+    for crossing in crossings:
+        if not 0 <= crossing.ring < rings:
+            raise PhaseError(f"ring {crossing.ring} is outside 0 to {rings - 1}")
+        if not 0 <= crossing.stage < stages:
+            raise PhaseError(f"stage {crossing.stage} is outside 0 to {stages - 1}")
+        if crossing.edge not in EDGES:
+            raise PhaseError(f"edge must be rise or fall, not {crossing.edge!r}")
+        nodes[crossing.node][crossing.edge].append(crossing.time)
+        ordered[crossing.node].append((crossing.time, crossing.edge))
+
+    # Every node must alternate its edges, or the list was not made from one waveform
+    for node, edges in ordered.items():
+        edges.sort()
+        for (t0, e0), (t1, e1) in zip(edges, edges[1:]):
+            if e0 == e1 or t0 == t1:
+                raise PhaseError(f"{name(node)} has {e0} at {t0 * 1e12:.3f} ps followed by "
+                                 f"{e1} at {t1 * 1e12:.3f} ps")
+    for times in nodes.values():
+        times["rise"].sort()
+        times["fall"].sort()
+    return nodes
+
+
+# One period
+
+
+@dataclass(frozen=True)
+class Period:
+    """Figures of one period of node (0, 0), times in seconds and phases in tq."""
+
+    stages: int
+    rings: int
+    start: float
+    period: float
+    steps: tuple
+    unique: int
+    inphase: int
+    antiphase: int
+    mode: object
+    offset_error: float
+    offsets: dict = field(repr=False)
+    rising: dict = field(repr=False)
+    falling_offsets: dict = field(repr=False)
+
+    @property
+    def tq(self):
+        return self.period / (2 * self.stages * self.rings)
+
+    @property
+    def frequency(self):
+        return 1 / self.period
+
+    @property
+    def step_dev(self):
+        return max(abs(step - 1) for step in self.steps)
+
+    @property
+    def falling_offset_mean(self):
+        return sum(self.falling_offsets.values()) / len(self.falling_offsets)
+
+    @property
+    def falling_offset_min(self):
+        return min(self.falling_offsets.values())
+
+    @property
+    def falling_offset_max(self):
+        return max(self.falling_offsets.values())
+
+    @property
+    def all_unique(self):
+        return self.unique == 2 * self.stages * self.rings
+
+    @property
+    def locked(self):
+        """Mode, offset window and unique phases, the parts of lock that one period shows."""
+        return (self.mode is not None and self.offset_error <= LOCK_OFFSET + EPS
+                and self.all_unique)
+
+
+def circular(difference, period):
+    """Distance of two phases on a circle of the given period."""
+    difference = difference % period
+    return min(difference, period - difference)
+
+
+def read_mode(rising, stages, rings, period):
+    """Mode and largest offset error (in mode steps) from rising phases of one period.
+
+    Each column gives M ring-to-ring offsets, the last wrapping from ring M-1 to ring 0.
+    The mode is the nearest whole offset when every one agrees on the same i from 1 to M-1.
+    """
+    offsets = {}
+    for k in range(stages):
+        for j in range(rings):
+            delay = rising[k, (j + 1) % rings] - rising[k, j]
+            offsets[k, j] = (delay / period * rings) % rings
+    nearest = {key: math.floor(value + 0.5) for key, value in offsets.items()}
+    error = max(abs(offsets[key] - nearest[key]) for key in offsets)
+    modes = {value % rings for value in nearest.values()}
+    mode = modes.pop() if len(modes) == 1 else None
+    return (mode if mode else None), error, offsets
+
+
+def one_crossing(times, start, end, margin, what):
+    """Time after start of the one crossing of a node in the period from start to end.
+
+    A crossing that sits on the period's boundary can fall just outside it in one period
+    and just inside at both ends in another. Within the merge tolerance of the boundary,
+    a missing crossing is taken from just outside and a double one is taken once.
+    """
+    period = end - start
+    inside = [t for t in times if start <= t < end]
+    if len(inside) == 2 and inside[0] < start + margin and inside[1] >= end - margin:
+        inside = inside[:1]
+    if not inside:
+        inside = [t for t in times if start - margin <= t < start or end <= t < end + margin][:1]
+    if len(inside) != 1:
+        count = sum(1 for t in times if start <= t < end)
+        raise PhaseError(f"the period from {start * 1e12:.3f} ps to {end * 1e12:.3f} ps "
+                         f"holds {count} {what}, expected 1")
+    return (inside[0] - start) % period
+
+
+def measure_window(nodes, stages, rings, start, end):
+    """Figures of the period of node (0, 0) from start to end."""
+    period = end - start
+    if not period > 0:
+        raise PhaseError(f"period from {start * 1e12:.3f} ps to {end * 1e12:.3f} ps is empty")
+    tq = period / (2 * stages * rings)
+
+    # Take the one rising and one falling crossing of every node
+    rising, falling, times = {}, {}, []
+    for node, edges in nodes.items():
+        for edge, store in (("rise", rising), ("fall", falling)):
+            store[node] = one_crossing(edges[edge], start, end, MERGE_TQ * tq,
+                                       f"{edge} crossings of {name(node)}")
+            times.append(store[node])
+
+    # Steps between crossings adjacent in time, the last wrapping into the next period
+    times.sort()
+    gaps = [b - a for a, b in zip(times, times[1:])] + [times[0] + period - times[-1]]
+    steps = tuple(gap / tq for gap in gaps)
+    unique = sum(1 for step in steps if step >= MERGE_TQ - EPS)
+
+    # Pair terms from rising crossings alone
+    inphase = antiphase = 0
+    keys = sorted(rising)
+    for index, a in enumerate(keys):
+        for b in keys[index + 1:]:
+            distance = circular(rising[a] - rising[b], period) / tq
+            if distance < MERGE_TQ - EPS:
+                inphase += 1
+            if period / 2 / tq - distance < MERGE_TQ - EPS:
+                antiphase += 1
+
+    # Falling crossing against the midpoint of its own rising crossings
+    half = period / 2
+    falling_offsets = {}
+    for node in keys:
+        late = (falling[node] - rising[node] - half) % period
+        falling_offsets[node] = (late - period if late >= half else late) / tq
+
+    mode, error, offsets = read_mode(rising, stages, rings, period)
+    return Period(stages, rings, start, period, steps, unique, inphase, antiphase, mode, error,
+                  offsets, {node: value / tq for node, value in rising.items()}, falling_offsets)
+
+
+def reference_starts(nodes):
+    return nodes[0, 0]["rise"]
+
+
+def measure(crossings, stages, rings):
+    """Figures of the last full period of node (0, 0)."""
+    nodes = by_node(crossings, stages, rings)
+    starts = reference_starts(nodes)
+    if len(starts) < 2:
+        raise PhaseError(f"node (0, 0) has {len(starts)} rising crossings, a period needs 2")
+    return measure_window(nodes, stages, rings, starts[-2], starts[-1])
+
+
+# Several periods
+
+
+def patterns(crossings, stages, rings):
+    """Rising phase of every node in each period of node (0, 0), in tq.
+
+    A node's phase is taken from its first rising crossing at or after the period's start,
+    so a node that slips across the boundary still gives a phase. Periods run until a node
+    has no later crossing.
+    """
+    nodes = by_node(crossings, stages, rings)
+    starts = reference_starts(nodes)
+    result = []
+    for start, end in zip(starts, starts[1:]):
+        period = end - start
+        tq = period / (2 * stages * rings)
+        phases = {}
+        for node, edges in nodes.items():
+            later = [t for t in edges["rise"] if t >= start]
+            if not later:
+                return result
+            phases[node] = ((later[0] - start) % period) / tq
+        result.append(phases)
+    return result
+
+
+def pattern_mode(phases, stages, rings):
+    mode, error, _ = read_mode(phases, stages, rings, 2 * stages * rings)
+    return mode, error
+
+
+def distance(first, second, stages, rings):
+    """Largest circular distance in tq between two patterns, node by node."""
+    period = 2 * stages * rings
+    return max(circular(first[node] - second[node], period) for node in first)
+
+
+@dataclass(frozen=True)
+class Stability:
+    verdict: str
+    mode: int
+    distance_start: float
+    distance_end: float
+    modes_ahead: tuple
+    modes_behind: tuple
+    reason: str
+
+
+def check_count(value, label, least):
+    if isinstance(value, bool) or not isinstance(value, int) or value < least:
+        raise PhaseError(f"{label} must be a whole number of periods of at least {least}, "
+                         f"not {value!r}")
+
+
+def stability(ahead, behind, stages, rings, mode, settle, window, factor, floor=CONVERGED_TQ):
+    """Verdict on a seeded mode from two runs seeded on either side of it.
+
+    Over the window after the settling count, the distance between the runs' patterns
+    must shrink by the factor (or fall to the floor) with both runs in the seeded mode.
+    Either run in another mode in any period of the window, or the distance grown by the
+    factor, is unstable. Anything else is undecided.
+    """
+    shape(stages, rings)
+    if isinstance(mode, bool) or not isinstance(mode, int) or not 1 <= mode < rings:
+        raise PhaseError(f"seeded mode must be from 1 to {rings - 1}, not {mode!r}")
+    check_count(settle, "settling count", 0)
+    check_count(window, "window", 2)
+    if not (isinstance(factor, (int, float)) and math.isfinite(factor) and factor > 1):
+        raise PhaseError(f"factor must be a number above 1, not {factor!r}")
+    if not (isinstance(floor, (int, float)) and math.isfinite(floor) and floor >= 0):
+        raise PhaseError(f"convergence floor must be a number of tq at or above 0, not {floor!r}")
+
+    # Patterns of both runs over the window
+    need = settle + window
+    runs = {}
+    for label, crossings in (("ahead", ahead), ("behind", behind)):
+        found = patterns(crossings, stages, rings)
+        if len(found) < need:
+            raise PhaseError(f"run {label} covers {len(found)} periods, the verdict needs "
+                             f"{settle} + {window}")
+        runs[label] = found[settle:need]
+
+    distances = [distance(a, b, stages, rings) for a, b in zip(runs["ahead"], runs["behind"])]
+    modes = {label: tuple(pattern_mode(pattern, stages, rings)[0] for pattern in run)
+             for label, run in runs.items()}
+    first, last = distances[0], distances[-1]
+
+    # Any period of either run in another mode is unstable
+    strayed = {label: [p for p, read in enumerate(modes[label]) if read != mode] for label in runs}
+    if any(strayed.values()):
+        verdict = "unstable"
+        reason = ", ".join(f"run {label} reads mode {modes[label][periods[0]] or 'none'} "
+                           f"in period {settle + periods[0]}"
+                           for label, periods in strayed.items() if periods)
+    elif last > floor and last >= factor * first:
+        verdict = "unstable"
+        reason = f"distance grew from {first:.3f} to {last:.3f} tq"
+    elif last <= first / factor or last <= floor:
+        verdict = "stable"
+        reason = f"distance shrank from {first:.3f} to {last:.3f} tq"
+    else:
+        verdict = "undecided"
+        reason = f"distance went from {first:.3f} to {last:.3f} tq, within the factor {factor}"
+    return Stability(verdict, mode, first, last, modes["ahead"], modes["behind"], reason)
+
+
+@dataclass(frozen=True)
+class Lock:
+    locked: bool
+    periods: object
+    mode: object
+    unique: object
+    first: object
+    final_period: object
+    drift: object
+    reason: str
+
+
+def offset_drift(before, after):
+    """Largest change of a ring-to-ring offset between two periods, in tq."""
+    rings, stages = after.rings, after.stages
+    return max(circular(after.offsets[key] - before.offsets[key], rings) for key in after.offsets) \
+        * 2 * stages
+
+
+def startup_lock(crossings, stages, rings, enable):
+    """Start-up lock from the crossing of EN, in periods of the final frequency.
+
+    A period is locked when every offset lies within the window of one mode from 1 to M-1,
+    every phase is unique and the step deviation lies within the band of its final value.
+    Lock is the first period of the final unbroken run of at least three locked periods.
+    The drift of the offsets over the last period tells the bench whether to run longer.
+    """
+    if not (isinstance(enable, (int, float)) and math.isfinite(enable)):
+        raise PhaseError(f"enable time {enable!r} is not a finite number")
+    nodes = by_node(crossings, stages, rings)
+    starts = [t for t in reference_starts(nodes) if t >= enable]
+    if len(starts) < 2:
+        raise PhaseError(f"node (0, 0) has {len(starts)} rising crossings after EN, "
+                         "a period needs 2")
+
+    # Figures of every period, None where a node does not cross once each way
+    periods = []
+    for start, end in zip(starts, starts[1:]):
+        try:
+            periods.append(measure_window(nodes, stages, rings, start, end))
+        except PhaseError:
+            periods.append(None)
+
+    final = periods[-1]
+    if final is None:
+        return Lock(False, None, None, None, None, None, None, "the last period is incomplete")
+    drift = offset_drift(periods[-2], final) if len(periods) > 1 and periods[-2] else None
+
+    def locked(figures):
+        return (figures is not None and figures.locked and figures.mode == final.mode
+                and abs(figures.step_dev - final.step_dev) <= LOCK_STEP_TQ + EPS)
+
+    # Walk back over the final unbroken run
+    run = 0
+    for figures in reversed(periods):
+        if not locked(figures):
+            break
+        run += 1
+    if run < LOCK_PERIODS:
+        return Lock(False, None, final.mode, final.unique, None, final.period, drift,
+                    f"the final run of locked periods is {run}, lock needs {LOCK_PERIODS}")
+    first = len(periods) - run
+    count = (periods[first].start - enable) / final.period
+    return Lock(True, count, final.mode, final.unique, first, final.period, drift,
+                f"locked in mode {final.mode} from period {first}")
+
+
+# Command line
+
+
+def figures_lines(figures):
+    mode = figures.mode if figures.mode is not None else "none"
+    return [
+        f"period_ps = {figures.period * 1e12:.4f}",
+        f"tq_ps = {figures.tq * 1e12:.4f}",
+        f"unique_phases = {figures.unique}",
+        f"inphase_pairs = {figures.inphase}",
+        f"antiphase_pairs = {figures.antiphase}",
+        f"step_dev = {figures.step_dev:.4f}",
+        f"locked = {int(figures.locked)}",
+        f"mode = {mode}",
+        f"offset_error = {figures.offset_error:.4f}" if figures.mode is not None
+        else "offset_error = none",
+        f"falling_offset_mean = {round(figures.falling_offset_mean, 4) + 0.0:+.4f}",
+    ]
+
+
+def count_argument(text):
+    try:
+        return whole(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"{text!r} is not a whole number") from None
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(
+        prog="python -m urban_lattice.phases",
+        description="Phases, steps and mode of the last full period of a CCRO crossing list.")
+    parser.add_argument("file", help="CSV crossing list with the header time,ring,stage,edge")
+    parser.add_argument("--stages", type=count_argument, required=True,
+                        help="stages N of each ring")
+    parser.add_argument("--rings", type=count_argument, required=True, help="rings M")
+    args = parser.parse_args(argv)
+
+    try:
+        figures = measure(read_crossings(args.file), args.stages, args.rings)
+    except PhaseError as error:
+        print(f"phases: {error}", file=sys.stderr)
+        return 2
+    print("\n".join(figures_lines(figures)))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

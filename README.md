@@ -30,14 +30,25 @@ You need a machine with Magic, netgen, ngspice, the sky130A kit under `$PDK_ROOT
 
 `doc/cells.rst` gives the device sizes, the layouts and the measured strength ratios, `doc/design_review.rst` the known faults of the plan with the test or run that covers each, and `doc/studies/port_load.rst` what a load on the ports does to the phases of the schematic array.
 
+## Measurement code
+
+| module | content |
+|---|---|
+| `urban_lattice.theory` | crossing phases, in-phase and antiphase pairs and undesired modes of any N by M (`python -m urban_lattice.theory 5 7`) |
+| `urban_lattice.phases` | crossings from waveforms, and from a crossing list the period, tq, steps, unique phases, pair terms, mode, stability of a seeded mode and start-up lock (`python -m urban_lattice.phases FILE --stages 5 --rings 7`) |
+
+`doc/theory.rst` is the theory guide with its table of undesired modes, written by `make theory`, and `doc/phases.rst` defines every figure of the phase counter. The counter's hand-placed crossing lists in `tests/cases/` are written by `make cases`.
+
 ## Make targets
 
 | target | does |
 |---|---|
 | `make build` | netlists into `build/netlists`, layouts into `build/gds` |
-| `make test` | unit tests of the design table, the generators and the benches |
+| `make test` | unit tests of the design table, the generators, the benches, the mode theory and the phase counter |
 | `make signoff` | `signoff run signoff/ccro.toml` on the built tree |
 | `make strength` | DC strength-ratio bench of the main and coupling gates at tt |
+| `make theory` | rewrites the theory guide `doc/theory.rst` |
+| `make cases` | rewrites the phase counter's crossing lists in `tests/cases/` |
 
 ## Packages
 

@@ -1,6 +1,7 @@
 # CCRO phase counter
 
 import argparse
+import bisect
 import csv
 import math
 import numbers
@@ -373,10 +374,10 @@ def patterns(crossings, stages, rings):
         tq = period / (2 * stages * rings)
         phases = {}
         for node, edges in nodes.items():
-            later = [t for t in edges["rise"] if t >= start]
-            if not later:
+            index = bisect.bisect_left(edges["rise"], start)
+            if index == len(edges["rise"]):
                 return result
-            phases[node] = ((later[0] - start) % period) / tq
+            phases[node] = ((edges["rise"][index] - start) % period) / tq
         result.append(phases)
     return result
 

@@ -345,8 +345,8 @@ def test_straying_in_the_run_behind_is_unstable():
 
 
 @pytest.mark.parametrize("changes,message", [
-    ({"mode": 0}, "seeded mode must be from 1 to 6"),
-    ({"mode": 7}, "seeded mode must be from 1 to 6"),
+    ({"mode": 0}, "mode must be a whole number from 1 to 6"),
+    ({"mode": 7}, "mode must be a whole number from 1 to 6"),
     ({"settle": -1}, "settling count must be a whole number"),
     ({"settle": 1.5}, "settling count must be a whole number"),
     ({"window": 1}, "window must be a whole number of periods of at least 2"),

@@ -1,6 +1,7 @@
 # CCRO design table
 
 import math
+import re
 from dataclasses import dataclass, field, replace
 
 KITS = ("sky130",)
@@ -91,6 +92,19 @@ def is_number(value):
 
 def is_whole(value):
     return isinstance(value, int) and not isinstance(value, bool)
+
+
+def parse_whole(text):
+    """A whole number written with ASCII digits only; int() would also take '1_1'."""
+    if not re.fullmatch(r"-?[0-9]+", text):
+        raise ValueError(f"{text!r} is not a whole number")
+    return int(text)
+
+
+def check_mode(mode, rings):
+    """Refuse a mode outside 1 to M-1; mode 0 has every ring in phase."""
+    if not is_whole(mode) or not 1 <= mode < rings:
+        raise DesignError(f"mode must be a whole number from 1 to {rings - 1}, not {mode!r}")
 
 
 def check_shape(stages, rings):

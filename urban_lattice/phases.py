@@ -5,7 +5,6 @@ import bisect
 import csv
 import math
 import numbers
-import re
 import sys
 from collections import defaultdict
 from dataclasses import dataclass, field
@@ -13,7 +12,7 @@ from pathlib import Path
 
 import numpy as np
 
-from urban_lattice.design import DesignError, check_shape
+from urban_lattice.design import DesignError, check_mode, check_shape, parse_whole
 
 EDGES = ("rise", "fall")
 HEADER = ("time", "ring", "stage", "edge")
@@ -55,9 +54,11 @@ def name(node):
     return f"node ({node[0]}, {node[1]})"
 
 
-def shape(stages, rings):
+def shape(stages, rings, mode=None):
     try:
         check_shape(stages, rings)
+        if mode is not None:
+            check_mode(mode, rings)
     except DesignError as error:
         raise PhaseError(str(error)) from None
 
@@ -111,12 +112,6 @@ def crossings_from_waves(time, waves, level):
 # Crossing list files
 
 
-def whole(text):
-    """A whole number written with ASCII digits only."""
-    if not re.fullmatch(r"-?[0-9]+", text):
-        raise ValueError(text)
-    return int(text)
-
 
 
 def read_crossings(path):
@@ -145,8 +140,8 @@ def read_crossings(path):
             raise PhaseError(f"{where}: {len(fields)} fields, expected {len(HEADER)}: {line!r}")
         try:
             time = float(fields[0])
-            ring = whole(fields[1])
-            stage = whole(fields[2])
+            ring = parse_whole(fields[1])
+            stage = parse_whole(fields[2])
         except ValueError:
             raise PhaseError(f"{where} is garbled: {line!r}") from None
         if not math.isfinite(time):
@@ -418,9 +413,7 @@ def stability(ahead, behind, stages, rings, mode, settle, window, factor, floor=
     Either run in another mode in any period of the window, or the distance grown by the
     factor, is unstable. Anything else is undecided.
     """
-    shape(stages, rings)
-    if isinstance(mode, bool) or not isinstance(mode, int) or not 1 <= mode < rings:
-        raise PhaseError(f"seeded mode must be from 1 to {rings - 1}, not {mode!r}")
+    shape(stages, rings, mode)
     check_count(settle, "settling count", 0)
     check_count(window, "window", 2)
     if not (isinstance(factor, (int, float)) and math.isfinite(factor) and factor > 1):
@@ -551,7 +544,7 @@ def figures_lines(figures):
 
 def count_argument(text):
     try:
-        return whole(text)
+        return parse_whole(text)
     except ValueError:
         raise argparse.ArgumentTypeError(f"{text!r} is not a whole number") from None
 

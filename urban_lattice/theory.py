@@ -1,13 +1,12 @@
 # CCRO mode theory
 
 import argparse
-import re
 import sys
 from collections import Counter
 from dataclasses import dataclass
 from fractions import Fraction
 
-from urban_lattice.design import DesignError, check_shape
+from urban_lattice.design import DesignError, check_mode, check_shape, parse_whole
 
 
 class TheoryError(ValueError):
@@ -31,11 +30,10 @@ class ModeTerms:
 def check(stages, rings, mode=None):
     try:
         check_shape(stages, rings)
+        if mode is not None:
+            check_mode(mode, rings)
     except DesignError as error:
         raise TheoryError(str(error)) from None
-    if mode is not None:
-        if isinstance(mode, bool) or not isinstance(mode, int) or not 1 <= mode < rings:
-            raise TheoryError(f"mode must be a whole number from 1 to {rings - 1}, not {mode!r}")
 
 
 def rising_phase(stages, rings, mode, stage, ring):
@@ -90,9 +88,10 @@ def undesired_modes(stages, rings):
 
 
 def whole(text, name):
-    if not re.fullmatch(r"-?[0-9]+", text):
-        raise TheoryError(f"{name} must be a whole number, not {text!r}")
-    return int(text)
+    try:
+        return parse_whole(text)
+    except ValueError:
+        raise TheoryError(f"{name} must be a whole number, not {text!r}") from None
 
 
 def main(argv=None):

@@ -4,9 +4,10 @@ PYTHON ?= python3
 VENV := .venv
 PY := $(VENV)/bin/python
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-CELLS := ccro_inv_main ccro_inv_couple ccro_node ccro_enable
+CELLS := ccro_inv_main ccro_inv_couple ccro_node ccro_enable ccro_enable_node ccro_enable_buffer \
+	ccro_tile_demo ccro_guard_demo ccro_strap_demo
 
-.PHONY: all venv build netlists layout test signoff strength theory cases clean
+.PHONY: all venv build netlists layout test signoff check-layout strength theory cases clean
 
 all: build
 
@@ -34,6 +35,12 @@ test: venv
 
 signoff: build
 	signoff run signoff/ccro.toml
+
+# Guard ring and supply straps of the built demonstrations
+check-layout: venv
+	$(PY) -m urban_lattice.checks.layout build/gds/ccro_guard_demo.gds --guard
+	$(PY) -m urban_lattice.checks.layout build/gds/ccro_strap_demo.gds --straps \
+		--pitch $$($(PY) -m urban_lattice.layout.array --strap-pitch)
 
 # DC strength ratios of the main and coupling gates at tt
 strength: netlists

@@ -43,8 +43,19 @@ Cells
        ``ccro_main_enable``), one ``ccro_inv_couple`` from CIN, and the enable
        buffer (subcircuit ``ccro_enable_buffer``) that drives ENB from EN.
 
+   * - ``ccro_enable_node``
+     - IN CIN OUT EN ENB VDD VSS
+     - Enable node of the array. The enable cell without its buffer, in the
+       footprint of ``ccro_node``. EN has two pads (the coupling gate's and
+       the main gate's second input), which the array's EN routing joins.
+   * - ``ccro_enable_buffer``
+     - EN ENB VDD VSS
+     - The EN to ENB inverter, drawn as its own cell. The array has one.
+
 With EN low the main gate of the enable cell forces its node high, which stops
-the ring, and ENB high tri-states every coupling gate.
+the ring, and ENB high tri-states every coupling gate. The dummy edge cells,
+fillers and the demonstrations of the tiler are described in the array layout
+guide.
 
 Devices
 -------
@@ -158,7 +169,8 @@ design table's W and L, and the script places the subcells and draws the gate
 contacts, local interconnect, metal and taps around them. Magic writes the GDS
 into ``build/gds/``.
 
-All four cells share one height, so they abut in rows. VSS runs on metal 1
+All cells share one height, so they abut in rows, and rows flipped about a
+shared rail abut too, because every tap reaches the cell edge. VSS runs on metal 1
 along the bottom over a p+ substrate tap, and VDD along the top over an n+ tap
 in the n-well. The nFETs sit in the lower half with their bottoms aligned, and
 the pFETs in the upper half with their tops aligned. Two rows of poly contacts
@@ -190,23 +202,33 @@ cell passed DRC, LVS and extraction.
    * - ``ccro_inv_main``
      - 1.97
      - 6.37
-     - 12.87
-     - 3.26
+     - 13.15
+     - 3.27
    * - ``ccro_inv_couple``
      - 2.57
      - 6.37
-     - 16.79
-     - 3.93
+     - 17.15
+     - 3.95
    * - ``ccro_node``
      - 3.94
      - 6.37
-     - 25.75
-     - 6.23
+     - 26.30
+     - 6.25
    * - ``ccro_enable``
      - 5.44
      - 6.37
-     - 35.55
-     - 8.97
+     - 36.31
+     - 8.99
+   * - ``ccro_enable_node``
+     - 3.94
+     - 6.37
+     - 26.30
+     - 6.39
+   * - ``ccro_enable_buffer``
+     - 1.60
+     - 6.37
+     - 10.68
+     - 2.42
 
 The widths and the rail-to-rail height are printed by the layout command. The
 area is the layout's bounding box, which also holds the n-well beyond the VDD

@@ -69,8 +69,10 @@ Findings of the design review
      - Stages are placed 0, 4, 1, 3, 2 from left to right and rings 0, 6, 1,
        5, 2, 4, 3 from top to bottom. Wires of one pitch are stretched to the
        two-pitch length.
-     - Tiler test of every wire span for the design table and for the M = 6
-       and M = 9 copies. Not built yet (array tiler).
+     - Tiler tests in ``tests/test_tiler.py``: every wire spans one or two
+       pitches for the design table and for the M = 6 and M = 9 copies, and
+       every node of those arrays carries the same drawn length of ring wire,
+       coupling wire and output strip, within 0.01 um.
    * - 4
      - A seed that is exactly symmetric keeps an unstable mode alive long
        enough to be taken for a stable one. Mode 6 at tt lasted 28 periods and
@@ -97,7 +99,9 @@ Findings of the design review
        0.01 tq), and edge cells carry one dummy finger per row. The estimate is
        now about 90 CPU minutes at four CI corners, to be measured on the first
        extracted array.
-     - Timed ``signoff run -j 2`` on the first full layout. Not built yet (first
+     - The dummy edge cells carry one finger for each facing device row
+       (``tests/test_layout.py`` and ``tests/test_array_layout.py``). The timed
+       ``signoff run -j 2`` on the first full layout is not built yet (first
        full layout and sign-off run).
    * - 6
      - The lock rule accepts mode 0, so a start-up study would favour a stagger

@@ -18,8 +18,12 @@ PORTS = {
     "ccro_inv_couple": ["IN", "OUT", "EN", "ENB", "VDD", "VSS"],
     "ccro_node": ["IN", "CIN", "OUT", "EN", "ENB", "VDD", "VSS"],
     "ccro_enable": ["IN", "CIN", "OUT", "EN", "ENB", "VDD", "VSS"],
+    # The second input's EN pad is a second piece of EN, joined by the array's routing
+    "ccro_enable_node": ["IN", "CIN", "OUT", "EN", "EN", "ENB", "VDD", "VSS"],
+    "ccro_enable_buffer": ["EN", "ENB", "VDD", "VSS"],
 }
-DEVICES = {"ccro_inv_main": 4, "ccro_inv_couple": 4, "ccro_node": 8, "ccro_enable": 10}
+DEVICES = {"ccro_inv_main": 4, "ccro_inv_couple": 4, "ccro_node": 8, "ccro_enable": 10,
+           "ccro_enable_node": 8, "ccro_enable_buffer": 2}
 
 # GDS layers: met1 drawing, met1 label
 MET1 = (68, 20)
@@ -102,8 +106,44 @@ def test_device_sizes_follow_design_table(built):
 
 
 def test_cells_share_one_height():
-    heights = {name: layout_cells.draw(name).rows.height for name in layout_cells.CELLS}
+    names = layout_cells.CELLS + layout_cells.EDGE_CELLS
+    heights = {name: layout_cells.draw(name).rows.height for name in names}
     assert len(set(heights.values())) == 1
+
+
+# Dummy fingers: one for each device row that faces the array
+EDGE_DEVICES = {"ccro_dummy_left": 2, "ccro_dummy_right": 2, "ccro_dummy_p": 1, "ccro_dummy_n": 1,
+                "ccro_fill_left": 0, "ccro_fill_right": 0, "ccro_fill_buffer": 0}
+
+
+@pytest.fixture(scope="module")
+def edges(tmp_path_factory):
+    """Draw every dummy edge cell and filler once with Magic."""
+    root = tmp_path_factory.mktemp("edges")
+    return {name: build(name, root / "gds", root / "work") for name in layout_cells.EDGE_CELLS}
+
+
+@pytest.mark.parametrize("name", layout_cells.EDGE_CELLS)
+def test_edge_cell_draws_clean_with_its_fingers(edges, name):
+    gds, errors, cell = edges[name]
+    layout = read(gds)
+    placed = [layout.cell(inst.cell_index).name for inst in layout.top_cell().each_inst()]
+    print(f"{name}: {cell.width:.2f} um wide, {len(placed)} fingers, Magic DRC {errors}")
+    assert errors == 0
+    assert len(placed) == EDGE_DEVICES[name]
+
+
+def test_side_dummies_copy_the_facing_devices():
+    left = layout_cells.draw("ccro_dummy_left").script.devices.values()
+    right = layout_cells.draw("ccro_dummy_right").script.devices.values()
+    assert set(left) == {DESIGN.main_n, DESIGN.main_p}
+    assert set(right) == {DESIGN.couple_n, DESIGN.couple_p}
+    assert set(layout_cells.draw("ccro_dummy_p").script.devices.values()) == {DESIGN.main_p}
+    assert set(layout_cells.draw("ccro_dummy_n").script.devices.values()) == {DESIGN.main_n}
+
+
+def test_enable_node_shares_the_node_footprint():
+    assert layout_cells.draw("ccro_enable_node").width == layout_cells.draw("ccro_node").width
 
 
 def test_wider_pfet_gives_taller_cell():

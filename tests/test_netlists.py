@@ -13,6 +13,7 @@ import pytest
 
 from urban_lattice import netlist
 from urban_lattice.design import DESIGN, Design, Device, DesignError
+from urban_lattice.layout.tiler import DEMO_COLUMNS, DEMO_ROWS, Tiling
 from urban_lattice.netlist import NetlistError, write_netlist
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -25,7 +26,12 @@ PORTS = {
     "ccro_enable_buffer": ("EN", "ENB", "VDD", "VSS"),
     "ccro_node": ("IN", "CIN", "OUT", "EN", "ENB", "VDD", "VSS"),
     "ccro_enable": ("IN", "CIN", "OUT", "EN", "ENB", "VDD", "VSS"),
+    "ccro_enable_node": ("IN", "CIN", "OUT", "EN", "ENB", "VDD", "VSS"),
+    "ccro_guard_demo": ("IN", "CIN", "OUT", "EN", "ENB", "VDD", "VSS"),
 }
+WINDOWS = ("ccro_tile_demo", "ccro_strap_demo")
+for _window in WINDOWS:
+    PORTS[_window] = tuple(Tiling(5, 7, 1).window_ports(DEMO_COLUMNS, DEMO_ROWS))
 CELLS = tuple(PORTS)
 KIT = {"sky130_fd_pr__nfet_01v8": "nfet", "sky130_fd_pr__pfet_01v8": "pfet"}
 
@@ -134,7 +140,30 @@ def gate(cell, design, prefix="", nets=None):
     }
 
 
+def window(design):
+    """Devices of the demonstration window: its nodes as the tiler wires them, and one buffer."""
+    tiling = Tiling.from_design(design)
+    devices = {}
+    for stage, ring in tiling.window(DEMO_COLUMNS, DEMO_ROWS):
+        nets = {"IN": f"P_{(stage - 1) % tiling.stages}_{ring}",
+                "CIN": f"P_{stage}_{(ring - 1) % tiling.rings}",
+                "OUT": f"P_{stage}_{ring}", "ENB": "~ENB"}
+        prefix = f"xx_{stage}_{ring}."
+        main = "ccro_main_enable" if tiling.kind(stage, ring) == "enable" else "ccro_inv_main"
+        devices.update(gate(main, design, prefix + "xmain.", nets))
+        devices.update(gate("ccro_inv_couple", design, prefix + "xcouple.", {**nets, "IN": nets["CIN"]}))
+    devices.update(gate("ccro_enable_buffer", design, "xbuffer.", {"ENB": "~ENB"}))
+    return devices
+
+
 def expected(cell, design):
+    if cell in WINDOWS:
+        return window(design)
+    if cell == "ccro_enable_node":
+        return {**gate("ccro_main_enable", design, "xmain."),
+                **gate("ccro_inv_couple", design, "xcouple.", {"IN": "CIN"})}
+    if cell == "ccro_guard_demo":
+        return {f"xnode.{path}": device for path, device in expected("ccro_node", design).items()}
     if cell == "ccro_node":
         return {**gate("ccro_inv_main", design, "xmain."),
                 **gate("ccro_inv_couple", design, "xcouple.", {"IN": "CIN"})}
@@ -366,7 +395,24 @@ xhigh vdd vdd high_in vdd high_enb vdd 0 ccro_enable
 xlow 0 0 low_in vdd low_enb vdd 0 ccro_enable
 """, {"off": "high", "off_enb": "high", "high_in": "low", "high_enb": "low",
       "low_in": "high", "low_enb": "low"}),
+    "ccro_enable_node": ("""
+xoff vdd vdd off 0 vdd vdd 0 ccro_enable_node
+xhigh vdd vdd high_in vdd 0 vdd 0 ccro_enable_node
+xlow 0 0 low_in vdd 0 vdd 0 ccro_enable_node
+""", {"off": "high", "high_in": "low", "low_in": "high"}),
+    "ccro_guard_demo": ("""
+xlow 0 0 low_in vdd 0 vdd 0 ccro_guard_demo
+xhigh vdd vdd high_in vdd 0 vdd 0 ccro_guard_demo
+""", {"low_in": "high", "high_in": "low"}),
 }
+
+# Disabled window: the enable node is forced high, the buffer must tri-state every coupling
+# gate, and the other nodes invert their main inputs (P_3_0 low, P_3_6 high)
+WINDOW_NETS = {"P_3_0": "0", "P_3_6": "vdd", "P_0_5": "vdd", "P_4_5": "0", "EN": "0", "VDD": "vdd",
+               "VSS": "0"}
+for _window in WINDOWS:
+    DECKS[_window] = (f"x1 {' '.join(WINDOW_NETS.get(p, p.lower()) for p in PORTS[_window])} {_window}\n",
+                      {"p_0_0": "high", "p_4_0": "high", "p_4_6": "low", "p_0_6": "high"})
 LEVELS = {"high": (HIGH, VDD + 0.01), "low": (-0.01, LOW), "mid": (0.85, 0.95)}
 RING = ("n0", "n1", "n2", "n3", "n4")
 

@@ -8,7 +8,8 @@ from pathlib import Path
 
 import hdl21 as h
 
-from .cells import GENERATORS, PORTS
+from .cells import GENERATORS, PORTS, WINDOWS
+from .layout.tiler import DEMO_COLUMNS, DEMO_ROWS, Tiling
 from .design import DESIGN, DesignError
 
 
@@ -51,10 +52,13 @@ def netlist_text(cell, design=DESIGN):
     ports = subckt_ports(text)
     if cell not in ports:
         raise NetlistError(f"{cell}: Hdl21 wrote no .SUBCKT {cell}")
+    known = dict(PORTS)
+    for window in WINDOWS:
+        known[window] = tuple(Tiling.from_design(design).window_ports(DEMO_COLUMNS, DEMO_ROWS))
     for name, order in ports.items():
-        if PORTS.get(name) != order:
+        if known.get(name) != order:
             raise NetlistError(f"{cell}: .SUBCKT {name} has ports {' '.join(order)}, "
-                               f"expected {' '.join(PORTS.get(name, ('(not an own cell)',)))}")
+                               f"expected {' '.join(known.get(name, ('(not an own cell)',)))}")
     return text
 
 

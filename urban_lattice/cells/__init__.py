@@ -2,10 +2,11 @@
 
 from .buffer import ccro_enable_buffer
 from .couple import ccro_inv_couple
-from .enable import ccro_enable
+from .enable import ccro_enable, ccro_enable_node
 from .main import ccro_inv_main, ccro_main_enable
 from .node import ccro_node
-from .ports import DRIVEN, PORTS
+from .ports import DRIVEN, PORTS, WINDOWS
+from .window import ccro_guard_demo, ccro_strap_demo, ccro_tile_demo
 
 GENERATORS = {
     "ccro_inv_main": ccro_inv_main,
@@ -14,4 +15,8 @@ GENERATORS = {
     "ccro_enable_buffer": ccro_enable_buffer,
     "ccro_node": ccro_node,
     "ccro_enable": ccro_enable,
+    "ccro_enable_node": ccro_enable_node,
+    "ccro_tile_demo": ccro_tile_demo,
+    "ccro_guard_demo": ccro_guard_demo,
+    "ccro_strap_demo": ccro_strap_demo,
 }

@@ -19,3 +19,14 @@ def ccro_enable(design):
     module.buffer = ccro_enable_buffer(design)(EN=module.EN, ENB=module.ENB,
                                                VDD=module.VDD, VSS=module.VSS)
     return module
+
+
+@cell
+def ccro_enable_node(design):
+    """Enable node without the buffer, in the footprint of the unit node cell."""
+    module = module_with_ports("ccro_enable_node")
+    module.main = ccro_main_enable(design)(IN=module.IN, EN=module.EN, OUT=module.OUT,
+                                           VDD=module.VDD, VSS=module.VSS)
+    module.couple = ccro_inv_couple(design)(IN=module.CIN, OUT=module.OUT, EN=module.EN,
+                                            ENB=module.ENB, VDD=module.VDD, VSS=module.VSS)
+    return module

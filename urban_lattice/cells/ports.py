@@ -8,6 +8,8 @@ PORTS = {
     "ccro_enable_buffer": ("EN", "ENB", "VDD", "VSS"),
     "ccro_node": ("IN", "CIN", "OUT", "EN", "ENB", "VDD", "VSS"),
     "ccro_enable": ("IN", "CIN", "OUT", "EN", "ENB", "VDD", "VSS"),
+    "ccro_enable_node": ("IN", "CIN", "OUT", "EN", "ENB", "VDD", "VSS"),
+    "ccro_guard_demo": ("IN", "CIN", "OUT", "EN", "ENB", "VDD", "VSS"),
 }
 
 # Ports each cell drives; every other port but the supplies is an input
@@ -18,5 +20,10 @@ DRIVEN = {
     "ccro_enable_buffer": ("ENB",),
     "ccro_node": ("OUT",),
     "ccro_enable": ("OUT", "ENB"),
+    "ccro_enable_node": ("OUT",),
+    "ccro_guard_demo": ("OUT",),
 }
+
+# Cells whose ports follow the design table's array shape
+WINDOWS = ("ccro_tile_demo", "ccro_strap_demo")
 SUPPLIES = ("VDD", "VSS")

@@ -7,7 +7,8 @@ import subprocess
 import sys
 
 from ..design import DESIGN
-from .cells import CELLS, draw
+from .array import COMPOSED, compose
+from .cells import CELLS, EDGE_CELLS, draw
 
 
 def magicrc():
@@ -34,7 +35,7 @@ def build(name, out_dir, work_dir, design=DESIGN):
     gds = out_dir.resolve() / f"{name}.gds"
     if gds.exists():
         gds.unlink()
-    cell = draw(name, design)
+    cell = compose(name, design) if name in COMPOSED else draw(name, design)
     script = run_dir / f"{name}.tcl"
     script.write_text(cell.script.text(gds))
 
@@ -62,12 +63,13 @@ def main(argv=None):
                                      description="Draw CCRO cells with Magic and write GDS.")
     parser.add_argument("--out", default="build/gds", help="folder for the GDS files")
     parser.add_argument("--work", default="build/layout", help="folder for the Magic runs")
-    parser.add_argument("cells", nargs="+", help=f"cells to draw: {', '.join(CELLS)}")
+    known = CELLS + EDGE_CELLS + COMPOSED
+    parser.add_argument("cells", nargs="+", help=f"cells to draw: {', '.join(known)}")
     args = parser.parse_args(argv)
 
-    unknown = [c for c in args.cells if c not in CELLS]
+    unknown = [c for c in args.cells if c not in known]
     if unknown:
-        parser.error(f"unknown cell {', '.join(unknown)}; known cells are {', '.join(CELLS)}")
+        parser.error(f"unknown cell {', '.join(unknown)}; known cells are {', '.join(known)}")
     out_dir, work_dir = pathlib.Path(args.out), pathlib.Path(args.work)
     out_dir.mkdir(parents=True, exist_ok=True)
     work_dir.mkdir(parents=True, exist_ok=True)
@@ -76,7 +78,7 @@ def main(argv=None):
     failed = []
     for name in args.cells:
         gds, errors, cell = build(name, out_dir, work_dir)
-        print(f"layout {name}: {cell.width:.3f} x {cell.rows.height:.3f} um, "
+        print(f"layout {name}: {cell.width:.3f} x {cell.height:.3f} um, "
               f"Magic DRC {errors} errors, {gds}", flush=True)
         if errors:
             failed.append(name)

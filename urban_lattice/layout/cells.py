@@ -22,7 +22,12 @@ RAIL = 0.48          # supply rail width
 STRAP = 0.20         # metal 1 strap width
 WELL_TAP = 0.18      # n-well around the n tap
 
-CELLS = ("ccro_inv_main", "ccro_inv_couple", "ccro_node", "ccro_enable")
+CELLS = ("ccro_inv_main", "ccro_inv_couple", "ccro_node", "ccro_enable", "ccro_enable_node",
+         "ccro_enable_buffer")
+
+# Cells that only the tiler places: dummy edge cells and fillers
+EDGE_CELLS = ("ccro_dummy_left", "ccro_dummy_right", "ccro_dummy_p", "ccro_dummy_n",
+              "ccro_fill_left", "ccro_fill_right", "ccro_fill_buffer")
 
 
 @dataclass
@@ -55,7 +60,7 @@ def rows(design):
     vdd_tap = p_top + TAP_GAP + 0.17
     height = vdd_tap + RAIL / 2
     well_bottom = round(((n_top + 0.34) + (p_bottom - 0.18)) / 2 / 0.005) * 0.005
-    well_top = vdd_tap + 0.17 + WELL_TAP
+    well_top = height + WELL_TAP
     return Rows(n_bottom, n_top, pad_low, pad_high, p_bottom, p_top, vss_tap, vdd_tap, height,
                 well_bottom, well_top)
 
@@ -72,6 +77,10 @@ def gate_pitch(left, right):
 
 class Cell:
     """One cell being drawn: device rows, gate contacts, straps and ports."""
+
+    @property
+    def height(self):
+        return self.rows.height
 
     def __init__(self, name, design=DESIGN):
         self.name = name
@@ -144,12 +153,13 @@ class Cell:
         tap_x0, tap_x1 = 0.20, width - 0.20
         self.script.paint("metal1", Rect(0, rows.vss_tap - RAIL / 2, width, rows.vss_tap + RAIL / 2))
         self.script.paint("metal1", Rect(0, rows.vdd_tap - RAIL / 2, width, rows.vdd_tap + RAIL / 2))
-        self.script.paint("psd", Rect(tap_x0, rows.vss_tap - 0.17, tap_x1, rows.vss_tap + 0.17))
+        # Taps reach the cell edge, so rows flipped about a shared rail merge their taps
+        self.script.paint("psd", Rect(tap_x0, 0.0, tap_x1, rows.vss_tap + 0.17))
         self.script.paint("psc", Rect(tap_x0 + 0.12, rows.vss_tap - 0.085, tap_x1 - 0.12, rows.vss_tap + 0.085))
         self.script.paint("viali", Rect(tap_x0 + 0.12, rows.vss_tap - 0.085, tap_x1 - 0.12, rows.vss_tap + 0.085))
         self.script.paint("li", Rect(tap_x0 + 0.04, rows.vss_tap - 0.085, tap_x1 - 0.04, rows.vss_tap + 0.085))
         self.script.paint("nwell", Rect(0, rows.well_bottom, width, rows.well_top))
-        self.script.paint("nsd", Rect(tap_x0, rows.vdd_tap - 0.17, tap_x1, rows.vdd_tap + 0.17))
+        self.script.paint("nsd", Rect(tap_x0, rows.vdd_tap - 0.17, tap_x1, rows.height))
         self.script.paint("nsc", Rect(tap_x0 + 0.12, rows.vdd_tap - 0.085, tap_x1 - 0.12, rows.vdd_tap + 0.085))
         self.script.paint("viali", Rect(tap_x0 + 0.12, rows.vdd_tap - 0.085, tap_x1 - 0.12, rows.vdd_tap + 0.085))
         self.script.paint("li", Rect(tap_x0 + 0.04, rows.vdd_tap - 0.085, tap_x1 - 0.04, rows.vdd_tap + 0.085))
@@ -176,7 +186,7 @@ def columns(cell, n, p, xs):
     return cell.n_centre(n) + n.w / 2, cell.p_centre(p) - p.w / 2
 
 
-def main_gate(cell, left, second="VDD"):
+def main_gate(cell, left, second="VDD", via=True):
     """NAND2 main gate; second input tied to VDD or brought to a pad."""
     design = cell.design
     n, p = design.main_n, design.main_p
@@ -210,7 +220,7 @@ def main_gate(cell, left, second="VDD"):
         cell.script.paint("li", Rect(column.x0, rows.pad_high - 0.165, x_b + 0.085, rows.pad_high + 0.165))
         cell.script.paint("li", Rect(column.x0, rows.pad_high - 0.165, column.x1, column.y0))
     else:
-        pads[second] = cell.gate_pad(x_b, rows.pad_high, via=True)
+        pads[second] = cell.gate_pad(x_b, rows.pad_high, via=via)
     right = x_a + n.l / 2 + DIFF_EXT
     return Spot(right, out_n, out_p, pads)
 
@@ -272,6 +282,45 @@ def enable_buffer(cell, left):
     return Spot(column.x1, column, column, pads)
 
 
+def dummy_finger(cell, device, left, row):
+    """One shorted finger: gate, source and drain all on the row's own rail."""
+    x = left + device.l / 2 + DIFF_EXT
+    rows = cell.rows
+    if row == "n":
+        cell.nfet(device, x)
+        edge, pad_y = cell.n_centre(device) + device.w / 2, rows.pad_low
+        cell.poly(x, device.l, edge, pad_y)
+    else:
+        cell.pfet(device, x)
+        edge, pad_y = cell.p_centre(device) - device.w / 2, rows.pad_high
+        cell.poly(x, device.l, pad_y, edge)
+
+    # Source and drain to the rail
+    cell.to_rail(device, x, -1, row)
+    cell.to_rail(device, x, +1, row)
+
+    # Gate contact tied to the left contact column in local interconnect
+    cell.script.paint("poly", Rect.centred(x, pad_y, 0.27, 0.33))
+    cell.script.paint("pc", Rect.centred(x, pad_y, 0.17, 0.17))
+    column = cell.contact(device, x, -1, row)
+    cell.script.paint("li", Rect(column.x0, pad_y - 0.165, x + 0.085, pad_y + 0.165))
+    if row == "n":
+        cell.script.paint("li", Rect(column.x0, column.y1, column.x1, pad_y + 0.165))
+    else:
+        cell.script.paint("li", Rect(column.x0, pad_y - 0.165, column.x1, column.y0))
+    return x + device.l / 2 + DIFF_EXT
+
+
+def side_width(device):
+    """Width of a side dummy cell with one finger of this device."""
+    return 2 * EDGE + device.l + 2 * DIFF_EXT
+
+
+def node_width(design=DESIGN):
+    """Width of the unit node cell, which the enable node cell shares."""
+    return draw("ccro_node", design).width
+
+
 def output_column(cell, x, spots):
     """Tie every gate's output contacts to one metal 1 column at x; return it."""
     bottom = min(s.out_n.y0 for s in spots)
@@ -287,8 +336,8 @@ def output_column(cell, x, spots):
 
 def draw(name, design=DESIGN):
     """Return the Magic script of one cell."""
-    if name not in CELLS:
-        raise ValueError(f"unknown cell '{name}'; known cells are {', '.join(CELLS)}")
+    if name not in CELLS + EDGE_CELLS:
+        raise ValueError(f"unknown cell '{name}'; known cells are {', '.join(CELLS + EDGE_CELLS)}")
 
     # Each gate column is one poly line, so its nFET and pFET share a length
     for gate in ("main", "couple", "buffer"):
@@ -297,6 +346,16 @@ def draw(name, design=DESIGN):
             raise ValueError(f"{gate} gate: nFET length {n.l} um and pFET length {p.l} um differ, "
                              "and the layout draws each gate column as one poly line")
     cell = Cell(name, design)
+
+    if name in EDGE_CELLS:
+        return draw_edge(cell)
+
+    if name == "ccro_enable_buffer":
+        buffer = enable_buffer(cell, EDGE)
+        cell.frame(buffer.right + EDGE)
+        cell.script.port("EN", "metal1", buffer.pads["EN"])
+        cell.script.port("ENB", "metal1", buffer.out_n)
+        return cell
 
     if name == "ccro_inv_main":
         main = main_gate(cell, EDGE)
@@ -315,8 +374,8 @@ def draw(name, design=DESIGN):
             cell.script.port(port, "metal1", couple.pads[port])
 
     else:
-        second = "EN" if name == "ccro_enable" else "VDD"
-        main = main_gate(cell, EDGE, second)
+        second = "EN" if name in ("ccro_enable", "ccro_enable_node") else "VDD"
+        main = main_gate(cell, EDGE, second, via=(name == "ccro_enable"))
         x_out = main.right + BLOCK_GAP / 2
         couple = couple_gate(cell, main.right + BLOCK_GAP, en_via=(name == "ccro_enable"))
         out = output_column(cell, x_out, [main, couple])
@@ -340,7 +399,37 @@ def draw(name, design=DESIGN):
             cell.script.paint("metal2", Rect(second_pad.centre[0] - 0.16, y_high - 0.16, x_en + 0.16, y_high + 0.16))
             cell.script.paint("metal2", Rect(x_en - 0.16, y_low - 0.16, x_en + 0.16, y_high + 0.16))
             right = buffer.right
+        if name == "ccro_enable_node":
+            # The level above joins the second input to EN
+            cell.script.port("EN", "metal1", main.pads["EN"])
         cell.frame(right + EDGE)
 
     cell.script.port("OUT", "metal1", out)
+    return cell
+
+
+def draw_edge(cell):
+    """Dummy edge cells and fillers around the tiled array."""
+    design, name = cell.design, cell.name
+    if name == "ccro_dummy_left":
+        # Faces the main gate at the left of a node cell
+        right = dummy_finger(cell, design.main_n, EDGE, "n")
+        dummy_finger(cell, design.main_p, EDGE, "p")
+        cell.frame(right + EDGE)
+    elif name == "ccro_dummy_right":
+        # Faces the coupling gate's enable devices at the right of a node cell
+        right = dummy_finger(cell, design.couple_n, EDGE, "n")
+        dummy_finger(cell, design.couple_p, EDGE, "p")
+        cell.frame(right + EDGE)
+    elif name in ("ccro_dummy_p", "ccro_dummy_n"):
+        # One finger under the middle of a node cell's facing row
+        width = node_width(design)
+        device = design.main_p if name == "ccro_dummy_p" else design.main_n
+        dummy_finger(cell, device, width / 2 - device.l / 2 - DIFF_EXT, name[-1])
+        cell.frame(width)
+    else:
+        widths = {"ccro_fill_left": side_width(design.main_n),
+                  "ccro_fill_right": side_width(design.couple_n),
+                  "ccro_fill_buffer": draw("ccro_enable_buffer", design).width}
+        cell.frame(widths[name])
     return cell

@@ -62,7 +62,9 @@ class Script:
         self.lines = ["snap internal"]
         self.devices = {}
         self.ports = []
+        self.pins = {}
         self.paint_lines = []
+        self.subcells = []
 
     # Device cells
     def device_cell(self, device):
@@ -89,7 +91,16 @@ class Script:
         self.paint_lines += [f"box values {x0} {y0} {x1} {y1}", f"paint {layer}"]
 
     def port(self, name, layer, rect):
+        """Label a port; a second piece of one port takes the same index."""
         x0, y0, x1, y1 = rect.internal()
+        self.pins.setdefault(name, []).append((layer, rect))
+        if name in self.ports:
+            self.paint_lines += [
+                f"box values {x0} {y0} {x1} {y1}",
+                f"label {name} c {layer}",
+                f"port make {self.ports.index(name) + 1}",
+            ]
+            return
         self.ports.append(name)
         self.paint_lines += [
             f"box values {x0} {y0} {x1} {y1}",
@@ -99,13 +110,45 @@ class Script:
             f"port {name} use {'power' if name == 'VDD' else 'ground' if name == 'VSS' else 'signal'}",
         ]
 
+    # Subcells
+    def add_subcell(self, script):
+        """Draw another cell's script in the same Magic run, ahead of this one."""
+        if all(sub.top != script.top for sub in self.subcells):
+            self.subcells.append(script)
+
+    def place_cell(self, name, x, y, height=0.0, flipped=False, instance=None):
+        """Place a drawn cell with its lower left corner at x, y; flipped mirrors it top to bottom."""
+        if flipped:
+            # Magic's v orientation puts the child origin at the box and the cell below it
+            lines = [f"box values {snap(x)} {snap(y + height)} {snap(x)} {snap(y + height)}",
+                     f"getcell {name} v child 0 0"]
+        else:
+            lines = [f"box values {snap(x)} {snap(y)} {snap(x)} {snap(y)}",
+                     f"getcell {name} child 0 0"]
+        if instance:
+            lines.append(f"identify {instance}")
+        self.paint_lines += lines
+
+    def all_subcells(self):
+        """Every subcell script below this one, each once, leaves first."""
+        found = []
+        for sub in self.subcells:
+            for below in sub.all_subcells() + [sub]:
+                if all(known.top != below.top for known in found):
+                    found.append(below)
+        return found
+
     # Whole script
     def text(self, gds_path):
         out = [f"# {self.top}, written by urban_lattice.layout from the design table"]
         out += ["snap internal", "drc off"]
+        scripts = self.all_subcells() + [self]
 
         # Draw each device cell with the kit generator
-        for name, device in self.devices.items():
+        devices = {}
+        for script in scripts:
+            devices.update(script.devices)
+        for name, device in devices.items():
             generator = f"sky130::sky130_fd_pr__{device.kind}_01v8"
             params = (f"w {device.w:.3f} l {device.l:.3f} nf 1 guard 0 topc 0 botc 0 "
                       "full_metal 0 viasrc 0 viadrn 0 viagate 0")
@@ -117,7 +160,10 @@ class Script:
                 f"save {name}",
             ]
 
-        # Draw the top cell
+        # Draw the subcells, then the top cell
+        for script in scripts[:-1]:
+            out += [f"load {script.top} -silent", "snap internal"] + script.paint_lines
+            out += [f"save {script.top}"]
         out += [f"load {self.top} -silent", "snap internal"]
         out += self.paint_lines
         out += [

@@ -1,0 +1,149 @@
+# Tile, guard-ring and strap demonstrations drawn with Magic
+
+import subprocess
+import sys
+
+import pytest
+
+from urban_lattice.design import DESIGN
+from urban_lattice.checks.layout import check
+from urban_lattice.layout import array
+from urban_lattice.layout.__main__ import build
+from urban_lattice.layout.tiler import DEMO_COLUMNS, DEMO_ROWS, Tiling
+
+db = pytest.importorskip("klayout.db", reason="klayout is a test requirement of the project")
+
+DEMOS = ("ccro_tile_demo", "ccro_guard_demo", "ccro_strap_demo")
+TAP, PSDM, MET4, MET4_LABEL = (65, 44), (94, 20), (71, 20), (71, 5)
+
+
+@pytest.fixture(scope="module")
+def built(tmp_path_factory):
+    """Draw every demonstration once with Magic."""
+    root = tmp_path_factory.mktemp("demos")
+    result = {}
+    for name in DEMOS:
+        print(f"drawing {name}", flush=True)
+        result[name] = build(name, root / "gds", root / "work")
+    return result
+
+
+def labels(gds):
+    layout = db.Layout()
+    layout.read(str(gds))
+    top = layout.top_cell()
+    found = []
+    for index in layout.layer_indexes():
+        for shape in top.shapes(index).each():
+            if shape.is_text():
+                found.append(shape.text.string)
+    return found
+
+
+@pytest.mark.parametrize("name", DEMOS)
+def test_magic_draws_demo_clean(built, name):
+    gds, errors, drawn = built[name]
+    print(f"{name}: {drawn.width:.2f} x {drawn.height:.2f} um, Magic DRC {errors}")
+    assert gds.is_file()
+    assert errors == 0
+    layout = db.Layout()
+    layout.read(str(gds))
+    assert [cell.name for cell in layout.top_cells()] == [name]
+
+
+@pytest.mark.parametrize("name", ("ccro_tile_demo", "ccro_strap_demo"))
+def test_window_ports_labelled_in_top_cell(built, name):
+    gds, _, _ = built[name]
+    found = set(labels(gds))
+    wanted = set(Tiling.from_design(DESIGN).window_ports(DEMO_COLUMNS, DEMO_ROWS))
+    print(f"{name}: {sorted(found)}")
+    assert found == wanted
+
+
+def test_dummies_surround_the_window():
+    block = array.tile_demo("ccro_tile_demo", DESIGN)
+    rows = sorted({p.y for p in block.placed})
+    for placed in block.placed:
+        dummy_row = placed.y in (rows[0], rows[-1])
+        if placed.x == block.x_left:
+            assert placed.name == ("ccro_fill_left" if dummy_row else "ccro_dummy_left")
+        elif placed.x == block.x_right:
+            assert placed.name == ("ccro_fill_right" if dummy_row else "ccro_dummy_right")
+        elif placed.x >= block.x_array and dummy_row:
+            assert placed.name in ("ccro_dummy_p", "ccro_dummy_n")
+
+
+@pytest.mark.parametrize("rings", [7, 6])
+def test_dummy_rows_face_the_array_with_the_same_device(rings):
+    block = array.Block("ccro", DESIGN.with_(rings=rings))
+    rows = sorted({p.y for p in block.placed})
+    for dummy_y, array_y in ((rows[0], rows[1]), (rows[-1], rows[-2])):
+        dummy = next(p for p in block.placed if p.y == dummy_y and p.x == block.x_array)
+        cell = next(p for p in block.placed if p.y == array_y and p.x == block.x_array)
+        boundary = max(dummy_y, array_y)
+        local = cell.cell.rows
+        p_side = abs(cell.map_y((local.p_bottom + local.p_top) / 2) - boundary)
+        n_side = abs(cell.map_y((local.n_bottom + local.n_top) / 2) - boundary)
+        facing = "p" if p_side < n_side else "n"
+        print(f"M={rings}: dummy row at {dummy_y} um faces {facing}, holds {dummy.name}")
+        assert dummy.name == f"ccro_dummy_{facing}"
+
+
+def test_layout_check_passes_on_the_demos(built):
+    guard = check(built["ccro_guard_demo"][0], guard=True, echo=print)
+    straps = check(built["ccro_strap_demo"][0], straps=True, pitch=array.strap_pitch(DESIGN), echo=print)
+    assert guard.passed, guard.problems
+    assert straps.passed, straps.problems
+
+
+def copy_without(gds, path, keep):
+    """Copy a GDS, dropping the top cell's shapes on which keep() says no."""
+    layout = db.Layout()
+    layout.read(str(gds))
+    top = layout.top_cell()
+    dropped = 0
+    for index in layout.layer_indexes():
+        info = layout.get_info(index)
+        shapes = top.shapes(index)
+        for shape in list(shapes.each()):
+            if not keep((info.layer, info.datatype), shape, layout.dbu):
+                shapes.erase(shape)
+                dropped += 1
+    layout.write(str(path))
+    print(f"copied {gds.name} to {path.name} without {dropped} shapes")
+    return dropped
+
+
+def test_copy_without_guard_ring_fails(built, tmp_path):
+    copy = tmp_path / "no_ring.gds"
+    assert copy_without(built["ccro_guard_demo"][0], copy,
+                        lambda layer, shape, dbu: layer not in (TAP, PSDM)) > 0
+    report = check(copy, guard=True, echo=print)
+    assert not report.passed
+    assert any("guard ring is open or missing" in p for p in report.problems)
+
+
+def test_copy_with_one_strap_removed_fails(built, tmp_path):
+    block = array.tile_demo("ccro_strap_demo", DESIGN, straps=True)
+    first_x = block.strap_columns()[0][0]
+
+    def keep(layer, shape, dbu):
+        if layer not in (MET4, MET4_LABEL):
+            return True
+        box = shape.bbox()
+        centre = (box.left + box.right) / 2 * dbu
+        return abs(centre - first_x) > 0.01 or box.height() * dbu < 20
+
+    copy = tmp_path / "one_strap_less.gds"
+    assert copy_without(built["ccro_strap_demo"][0], copy, keep) > 0
+    report = check(copy, straps=True, pitch=array.strap_pitch(DESIGN), echo=print)
+    assert not report.passed
+    assert any("without a tie" in p for p in report.problems)
+
+
+def test_missing_demo_gds_fails(tmp_path):
+    result = subprocess.run([sys.executable, "-m", "urban_lattice.checks.layout",
+                             str(tmp_path / "ccro_guard_demo.gds"), "--guard"],
+                            capture_output=True, text=True)
+    print(result.stdout, result.stderr)
+    assert result.returncode == 2

@@ -147,3 +147,30 @@ def test_missing_demo_gds_fails(tmp_path):
                             capture_output=True, text=True)
     print(result.stdout, result.stderr)
     assert result.returncode == 2
+
+
+def test_coupling_wire_length_from_the_gds(built):
+    # Second computation: the metal 4 part of each coupling wire, read back from the built GDS
+    block = array.tile_demo("ccro_tile_demo", DESIGN)
+    layout = db.Layout()
+    layout.read(str(built["ccro_tile_demo"][0]))
+    top = layout.top_cell()
+    verticals = []
+    for shape in top.shapes(layout.find_layer(*MET4)).each():
+        box = shape.bbox()
+        width, height = box.width() * layout.dbu, box.height() * layout.dbu
+        if abs(width - array.M4_WIDTH) < 1e-6 and box.left * layout.dbu > block.x_array:
+            verticals.append(((box.left + box.right) / 2 * layout.dbu, height - 2 * array.VIA_REACH))
+    couples = [w for w in block.inside if w.kind == "couple"]
+    assert len(verticals) == len(couples)
+    for wire in couples:
+        source, sink = block.nodes()[wire.source], block.nodes()[wire.sink]
+        x = source.x + block.couple_track[wire]
+        gds = next(length for centre, length in verticals if abs(centre - x) < 1e-6)
+        jogs = sum(x1 - x0 for x0, x1, _ in block.jogs(wire))
+        pad = sink.pin("CIN")
+        strip = abs(sink.map_y(block.jog_tracks()[1]) - pad.centre[1])
+        reported = block.route.lengths[wire.source]["couple"]
+        print(f"{wire.source} to {wire.sink}: metal 4 {gds:.3f} um in the GDS, "
+              f"{reported - jogs - strip:.3f} um from the tiler's total")
+        assert gds == pytest.approx(reported - jogs - strip, abs=0.006)

@@ -158,9 +158,6 @@ class Block:
     def nodes(self):
         return {p.node: p for p in self.placed if p.node is not None}
 
-    def row_cells(self, ring):
-        return [p for p in self.placed if p.node is not None and p.node[1] == ring]
-
     # Tracks
     def tracks(self):
         """Row-local centres of the metal 3 tracks."""
@@ -320,7 +317,8 @@ class Block:
         return pieces
 
     def jogs(self, wire):
-        """Metal 3 jogs of a coupling wire: (x0, x1, y) at its source and at its sink."""
+        """Metal 3 jogs of a coupling wire: (x0, x1, y) at its source and at its sink, padded to
+        the minimum area, so their lengths count what is drawn."""
         nodes = self.nodes()
         source, sink = nodes[wire.source], nodes[wire.sink]
         out, cin = self.jog_tracks()
@@ -350,9 +348,8 @@ class Block:
                 strip = abs(sink.map_y(piece.track) - sink.pin("IN").centre[1])
                 bare[wire] = abs(x_in - x_out) + strip
             else:
-                x_track = source.x + self.couple_track[wire]
                 y_out, y_cin = source.map_y(out), sink.map_y(cin)
-                jogs = abs(x_track - source.pin("OUT").centre[0]) + abs(sink.pin("CIN").centre[0] - x_track)
+                jogs = sum(x1 - x0 for x0, x1, _ in self.jogs(wire))
                 strip = abs(y_cin - sink.pin("CIN").centre[1])
                 bare[wire] = jogs + abs(y_out - y_cin) + strip
         stubs = {}
@@ -447,7 +444,7 @@ class Block:
                                            grid(x_track + M4_WIDTH / 2), grid(high + VIA_REACH)))
             pad = sink.pin("CIN")
             self.strip(route, pad.centre[0], pad.centre[1], y_cin)
-            jogs = abs(x_track - source.pin("OUT").centre[0]) + abs(pad.centre[0] - x_track)
+            jogs = (ox1 - ox0) + (cx1 - cx0)
             route.lengths.setdefault(wire.source, {})["couple"] = grid(
                 jogs + high - low + abs(y_cin - pad.centre[1]))
 

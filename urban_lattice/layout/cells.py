@@ -78,16 +78,16 @@ def gate_pitch(left, right):
 class Cell:
     """One cell being drawn: device rows, gate contacts, straps and ports."""
 
-    @property
-    def height(self):
-        return self.rows.height
-
     def __init__(self, name, design=DESIGN):
         self.name = name
         self.design = design
         self.rows = rows(design)
         self.script = Script(name)
         self.count = 0
+
+    @property
+    def height(self):
+        return self.rows.height
 
     # Devices
     def n_centre(self, device):

@@ -173,11 +173,11 @@ includes the n-well beyond the outer VDD rail.
    * - ``ccro_tile_demo``
      - 12.29 x 25.48
      - 317.57
-     - 54.57
+     - 54.82
    * - ``ccro_strap_demo``
      - 12.29 x 25.48
      - 317.57
-     - 58.75
+     - 59.92
    * - ``ccro_guard_demo``
      - 5.82 x 8.43
      - 52.69

@@ -11,7 +11,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from urban_lattice import netlist
+from urban_lattice.cells import ports as cell_ports
 from urban_lattice.design import DESIGN, Design, Device, DesignError
 from urban_lattice.layout.tiler import DEMO_COLUMNS, DEMO_ROWS, Tiling
 from urban_lattice.netlist import NetlistError, write_netlist
@@ -294,7 +294,7 @@ def test_checker_catches_internal_net_on_port():
 # Writer failures
 
 def test_port_guard_refuses_wrong_order(tmp_path, monkeypatch):
-    monkeypatch.setitem(netlist.PORTS, "ccro_inv_main", ("OUT", "IN", "VDD", "VSS"))
+    monkeypatch.setitem(cell_ports.PORTS, "ccro_inv_main", ("OUT", "IN", "VDD", "VSS"))
     with pytest.raises(NetlistError, match="ccro_inv_main has ports IN OUT VDD VSS, expected OUT IN"):
         write_netlist("ccro_node", tmp_path / "ccro_node.spice")
     assert not (tmp_path / "ccro_node.spice").exists()

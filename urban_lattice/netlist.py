@@ -8,8 +8,7 @@ from pathlib import Path
 
 import hdl21 as h
 
-from .cells import GENERATORS, PORTS, WINDOWS
-from .layout.tiler import DEMO_COLUMNS, DEMO_ROWS, Tiling
+from .cells import GENERATORS, ports_of
 from .design import DESIGN, DesignError
 
 
@@ -52,13 +51,11 @@ def netlist_text(cell, design=DESIGN):
     ports = subckt_ports(text)
     if cell not in ports:
         raise NetlistError(f"{cell}: Hdl21 wrote no .SUBCKT {cell}")
-    known = dict(PORTS)
-    for window in WINDOWS:
-        known[window] = tuple(Tiling.from_design(design).window_ports(DEMO_COLUMNS, DEMO_ROWS))
     for name, order in ports.items():
-        if known.get(name) != order:
+        wanted = ports_of(name, design)
+        if wanted != order:
             raise NetlistError(f"{cell}: .SUBCKT {name} has ports {' '.join(order)}, "
-                               f"expected {' '.join(known.get(name, ('(not an own cell)',)))}")
+                               f"expected {' '.join(wanted or ('(not an own cell)',))}")
     return text
 
 

@@ -4,9 +4,9 @@ from .buffer import ccro_enable_buffer
 from .couple import ccro_inv_couple
 from .enable import ccro_enable, ccro_enable_node
 from .main import ccro_inv_main, ccro_main_enable
-from .node import ccro_node
-from .ports import DRIVEN, PORTS, WINDOWS
-from .window import ccro_guard_demo, ccro_strap_demo, ccro_tile_demo
+from .node import ccro_guard_demo, ccro_node
+from .ports import DRIVEN, PORTS, ports_of
+from .window import ccro_strap_demo, ccro_tile_demo
 
 GENERATORS = {
     "ccro_inv_main": ccro_inv_main,

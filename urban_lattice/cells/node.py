@@ -15,3 +15,12 @@ def ccro_node(design):
     module.couple = ccro_inv_couple(design)(IN=module.CIN, OUT=module.OUT, EN=module.EN,
                                             ENB=module.ENB, VDD=module.VDD, VSS=module.VSS)
     return module
+
+
+@cell
+def ccro_guard_demo(design):
+    """One unit node cell inside the guard ring, which is a substrate tie and no device."""
+    module = module_with_ports("ccro_guard_demo")
+    module.node = ccro_node(design)(IN=module.IN, CIN=module.CIN, OUT=module.OUT, EN=module.EN,
+                                    ENB=module.ENB, VDD=module.VDD, VSS=module.VSS)
+    return module

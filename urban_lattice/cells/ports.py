@@ -26,4 +26,12 @@ DRIVEN = {
 
 # Cells whose ports follow the design table's array shape
 WINDOWS = ("ccro_tile_demo", "ccro_strap_demo")
+
+
+def ports_of(name, design):
+    """Port order of an own cell, or None for a cell that is not the project's."""
+    if name in WINDOWS:
+        from ..layout.tiler import DEMO_COLUMNS, DEMO_ROWS, Tiling
+        return tuple(Tiling.from_design(design).window_ports(DEMO_COLUMNS, DEMO_ROWS))
+    return PORTS.get(name)
 SUPPLIES = ("VDD", "VSS")

@@ -4,7 +4,7 @@ import hdl21 as h
 
 from ..layout.tiler import DEMO_COLUMNS, DEMO_ROWS, Tiling, port_name
 from .buffer import ccro_enable_buffer
-from .devices import cell, module_with_ports
+from .devices import cell
 from .enable import ccro_enable_node
 from .node import ccro_node
 
@@ -51,12 +51,3 @@ def ccro_tile_demo(design):
 def ccro_strap_demo(design):
     """The same window under the supply strap grid."""
     return window_module("ccro_strap_demo", design, DEMO_COLUMNS, DEMO_ROWS)
-
-
-@cell
-def ccro_guard_demo(design):
-    """One unit node cell inside the guard ring, which is a substrate tie and no device."""
-    module = module_with_ports("ccro_guard_demo")
-    module.node = ccro_node(design)(IN=module.IN, CIN=module.CIN, OUT=module.OUT, EN=module.EN,
-                                    ENB=module.ENB, VDD=module.VDD, VSS=module.VSS)
-    return module

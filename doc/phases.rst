@@ -63,7 +63,11 @@ figures are defined as follows.
        steps
    * - falling offset
      - falling crossing minus the midpoint between its node's rising
-       crossings, in tq, signed; mean, least and greatest over the nodes
+       crossings just before and just after it, in tq, signed; mean, least
+       and greatest over the nodes. Where the list holds no rising crossing
+       of the node on one side, or the two lie less than half or more than
+       one and a half periods apart, the node's rising crossing in the
+       period plus half the period stands in for the midpoint
    * - locked
      - a mode, an offset error of 0.2 or less and all 2NM phases unique
 

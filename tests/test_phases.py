@@ -711,3 +711,31 @@ def test_command_refuses_a_shape_that_is_not_a_number():
     result = run(CASES / "ideal_5x7_mode4.csv", stages="1_1")
     assert result.returncode != 0
     assert "not a whole number" in result.stderr
+
+
+# Falling offset against the node's own rising crossings
+
+
+def test_falling_offset_uses_the_rises_around_the_fall():
+    # Rises 100 and 210 ps apart from a 100 ps period of node (0, 0): the midpoint is 155
+    offset = phases.falling_offset([0.0, 100.0, 210.0], 157.0, 100.0, 100.0)
+    print(f"fall at 157 between rises at 100 and 210: {offset:+.3f}")
+    assert offset == pytest.approx(2.0)
+
+
+@pytest.mark.parametrize("rises, fall", [([0.0, 100.0], 157.0), ([100.0, 210.0], 90.0)])
+def test_falling_offset_at_the_end_of_a_list_takes_the_period(rises, fall):
+    # Without a rise on one side, the rise in the period plus half the given period stands in
+    rise = 100.0 if fall > 100 else 0.0
+    offset = phases.falling_offset(rises, fall, rise, 100.0)
+    print(f"fall at {fall} with rises {rises}: {offset:+.3f}")
+    assert offset == pytest.approx((fall - rise - 50.0 + 50) % 100 - 50)
+
+
+@pytest.mark.parametrize("gap", [50.0, 150.0])
+def test_falling_offset_refuses_rises_past_half_a_period_off(gap):
+    # Rises that are no neighbours in one waveform fall back to the period
+    offset = phases.falling_offset([100.0, 100.0 + gap], 100.0 + gap / 2 + 1, 100.0, 100.0)
+    expected = (gap / 2 + 1 - 50.0 + 50) % 100 - 50
+    print(f"rises {gap} apart: {offset:+.3f}, period rule {expected:+.3f}")
+    assert offset == pytest.approx(expected)

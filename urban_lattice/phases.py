@@ -109,8 +109,51 @@ def crossings_from_waves(time, waves, level):
     return sorted(found, key=lambda crossing: crossing.time)
 
 
-# Crossing list files
+# Waveform files
 
+
+def read_waveforms(path):
+    """Columns of an ngspice wrdata file (wr_singlescale, wr_vecnames), keyed by lower-case name."""
+    path = Path(path)
+    if not path.is_file():
+        raise PhaseError(f"waveform file {path} is missing")
+    with open(path, errors="replace") as handle:
+        header = handle.readline()
+        names = [word.lower() for word in header.split()]
+        if not names or names[0] != "time" or len(set(names)) != len(names):
+            raise PhaseError(f"waveform file {path} has no header of unique names starting with time")
+        rows = []
+        for number, line in enumerate(handle, start=2):
+            fields = line.split()
+            if not fields:
+                continue
+            if len(fields) != len(names):
+                raise PhaseError(f"waveform file {path} line {number}: {len(fields)} fields, "
+                                 f"header has {len(names)}")
+            try:
+                rows.append([float(value) for value in fields])
+            except ValueError:
+                raise PhaseError(f"waveform file {path} line {number} is not numeric: "
+                                 f"{line[:60]!r}") from None
+    if len(rows) < 2:
+        raise PhaseError(f"waveform file {path} holds {len(rows)} data rows, a waveform needs 2")
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise PhaseError(f"waveform file {path} holds a value that is not finite")
+    if np.any(np.diff(data[:, 0]) <= 0):
+        raise PhaseError(f"waveform file {path} has time that does not increase")
+    return {name: data[:, index] for index, name in enumerate(names)}
+
+
+def column(waves, name):
+    """One column of read waveforms, by case-blind name."""
+    key = name.lower()
+    if key not in waves:
+        raise PhaseError(f"waveforms have no column {name}")
+    return waves[key]
+
+
+# Crossing list files
 
 
 
@@ -214,6 +257,7 @@ class Period:
     offsets: dict = field(repr=False)
     rising: dict = field(repr=False)
     falling_offsets: dict = field(repr=False)
+    falling: dict = field(default=None, repr=False)
 
     @property
     def tq(self):
@@ -294,6 +338,20 @@ def one_crossing(times, start, end, margin, what):
     return (inside[0] - start) % period
 
 
+def falling_offset(rises, fall, rise, period):
+    """Falling crossing minus the midpoint of the node's rising crossings before and after it.
+
+    At either end of a list, where one of those rising crossings is missing, the node's
+    rising crossing in the period and the given period stand in for them.
+    """
+    index = bisect.bisect_right(rises, fall)
+    if 0 < index < len(rises) and 0.5 * period < rises[index] - rises[index - 1] < 1.5 * period:
+        return fall - (rises[index - 1] + rises[index]) / 2
+    half = period / 2
+    late = (fall - rise - half) % period
+    return late - period if late >= half else late
+
+
 def measure_window(nodes, stages, rings, start, end):
     """Figures of the period of node (0, 0) from start to end."""
     period = end - start
@@ -326,16 +384,17 @@ def measure_window(nodes, stages, rings, start, end):
             if period / 2 / tq - distance < MERGE_TQ - EPS:
                 antiphase += 1
 
-    # Falling crossing against the midpoint of its own rising crossings
+    # Falling crossing against the midpoint of its own rising crossings around it
     half = period / 2
     falling_offsets = {}
     for node in keys:
-        late = (falling[node] - rising[node] - half) % period
-        falling_offsets[node] = (late - period if late >= half else late) / tq
+        falling_offsets[node] = falling_offset(nodes[node]["rise"], start + falling[node],
+                                               start + rising[node], period) / tq
 
     mode, error, offsets = read_mode(rising, stages, rings, period)
     return Period(stages, rings, start, period, steps, unique, inphase, antiphase, mode, error,
-                  offsets, {node: value / tq for node, value in rising.items()}, falling_offsets)
+                  offsets, {node: value / tq for node, value in rising.items()}, falling_offsets,
+                  {node: value / tq for node, value in falling.items()})
 
 
 def reference_starts(nodes):

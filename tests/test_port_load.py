@@ -1,6 +1,7 @@
 # Port-load study analysis
 
 import math
+import re
 import subprocess
 import sys
 
@@ -16,8 +17,8 @@ TQ = PERIOD / 70
 VDD = 1.8
 
 
-def ideal_crossings(start=123e-12):
-    return [start + index * TQ for index in range(70)]
+def ideal_positions(start=12.3):
+    return np.array([start + index for index in range(70)], dtype=float)
 
 
 def mode_waves(mode, delays=None, periods=4, step=1e-12, trip=VDD / 2, current=-1e-3):
@@ -48,90 +49,142 @@ def as_read(columns):
     return {name.lower(): values for name, values in columns.items()}
 
 
-# Steps and unique phases
+# Steps and unique phases of plain crossing sets
 
 
 def test_ideal_crossings_give_no_deviation_and_70_phases():
-    crossings = ideal_crossings()
-    print("ideal list: 70 crossings one tq apart")
-    assert port_load.step_deviation(crossings, PERIOD) == pytest.approx(0, abs=1e-9)
-    assert port_load.unique_phases(crossings, PERIOD) == 70
+    figures = port_load.plain_window(ideal_positions())
+    print(f"ideal set: step deviation {figures.step_dev:.2e} tq, {figures.unique} phases")
+    assert figures.step_dev == pytest.approx(0, abs=1e-9)
+    assert figures.unique == 70
 
 
 def test_ideal_crossings_in_any_order():
-    crossings = ideal_crossings()[::-1]
-    assert port_load.step_deviation(crossings, PERIOD) == pytest.approx(0, abs=1e-9)
-    assert port_load.unique_phases(crossings, PERIOD) == 70
+    figures = port_load.plain_window(ideal_positions()[::-1])
+    assert figures.step_dev == pytest.approx(0, abs=1e-9)
+    assert figures.unique == 70
 
 
 @pytest.mark.parametrize("gap, unique", [(0.24, 69), (0.26, 70)])
 def test_merge_tolerance_edges(gap, unique):
-    crossings = ideal_crossings()
-    crossings[11] = crossings[10] + gap * TQ
-    print(f"gap {gap} tq gives {port_load.unique_phases(crossings, PERIOD)} phases")
-    assert port_load.unique_phases(crossings, PERIOD) == unique
+    positions = ideal_positions()
+    positions[11] = positions[10] + gap
+    found = port_load.plain_window(positions).unique
+    print(f"gap {gap} tq gives {found} phases")
+    assert found == unique
 
 
 def test_merge_across_the_period_wrap():
-    crossings = ideal_crossings(start=0.1 * TQ)
-    crossings[-1] = crossings[0] + PERIOD - 0.2 * TQ
-    assert port_load.unique_phases(crossings, PERIOD) == 69
+    positions = ideal_positions(start=0.1)
+    positions[-1] = positions[0] + 70 - 0.2
+    assert port_load.plain_window(positions).unique == 69
 
 
 @pytest.mark.parametrize("first, second", [(0.3, 0.6), (0.6, 0.3)])
 def test_step_deviation_takes_the_largest(first, second):
-    crossings = ideal_crossings()
-    crossings[5] += first * TQ
-    crossings[40] += second * TQ
-    assert port_load.step_deviation(crossings, PERIOD) == pytest.approx(0.6, abs=1e-9)
+    positions = ideal_positions()
+    positions[5] += first
+    positions[40] += second
+    assert port_load.plain_window(positions).step_dev == pytest.approx(0.6, abs=1e-9)
 
 
 def test_step_deviation_counts_the_wrap_step():
-    crossings = ideal_crossings(start=0.0)
-    crossings[-1] -= 0.7 * TQ
-    assert port_load.step_deviation(crossings, PERIOD) == pytest.approx(0.7, abs=1e-9)
+    positions = ideal_positions(start=0.0)
+    positions[-1] -= 0.7
+    assert port_load.plain_window(positions).step_dev == pytest.approx(0.7, abs=1e-9)
 
 
-def test_too_few_crossings_fail():
-    with pytest.raises(StudyError, match="cannot give a step"):
-        port_load.step_deviation([1e-12], PERIOD)
+def test_positions_beyond_one_period_wrap():
+    positions = ideal_positions()
+    positions[3] += 70
+    positions[4] -= 140
+    assert port_load.plain_window(positions).step_dev == pytest.approx(0, abs=1e-9)
 
 
-def test_crossings_beyond_one_period_fail():
-    crossings = ideal_crossings()
-    crossings[-1] += 2 * TQ
-    with pytest.raises(StudyError, match="more than one period"):
-        port_load.unique_phases(crossings, PERIOD)
+@pytest.mark.parametrize("positions, message", [
+    (np.arange(69.0), "set of 69 positions, the array has 70"),
+    (np.arange(71.0), "set of 71 positions"),
+    (np.full(70, np.inf), "not finite"),
+])
+def test_garbled_crossing_set_fails(positions, message):
+    with pytest.raises(StudyError, match=message):
+        port_load.plain_window(positions)
 
 
-# Mode reader
+def test_plain_set_reads_as_the_measured_window():
+    figures = port_load.measure(as_read(mode_waves(3, {"P_2_3": 0.4, "P_0_6": -0.2})), DESIGN, vdd=VDD)
+    plain = port_load.plain_window(np.concatenate((figures.rising.ravel(), figures.falling.ravel())))
+    assert plain.step_dev == pytest.approx(figures.step_dev, abs=1e-9)
+    assert plain.unique == figures.unique
+    assert plain.steps == pytest.approx(figures.window.steps, abs=1e-9)
 
 
-def ideal_rising(mode, start=0.0):
-    return np.array([[start + (k * (0.5 + 0.5 / DESIGN.stages) + j * mode / DESIGN.rings) % 1 * PERIOD
-                      for j in range(DESIGN.rings)] for k in range(DESIGN.stages)])
+# Mode and offset error
 
 
 @pytest.mark.parametrize("mode", range(1, 7))
-def test_mode_of_ideal_crossings(mode):
-    offsets = port_load.ring_offsets(ideal_rising(mode), PERIOD, DESIGN.rings)
-    found, error = port_load.read_mode(offsets, DESIGN.rings)
-    assert (found, error) == (mode, pytest.approx(0, abs=1e-9))
+def test_mode_of_sine_array(mode):
+    figures = port_load.measure(as_read(mode_waves(mode)), DESIGN, vdd=VDD)
+    assert figures.mode == mode
+    assert figures.offset_error_tq == pytest.approx(0, abs=1e-3)
+    assert figures.reason is None
 
 
-@pytest.mark.parametrize("first, second", [(0.1, 0.3), (0.3, 0.1)])
-def test_mode_error_takes_the_largest(first, second):
-    rising = ideal_rising(3)
-    rising[1, 2] += first * PERIOD / DESIGN.rings
-    rising[4, 5] -= second * PERIOD / DESIGN.rings
-    found, error = port_load.read_mode(port_load.ring_offsets(rising, PERIOD, DESIGN.rings),
-                                       DESIGN.rings)
-    assert (found, error) == (3, pytest.approx(0.3, abs=1e-9))
+@pytest.mark.parametrize("first, second", [(1.0, 3.0), (3.0, 1.0)])
+def test_offset_error_in_tq_takes_the_largest(first, second):
+    # One mode step is 2N = 10 tq, so a node d tq late moves two offsets by d tq
+    figures = port_load.measure(as_read(mode_waves(3, {"P_1_2": first, "P_4_5": -second})),
+                                DESIGN, vdd=VDD)
+    print(f"nodes {first} and {second} tq off: offset error {figures.offset_error_tq:.3f} tq")
+    assert figures.mode == 3
+    assert figures.offset_error_tq == pytest.approx(3.0, abs=0.01)
+    assert figures.middle_error_tq == pytest.approx(3.0, abs=0.01)
 
 
-def test_mode_reader_refuses_wrong_shape():
-    with pytest.raises(StudyError, match="stages x 7 rings"):
-        port_load.ring_offsets(np.zeros((5, 6)), PERIOD, DESIGN.rings)
+@pytest.mark.parametrize("late, mode", [(4.9, 3), (5.1, None)])
+def test_mode_needs_every_column_to_agree(late, mode):
+    # Past half a mode step the loaded column reads modes 2 and 4 beside the others' 3
+    figures = port_load.measure(as_read(mode_waves(3, {"P_2_3": late})), DESIGN, vdd=VDD)
+    print(f"node {late} tq late: mode {figures.mode}, error {figures.offset_error_tq:.2f} tq")
+    assert figures.mode == mode
+    if mode is None:
+        assert math.isnan(figures.offset_error_tq) and math.isnan(figures.middle_error_tq)
+        assert "no mode in the last and middle period" in figures.reason
+        assert figures.period == pytest.approx(PERIOD, rel=1e-6)
+    else:
+        assert figures.offset_error_tq == pytest.approx(late, abs=0.01)
+        assert figures.reason is None
+
+
+def settling_waves(start_early):
+    """Mode 3 array with P_1_2 drifting from start_early tq early to on time at the end.
+
+    Its crossings sit 32 and 67 tq into each period, so an early drift keeps them inside."""
+    waves = as_read(mode_waves(3, periods=6))
+    time = waves["time"]
+    early = start_early * TQ * (1 - time / time[-1])
+    phase = 1 * (math.pi + math.pi / DESIGN.stages) + 2 * 2 * math.pi * 3 / DESIGN.rings
+    rise = phase / (2 * math.pi) * PERIOD - early + 5e-12
+    waves["v(p_1_2)"] = VDD / 2 + VDD / 2 * np.sin(2 * math.pi * (time - rise) / PERIOD)
+    return waves
+
+
+def test_middle_error_follows_the_settling():
+    figures = port_load.measure(settling_waves(3.0), DESIGN, vdd=VDD)
+    print(f"settling node: middle error {figures.middle_error_tq:.2f} tq, "
+          f"last {figures.offset_error_tq:.2f} tq")
+    assert figures.mode == 3
+    assert figures.middle_error_tq > figures.offset_error_tq + 0.5
+
+
+def test_modeless_middle_period_leaves_the_last_measured():
+    # About 6 tq early halfway through, 2.5 tq early in the last period
+    figures = port_load.measure(settling_waves(10.0), DESIGN, vdd=VDD)
+    print(f"settling node: middle mode {figures.middle.mode}, last {figures.mode}: {figures.reason}")
+    assert figures.mode == 3 and figures.middle.mode is None
+    assert math.isnan(figures.middle_error_tq) and figures.offset_error_tq < 5
+    assert figures.reason.startswith("no mode in the middle period")
+    assert figures.reason.endswith("so its middle offset error is unmeasured")
 
 
 # Waveform file
@@ -139,7 +192,7 @@ def test_mode_reader_refuses_wrong_shape():
 
 def test_measure_sine_array(tmp_path):
     path = write_waves(tmp_path / "waves.txt", mode_waves(4))
-    figures = port_load.measure(port_load.read_waveforms(path), DESIGN, vdd=VDD)
+    figures = port_load.measure(port_load.read_waves(path), DESIGN, vdd=VDD)
     print(f"sine array: period {figures.period * 1e12:.3f} ps, step deviation "
           f"{figures.step_dev:.2e} tq, {figures.unique} phases, mode {figures.mode}")
     assert figures.period == pytest.approx(PERIOD, rel=1e-6)
@@ -163,14 +216,44 @@ def test_measure_sees_one_late_node():
     assert loaded.step_dev == pytest.approx(0.4, abs=1e-3)
 
 
+def boundary_waves(inset):
+    """Mode 4 array with P_2_3 crossing inset tq after the last period's start and before its end."""
+    waves = as_read(mode_waves(4))
+    time = waves["time"]
+    # Node (0, 0) rises at 5 ps and every period after, so the last full period starts at 1405 ps
+    start = 5e-12 + 2 * PERIOD
+    own = PERIOD - 2 * inset * TQ
+    first = start + inset * TQ - 2 * own
+    waves["v(p_2_3)"] = VDD / 2 + VDD / 2 * np.sin(2 * math.pi * (time - first) / own)
+    return waves
+
+
+def test_crossing_on_the_period_boundary_is_taken_once():
+    figures = port_load.measure(boundary_waves(0.1), DESIGN, vdd=VDD)
+    print(f"P_2_3 0.1 tq inside both ends: taken at {figures.rising[2, 3]:.3f} tq")
+    assert figures.rising[2, 3] == pytest.approx(0.1, abs=0.01)
+
+
+def test_crossing_inside_both_ends_past_the_margin_fails():
+    with pytest.raises(StudyError, match="last period: .* holds 2 rise crossings of node \\(2, 3\\)"):
+        port_load.measure(boundary_waves(0.3), DESIGN, vdd=VDD)
+
+
 def test_missing_waveform_file_fails(tmp_path):
-    with pytest.raises(StudyError, match="missing"):
-        port_load.read_waveforms(tmp_path / "waves.txt")
+    with pytest.raises(StudyError, match="waveform file .* is missing"):
+        port_load.read_waves(tmp_path / "waves.txt")
+
+
+def test_two_data_rows_are_read(tmp_path):
+    path = tmp_path / "waves.txt"
+    path.write_text("time V(a)\n0 1\n1e-12 0.5\n")
+    assert port_load.read_waves(path)["v(a)"] == pytest.approx([1, 0.5])
 
 
 @pytest.mark.parametrize("text, message", [
-    ("", "no data rows"),
-    ("time v(p_0_0)\n", "no data rows"),
+    ("", "no header"),
+    ("time v(p_0_0)\n", "holds 0 data rows"),
+    ("time v(a)\n0 1\n", "holds 1 data rows, a waveform needs 2"),
     ("1 2\n3 4\n5 6\n", "no header"),
     ("time v(a) v(a)\n0 1 1\n1 1 1\n", "no header"),
     ("time v(a)\n0 1\n1e-12 0.x\n", "not numeric"),
@@ -182,27 +265,28 @@ def test_garbled_waveform_file_fails(tmp_path, text, message):
     path = tmp_path / "waves.txt"
     path.write_text(text)
     with pytest.raises(StudyError, match=message):
-        port_load.read_waveforms(path)
+        port_load.read_waves(path)
 
 
-def test_missing_column_fails():
+@pytest.mark.parametrize("name", ["v(trip)", "i(vdd)", "v(p_3_5)", "time"])
+def test_missing_column_fails(name):
     waves = as_read(mode_waves(4))
-    del waves["v(trip)"]
-    with pytest.raises(StudyError, match="no column v\\(trip\\)"):
+    del waves[name]
+    with pytest.raises(StudyError, match=f"(?i)no column {re.escape(name)}"):
         port_load.measure(waves, DESIGN, vdd=VDD)
 
 
 def test_stopped_node_fails():
     waves = as_read(mode_waves(4))
     waves["v(p_3_5)"] = np.full_like(waves["time"], VDD)
-    with pytest.raises(StudyError, match="P_3_5 has 0 rising crossings"):
+    with pytest.raises(StudyError, match="holds 0 rise crossings of node \\(3, 5\\), expected 1"):
         port_load.measure(waves, DESIGN, vdd=VDD)
 
 
 def test_glitching_node_fails():
     waves = as_read(mode_waves(4))
     waves["v(p_1_1)"] = VDD / 2 + VDD / 2 * np.sin(4 * math.pi * waves["time"] / PERIOD)
-    with pytest.raises(StudyError, match="P_1_1 has 2 rising crossings"):
+    with pytest.raises(StudyError, match="holds 2 rise crossings of node \\(1, 1\\)"):
         port_load.measure(waves, DESIGN, vdd=VDD)
 
 
@@ -212,11 +296,60 @@ def test_stopped_array_fails():
         port_load.measure(waves, DESIGN, vdd=VDD)
 
 
-def test_moving_trip_level_fails():
+@pytest.mark.parametrize("drift, settled", [(0.9e-3, True), (1.1e-3, False)])
+def test_trip_level_must_settle(drift, settled):
     waves = as_read(mode_waves(4))
-    waves["v(trip)"] = waves["v(trip)"] + np.linspace(0, 5e-3, len(waves["time"]))
-    with pytest.raises(StudyError, match="not settled"):
-        port_load.measure(waves, DESIGN, vdd=VDD)
+    waves["v(trip)"] = waves["v(trip)"] + np.linspace(0, drift, len(waves["time"]))
+    if settled:
+        assert port_load.measure(waves, DESIGN, vdd=VDD).level == pytest.approx(VDD / 2 + drift / 2)
+    else:
+        with pytest.raises(StudyError, match="not settled"):
+            port_load.measure(waves, DESIGN, vdd=VDD)
+
+
+# Result lines
+
+
+def write_cases(tmp_path, runs):
+    folders = {}
+    for name, columns in runs.items():
+        (tmp_path / name).mkdir()
+        write_waves(tmp_path / name / port_load.WAVES, columns)
+        folders[name] = tmp_path / name
+    return folders
+
+
+@pytest.mark.parametrize("lost", ["bare_m4", "node_2f_m4"])
+def test_report_prints_a_modeless_case_as_unmeasured(tmp_path, lost):
+    runs = {"bare_m4": mode_waves(4), "node_2f_m4": mode_waves(4, {"P_2_3": 0.4})}
+    runs[lost] = mode_waves(4, {"P_2_3": 5.5})
+    folders = write_cases(tmp_path, runs)
+    selected = [port_load.Case("bare_m4", 4, {}), port_load.Case("node_2f_m4", 4, {"P_2_3": 2e-15})]
+    lines = port_load.report(selected, folders, DESIGN, "test")
+    rows = {line.split()[0]: line.split() for line in lines if not line.startswith("#")}
+    notes = [line for line in lines if line.startswith(f"# {lost} unmeasured: no mode")]
+    print("\n".join(lines[-3:]))
+    assert rows[lost][2] == "none" and rows[lost][11] == "nan"
+    assert len(notes) == 1
+    assert rows["node_2f_m4"][12:] == ["+nan"] * 4
+
+
+def test_report_gives_the_shift_of_a_held_mode(tmp_path):
+    folders = write_cases(tmp_path, {"bare_m4": mode_waves(4),
+                                     "node_2f_m4": mode_waves(4, {"P_2_3": 0.4})})
+    selected = [port_load.Case("bare_m4", 4, {}), port_load.Case("node_2f_m4", 4, {"P_2_3": 2e-15})]
+    lines = port_load.report(selected, folders, DESIGN, "test")
+    fields = lines[-1].split()
+    assert fields[:3] == ["node_2f_m4", "4", "4"]
+    assert float(fields[12]) == pytest.approx(0.4, abs=2e-3)
+    assert float(fields[14]) == pytest.approx(4.0, abs=0.03)
+    assert not any("unmeasured" in line for line in lines)
+
+
+def test_report_names_the_case_of_a_missing_file(tmp_path):
+    with pytest.raises(StudyError, match="bare_m4: waveform file .* is missing"):
+        port_load.report([port_load.Case("bare_m4", 4, {})], {"bare_m4": tmp_path / "bare_m4"},
+                         DESIGN, "test")
 
 
 # Deck
@@ -505,6 +638,7 @@ def test_tolerated_load_stops_at_the_top():
     ([one_moved(1, 0.1)], 0.0, "must be positive"),
     ([], 2e-15, "no crossing set"),
     ([(np.zeros(70), np.zeros(69))], 2e-15, "70 positions and 69 moves"),
+    ([(np.zeros(69), np.zeros(69))], 2e-15, "set of 69 positions, the array has 70"),
     ([(np.full(70, np.nan), np.zeros(70))], 2e-15, "not finite"),
 ])
 def test_tolerated_load_refuses_garbled_input(sets, applied, message):

@@ -7,9 +7,10 @@ routes from the nodes to the edge of the array will differ by 10 to 20 um, about
 2 fF. This study shows what such a load does to the crossings, on the schematic
 5x7 array at tt, 27 C, 1.8 V. It answers the second review of the plan, case 2.
 
-The study has its own small crossing analysis
-(``urban_lattice.benches.port_load``). It is not the project's phase counter
-or ``modes`` bench, which are built later, and its figures do not feed sign-off.
+The study reads its crossings, steps, unique phases and mode with the project's
+phase counter (``urban_lattice.phases``), so they follow the definitions of the
+Phase counter guide, section Figures of one period. Its figures do not feed
+sign-off.
 The load is an ideal capacitor from the node to VSS, which stands for the
 sampler's input and its route. That is enough for a study, but a bench that
 holds a row must load the ports with the sampler and its extracted route.
@@ -54,14 +55,16 @@ table changes.
 
 Every figure is read from the last full period of node (0, 0), from one of its
 rising crossings to the next. The 70 crossings of that window are interpolated
-linearly at the trip point, and tq is the period over 70. A step is the gap
-between two crossings adjacent in time, the step deviation is the largest
-\|step - tq\| / tq, and crossings closer than 0.25 tq count as one phase. The mode
-is read from the rising-crossing offsets of ring j against ring j-1 in every
-column, and the offset error is the largest distance of an offset from the mode,
-in tq. The shift of a loaded node is the move of its crossings against the
-unloaded run of the same mode, less the median move of all 70 crossings. Power is
-the average VDD supply power over the same period.
+linearly at the trip point, and tq is the period over 70. A crossing within
+0.25 tq of the period's boundary is taken once. A step is the gap between two
+crossings adjacent in time, the step deviation is the largest \|step - tq\| / tq,
+and crossings closer than 0.25 tq count as one phase. The mode is read from the
+rising-crossing offsets of ring j against ring j-1 in every column, and a mode
+is read only when every offset rounds to the same whole number from 1 to 6. The
+offset error is the largest distance of an offset from the mode, in tq, with
+10 tq to a mode step. The shift of a loaded node is the move of its crossings
+against the unloaded run of the same mode, less the median move of all 70
+crossings. Power is the average VDD supply power over the same period.
 
 Running it
 ----------
@@ -78,7 +81,9 @@ writes the result file. ``--cases`` picks cases by name (for example
 time step, and ``--measure-only`` measures the waveforms already in the run
 folder. A missing, garbled or non-increasing waveform file, a node that does not
 cross exactly once each way in the measured period, or a trip level that moves
-stops it with a message. The analysis has its own tests::
+stops it with a message. A case in which no mode is read is kept. Its row gives
+mode ``none``, nan for the offset errors and shifts, and a comment line below it
+gives the reason. The study has its own tests::
 
    python -m pytest tests/test_port_load.py
 
@@ -159,9 +164,9 @@ crossing comes later.
      - 70
    * - 3
      - 20
-     - +8.529
-     - +126.99
-     - +7.074
+     - no mode read
+     -
+     -
      - 2.474
      - 41
    * - 4
@@ -180,9 +185,9 @@ crossing comes later.
      - 70
    * - 4
      - 20
-     - +3.863
-     - +47.32
-     - +2.317
+     - no mode read
+     -
+     -
      - 0.960
      - 60
    * - 5
@@ -201,11 +206,29 @@ crossing comes later.
      - 64
    * - 5
      - 20
-     - fell into mode 4
+     - no mode read
      -
      -
      - 0.959
      - 60
+
+At 20 fF no mode is read in any of the three runs, so the result file lists
+them as unmeasured and gives no shift. Ring 3, which holds P_2_3,
+lags so far that its offset against ring 2 rounds to the next mode while every
+other offset rounds to the seeded one. In the run seeded in mode 3, every column
+reads 4 from ring 2 to ring 3 (offsets 3.50 to 3.85 mode steps). In the runs
+seeded in modes 4 and 5, three of the five columns read 5 there (offsets 4.28 to
+4.66). The run seeded in mode 5 ends with the period, step deviation and phases
+of the run seeded in mode 4 (857.5 ps, 0.96 tq, 60 phases).
+
+These rows hold the only figures that changed when the study moved from its own
+crossing analysis onto the phase counter. The former analysis took the median
+offset as the mode. It read modes 3, 4 and 4 in the three 20 fF runs, with offset
+errors of 8.47, 6.62 and 6.62 tq, and gave node shifts of +8.529 tq (+126.99 ps)
+in mode 3 and +3.863 tq (+47.32 ps) in mode 4. Every other figure in the four
+result files is unchanged to the last printed digit. In every run each node
+crossed exactly once each way inside the measured period, so the handling of a
+crossing on the period's boundary changed nothing.
 
 At 0.5 and 2 fF the falling crossings move by the same amount within 0.06 tq
 (see the result file). The sensitivity of the node shift is then as follows.
@@ -220,15 +243,15 @@ At 0.5 and 2 fF the falling crossings move by the same amount within 0.06 tq
    * - 3
      - 0.72
      - 0.69
-     - 0.43
+     - no mode read
    * - 4
      - 0.18
      - 0.18
-     - 0.19
+     - no mode read
    * - 5
      - 0.36
      - 0.38
-     - fell into mode 4
+     - no mode read
 
 The claim of the second review of the plan holds. With 2 fF on one node the step
 deviation exceeds the 0.5 tq limit in every stable mode (0.97, 0.57 and 2.01 tq

@@ -1,4 +1,4 @@
-# Port-load study with its own simple crossing analysis
+# Port-load study
 
 import argparse
 import math
@@ -7,15 +7,15 @@ import shutil
 import subprocess
 import sys
 import time as clock
+from contextlib import contextmanager
 from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
 
+from urban_lattice import phases
 from urban_lattice.design import DESIGN
-
-# Crossings closer than this many tq count as one phase
-MERGE_TQ = 0.25
+from urban_lattice.phases import PhaseError
 
 # Seed: one ring this fraction of a mode step off
 SKEW_STEPS = 0.1
@@ -68,125 +68,71 @@ def inverts(name):
     return len(buffer_stages(name)) % 2 == 1
 
 
-# Waveform file
+# Waveforms and crossings
 
 
-def read_waveforms(path):
-    """Columns of an ngspice wrdata file (wr_singlescale, wr_vecnames), keyed by lower-case name."""
-    path = Path(path)
-    if not path.is_file():
-        raise StudyError(f"waveform file {path} is missing")
-    lines = [line for line in path.read_text(errors="replace").splitlines() if line.strip()]
-    if len(lines) < 3:
-        raise StudyError(f"waveform file {path} holds no data rows")
-
-    names = [name.lower() for name in lines[0].split()]
-    if not names or names[0] != "time" or len(set(names)) != len(names):
-        raise StudyError(f"waveform file {path} has no header of unique names starting with time")
-    rows = []
-    for number, line in enumerate(lines[1:], start=2):
-        fields = line.split()
-        if len(fields) != len(names):
-            raise StudyError(f"waveform file {path} line {number}: {len(fields)} fields, "
-                             f"header has {len(names)}")
-        try:
-            rows.append([float(value) for value in fields])
-        except ValueError:
-            raise StudyError(f"waveform file {path} line {number} is not numeric: {line[:60]!r}")
-    data = np.array(rows)
-    if not np.all(np.isfinite(data)):
-        raise StudyError(f"waveform file {path} holds a value that is not finite")
-    if np.any(np.diff(data[:, 0]) <= 0):
-        raise StudyError(f"waveform file {path} has time that does not increase")
-    return {name: data[:, index] for index, name in enumerate(names)}
+@contextmanager
+def study_errors(what=None):
+    """Phase counter errors as study errors, prefixed with what was measured."""
+    try:
+        yield
+    except PhaseError as error:
+        raise StudyError(f"{what}: {error}" if what else str(error)) from None
 
 
-def column(waves, name):
-    key = name.lower()
-    if key not in waves:
-        raise StudyError(f"waveforms have no column {name}")
-    return waves[key]
+def read_waves(path):
+    """Columns of one run's waveform file, read by the phase counter."""
+    with study_errors():
+        return phases.read_waveforms(path)
 
 
-# Crossings
+def trip_level(waves, name="v(trip)"):
+    with study_errors():
+        trip = phases.column(waves, name)
+    if np.ptp(trip) > 1e-3:
+        raise StudyError(f"trip-point gate {name} moved by {np.ptp(trip) * 1e3:.1f} mV, not settled")
+    return float(np.mean(trip))
 
 
-def crossing_times(time, values, level, rising):
-    """Times where values cross level in one direction, linear between samples."""
-    below = values < level
-    if rising:
-        index = np.nonzero(below[:-1] & ~below[1:])[0]
-    else:
-        index = np.nonzero(~below[:-1] & below[1:])[0]
-    v0, v1 = values[index], values[index + 1]
-    t0, t1 = time[index], time[index + 1]
-    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+def array_crossings(waves, level, design, net=node):
+    """Crossings of every node (or output) at the level, by (stage, ring)."""
+    with study_errors():
+        time = phases.column(waves, "time")
+        traces = {(k, j): phases.column(waves, f"v({net(k, j)})")
+                  for k in range(design.stages) for j in range(design.rings)}
+        crossings = phases.crossings_from_waves(time, traces, level)
+        return phases.by_node(crossings, design.stages, design.rings)
 
 
-def periods(time, reference, level):
-    """Rising crossings of the reference node that bound each full period."""
-    starts = crossing_times(time, reference, level, rising=True)
-    if len(starts) < 2:
-        raise StudyError(f"reference node has {len(starts)} rising crossings, a period needs 2")
-    return starts
+def edge_positions(window):
+    """Rising and falling crossing of every node as tq after the window start, stage by ring."""
+    nodes = [[(k, j) for j in range(window.rings)] for k in range(window.stages)]
+    rising = np.array([[window.rising[key] for key in row] for row in nodes])
+    falling = np.array([[window.falling[key] for key in row] for row in nodes])
+    return rising, falling
 
 
-def node_edges(time, values, level, start, period, name):
-    """The one rising and one falling crossing of a node in [start, start + period)."""
-    edges = []
-    for rising in (True, False):
-        times = crossing_times(time, values, level, rising)
-        inside = times[(times >= start) & (times < start + period)]
-        if len(inside) != 1:
-            kind = "rising" if rising else "falling"
-            raise StudyError(f"{name} has {len(inside)} {kind} crossings in the period "
-                             f"from {start * 1e12:.1f} ps, expected 1")
-        edges.append(float(inside[0]))
-    return edges
+def plain_window(positions, design=DESIGN):
+    """Phase counter figures of 2NM crossing positions in tq, all rising then all falling.
 
+    Each half lists the nodes stage by stage, ring by ring. The positions are laid out as
+    one period of 2NM tq from 0, so steps, step deviation and unique phases are the
+    phase counter's own."""
+    stages, rings = design.stages, design.rings
+    count = 2 * stages * rings
+    positions = np.ravel(np.asarray(positions, dtype=float))
+    if len(positions) != count:
+        raise StudyError(f"a crossing set of {len(positions)} positions, the array has {count}")
+    if not np.all(np.isfinite(positions)):
+        raise StudyError("crossing set holds a value that is not finite")
 
-# Phase figures
-
-
-def steps(crossings, period):
-    """Gaps between crossings adjacent in time, the last wrapping into the next period."""
-    ordered = np.sort(np.asarray(crossings, dtype=float))
-    if len(ordered) < 2:
-        raise StudyError(f"{len(ordered)} crossings cannot give a step")
-    if ordered[-1] - ordered[0] >= period:
-        raise StudyError("crossings span more than one period")
-    return np.append(np.diff(ordered), ordered[0] + period - ordered[-1])
-
-
-def step_deviation(crossings, period):
-    """Largest |step - tq| / tq, with tq the period over the number of crossings."""
-    gaps = steps(crossings, period)
-    tq = period / len(gaps)
-    return float(np.max(np.abs(gaps - tq)) / tq)
-
-
-def unique_phases(crossings, period, tolerance=MERGE_TQ):
-    """Groups of crossings, where a gap under the tolerance (in tq) merges neighbours."""
-    gaps = steps(crossings, period)
-    tq = period / len(gaps)
-    return int(np.count_nonzero(gaps >= tolerance * tq))
-
-
-def ring_offsets(rising, period, rings):
-    """Offset of each ring from the one before, per column, in units of 2 pi / M."""
-    rising = np.asarray(rising, dtype=float)
-    if rising.ndim != 2 or rising.shape[1] != rings:
-        raise StudyError(f"rising crossings must be stages x {rings} rings, not {rising.shape}")
-    delay = rising - np.roll(rising, 1, axis=1)
-    return np.mod(delay / period * rings, rings)
-
-
-def read_mode(offsets, rings):
-    """Mode i and the largest offset error (in mode steps) from ring offsets."""
-    offsets = np.asarray(offsets, dtype=float)
-    mode = int(round(float(np.median(offsets)))) % rings
-    error = np.mod(offsets - mode + rings / 2, rings) - rings / 2
-    return mode, float(np.max(np.abs(error)))
+    # Lay the set out as one period from 0
+    positions = np.mod(positions, count)
+    half = count // 2
+    nodes = {(k, j): {"rise": [positions[k * rings + j]], "fall": [positions[half + k * rings + j]]}
+             for k in range(stages) for j in range(rings)}
+    with study_errors("crossing set"):
+        return phases.measure_window(nodes, stages, rings, 0.0, float(count))
 
 
 # Array figures
@@ -194,33 +140,76 @@ def read_mode(offsets, rings):
 
 @dataclass
 class Figures:
-    period: float
-    tq: float
+    """Phase counter figures of the last full period, with the study's own additions."""
+
+    window: phases.Period
+    middle: phases.Period
     level: float
-    step_dev: float
-    unique: int
-    mode: int
-    offset_error_tq: float
-    middle_error_tq: float
     power: float
-    rising: np.ndarray = field(repr=False)
-    falling: np.ndarray = field(repr=False)
-    start: float = 0.0
+
+    @property
+    def period(self):
+        return self.window.period
+
+    @property
+    def tq(self):
+        return self.window.tq
 
     @property
     def frequency(self):
-        return 1 / self.period
+        return self.window.frequency
 
-    def position(self, times):
-        """Crossing times as tq after the window start."""
-        return (np.asarray(times) - self.start) / self.tq
+    @property
+    def start(self):
+        return self.window.start
+
+    @property
+    def step_dev(self):
+        return self.window.step_dev
+
+    @property
+    def unique(self):
+        return self.window.unique
+
+    @property
+    def mode(self):
+        return self.window.mode
+
+    @property
+    def offset_error_tq(self):
+        return error_tq(self.window)
+
+    @property
+    def middle_error_tq(self):
+        return error_tq(self.middle)
+
+    @property
+    def rising(self):
+        return edge_positions(self.window)[0]
+
+    @property
+    def falling(self):
+        return edge_positions(self.window)[1]
+
+    @property
+    def reason(self):
+        """Why a mode figure is nan, or None when both periods read a mode."""
+        missing = [label for label, window in (("last", self.window), ("middle", self.middle))
+                   if window.mode is None]
+        if not missing:
+            return None
+        lost = ("mode, offset errors and shifts are" if self.window.mode is None
+                else "middle offset error is")
+        return (f"no mode in the {' and '.join(missing)} period, because the columns' ring "
+                f"offsets do not all round to one mode from 1 to {self.window.rings - 1}, "
+                f"so its {lost} unmeasured")
 
 
-def trip_level(waves, name="v(trip)"):
-    trip = column(waves, name)
-    if np.ptp(trip) > 1e-3:
-        raise StudyError(f"trip-point gate {name} moved by {np.ptp(trip) * 1e3:.1f} mV, not settled")
-    return float(np.mean(trip))
+def error_tq(window):
+    """Offset error of a window in tq (2N tq per mode step), nan without a mode."""
+    if window.mode is None:
+        return float("nan")
+    return window.offset_error * 2 * window.stages
 
 
 def supply_power(time, current, vdd, start, stop):
@@ -231,60 +220,42 @@ def supply_power(time, current, vdd, start, stop):
     return float(np.sum((drawn[1:] + drawn[:-1]) * np.diff(grid)) / 2 / (stop - start))
 
 
-def window_edges(waves, level, start, period, design, net=node):
-    time = column(waves, "time")
-    rising = np.zeros((design.stages, design.rings))
-    falling = np.zeros((design.stages, design.rings))
-    for k in range(design.stages):
-        for j in range(design.rings):
-            name = net(k, j)
-            rising[k, j], falling[k, j] = node_edges(time, column(waves, f"v({name})"), level,
-                                                     start, period, name)
-    return rising, falling
-
-
 def measure(waves, design=DESIGN, vdd=None):
     """Figures of the last full period of node (0, 0), and the mode error halfway through."""
     vdd = design.vdd if vdd is None else vdd
-    time = column(waves, "time")
     level = trip_level(waves)
-    starts = periods(time, column(waves, f"v({node(0, 0)})"), level)
+    nodes = array_crossings(waves, level, design)
 
-    # Last full period
-    start, stop = starts[-2], starts[-1]
-    period = stop - start
-    rising, falling = window_edges(waves, level, start, period, design)
-    crossings = np.concatenate((rising.ravel(), falling.ravel()))
-    tq = period / len(crossings)
-    mode, error = read_mode(ring_offsets(rising, period, design.rings), design.rings)
-
-    # Middle full period, for the trend of the mode error
+    # Take the last and middle periods of node (0, 0)
+    starts = phases.reference_starts(nodes)
+    if len(starts) < 2:
+        raise StudyError(f"node (0, 0) has {len(starts)} rising crossings, a period needs 2")
     middle = (len(starts) - 1) // 2
-    middle_period = starts[middle + 1] - starts[middle]
-    middle_rising, _ = window_edges(waves, level, starts[middle], middle_period, design)
-    _, middle_error = read_mode(ring_offsets(middle_rising, middle_period, design.rings),
-                                design.rings)
+    with study_errors("last period"):
+        window = phases.measure_window(nodes, design.stages, design.rings, starts[-2], starts[-1])
+    with study_errors("middle period"):
+        middle_window = phases.measure_window(nodes, design.stages, design.rings,
+                                              starts[middle], starts[middle + 1])
 
-    steps_per_mode = len(crossings) / design.rings
-    return Figures(period=period, tq=tq, level=level,
-                   step_dev=step_deviation(crossings, period),
-                   unique=unique_phases(crossings, period), mode=mode,
-                   offset_error_tq=error * steps_per_mode,
-                   middle_error_tq=middle_error * steps_per_mode,
-                   power=supply_power(time, column(waves, "i(vdd)"), vdd, start, stop),
-                   rising=rising, falling=falling, start=start)
+    # Average the supply power over the last period
+    with study_errors():
+        time = phases.column(waves, "time")
+        current = phases.column(waves, "i(vdd)")
+    power = supply_power(time, current, vdd, starts[-2], starts[-1])
+    return Figures(window=window, middle=middle_window, level=level, power=power)
+
+
+def same_mode(first, second):
+    return first.mode is not None and first.mode == second.mode
 
 
 def crossing_moves(loaded, bare):
     """Move of every rising and falling crossing, in tq, against the median move of all of them."""
-    moves = []
-    for edge in ("rising", "falling"):
-        moved = loaded.position(getattr(loaded, edge)) - bare.position(getattr(bare, edge))
-        moves.append(moved)
-    moves = np.array(moves)
-    moves = np.mod(moves + 35, 70) - 35
-    moves -= np.median(moves)
-    return moves
+    count = 2 * loaded.rising.size
+    moves = np.array([loaded.rising - bare.rising, loaded.falling - bare.falling])
+    # Wrap each move to within half a period
+    moves = np.mod(moves + count / 2, count) - count / 2
+    return moves - np.median(moves)
 
 
 def shift(loaded, bare, k, j):
@@ -298,6 +269,8 @@ def shift(loaded, bare, k, j):
 
 @dataclass
 class PortFigures:
+    """Port crossings in the ring's window, positions in tq after its start."""
+
     level: float
     step_dev: float
     unique: int
@@ -305,12 +278,6 @@ class PortFigures:
     after_fall: np.ndarray = field(repr=False)
     rising: np.ndarray = field(repr=False)
     falling: np.ndarray = field(repr=False)
-    start: float = 0.0
-    tq: float = 1.0
-
-    def position(self, times):
-        """Crossing times as tq after the window start."""
-        return (np.asarray(times) - self.start) / self.tq
 
 
 def follow_delays(node_rising, node_falling, out_rising, out_falling, period, inverted):
@@ -337,17 +304,23 @@ def measure_ports(waves, ring, design=DESIGN, buffer=None):
         zeros = np.zeros_like(ring.rising)
         return PortFigures(level=ring.level, step_dev=ring.step_dev, unique=ring.unique,
                            after_rise=zeros, after_fall=zeros, rising=ring.rising,
-                           falling=ring.falling, start=ring.start, tq=ring.tq)
+                           falling=ring.falling)
 
+    # Measure the outputs in the ring's window
     level = trip_level(waves, "v(qtrip)")
-    rising, falling = window_edges(waves, level, ring.start, ring.period, design, net=output)
-    crossings = np.concatenate((rising.ravel(), falling.ravel()))
-    after_rise, after_fall = follow_delays(ring.rising, ring.falling, rising, falling,
-                                           ring.period, inverts(buffer))
-    return PortFigures(level=level, step_dev=step_deviation(crossings, ring.period),
-                       unique=unique_phases(crossings, ring.period), after_rise=after_rise,
-                       after_fall=after_fall, rising=rising, falling=falling, start=ring.start,
-                       tq=ring.tq)
+    outputs = array_crossings(waves, level, design, net=output)
+    with study_errors("buffered outputs (node (k, j) is Q_k_j)"):
+        window = phases.measure_window(outputs, design.stages, design.rings, ring.start,
+                                       ring.start + ring.period)
+    rising, falling = edge_positions(window)
+
+    # Pair each output edge with its node edge
+    after_rise, after_fall = follow_delays(ring.rising * ring.tq, ring.falling * ring.tq,
+                                           rising * ring.tq, falling * ring.tq, ring.period,
+                                           inverts(buffer))
+    return PortFigures(level=level, step_dev=window.step_dev, unique=window.unique,
+                       after_rise=after_rise, after_fall=after_fall, rising=rising,
+                       falling=falling)
 
 
 def largest(values):
@@ -358,12 +331,13 @@ def largest(values):
     return max(values, key=abs)
 
 
-def tolerated_load(sets, applied, limit=STEP_LIMIT, top=20e-15, resolution=1e-18):
+def tolerated_load(sets, applied, limit=STEP_LIMIT, top=20e-15, resolution=1e-18, design=DESIGN):
     """Least extra load at which any crossing set's step deviation passes the limit.
 
-    Each set is (nominal positions, moves at the applied load), both in tq. Every
-    crossing is moved in proportion to the load, so the answer is interpolated up to
-    the applied load and extrapolated past it. Returns top when no set passes."""
+    Each set is (nominal positions, moves at the applied load), both in tq, in the order
+    of plain_window. Every crossing is moved in proportion to the load, so the answer is
+    interpolated up to the applied load and extrapolated past it. Returns top when no set
+    passes."""
     if not applied > 0:
         raise StudyError(f"applied load {applied!r} must be positive")
     if not sets:
@@ -372,19 +346,16 @@ def tolerated_load(sets, applied, limit=STEP_LIMIT, top=20e-15, resolution=1e-18
     for nominal, moves in sets:
         nominal = np.ravel(np.asarray(nominal, dtype=float))
         moves = np.ravel(np.asarray(moves, dtype=float))
-        if nominal.shape != moves.shape or len(nominal) < 2:
+        if nominal.shape != moves.shape:
             raise StudyError(f"crossing set of {len(nominal)} positions and {len(moves)} moves")
         if not np.all(np.isfinite(nominal)) or not np.all(np.isfinite(moves)):
             raise StudyError("crossing set holds a value that is not finite")
+        plain_window(nominal, design)
         checked.append((nominal, moves))
 
     def deviation(load):
-        worst = 0.0
-        for nominal, moves in checked:
-            count = len(nominal)
-            moved = np.mod(nominal + moves * load / applied, count)
-            worst = max(worst, step_deviation(moved, count))
-        return worst
+        return max(plain_window(nominal + moves * load / applied, design).step_dev
+                   for nominal, moves in checked)
 
     # Scan, then refine the first load past the limit
     if deviation(0.0) > limit:
@@ -645,38 +616,61 @@ def run_all(selected, folder, args, design):
     return folders
 
 
+def measure_case(case, folders, design=DESIGN):
+    """Ring and port figures of one run, errors named by the case."""
+    try:
+        waves = read_waves(folders[case.name] / WAVES)
+        ring = measure(waves, design)
+        return ring, measure_ports(waves, ring, design, case.buffer)
+    except StudyError as error:
+        raise StudyError(f"{case.name}: {error}") from None
+
+
+def mode_text(mode):
+    return "none" if mode is None else str(mode)
+
+
+def unmeasured(lines, case, result):
+    """Note below a row why its mode figures are nan."""
+    if result.reason:
+        lines.append(f"# {case.name} unmeasured: {result.reason}")
+        print(lines[-1], flush=True)
+
+
 def report(selected, folders, design, command):
     """Result lines for every case, with shifts against the unloaded run of its mode."""
     sizes = ", ".join(f"{name} {device.w:g}/{device.l:g}" for name, device in design.devices().items())
     lines = [f"# written by urban_lattice.benches.port_load: {command}",
              f"# schematic {design.stages}x{design.rings} array, tt, 27 C, {design.vdd} V, stagger "
-             f"{design.stagger}, crossings at the main gate's trip point, ideal load capacitors to VSS",
+             f"{design.stagger}, crossings at the main gate's trip point read by the phase counter "
+             "(urban_lattice.phases), ideal load capacitors to VSS",
              f"# design table: {sizes}",
              f"# shifts are of {node(*LOADED_NODE)} (node) and the mean of its ring's rising "
              "crossings (ring) against the unloaded run of the same mode, less the median shift "
-             "of all 70 crossings; nan where the mode changed",
+             "of all 70 crossings; nan where the mode changed or no mode was read",
              "# case mode_seeded mode_read period_ps freq_mhz tq_ps trip_v power_mw step_dev_tq "
              "unique middle_error_tq last_error_tq node_rise_shift_tq node_fall_shift_tq "
              "node_rise_shift_ps ring_rise_shift_tq"]
     figures = {}
     for case in selected:
         print(f"measure {case.name}", flush=True)
-        figures[case.name] = measure(read_waveforms(folders[case.name] / WAVES), design)
+        figures[case.name] = measure_case(case, folders, design)[0]
     for case in selected:
         result = figures[case.name]
         bare = figures.get(f"bare_m{case.mode}")
         rise = fall = ring = float("nan")
-        if bare is not None and case.loads and bare.mode == result.mode:
+        if bare is not None and case.loads and same_mode(result, bare):
             rise, fall = shift(result, bare, *LOADED_NODE)
             ring = np.mean([shift(result, bare, stage, LOADED_NODE[1])[0]
                             for stage in range(design.stages)])
         lines.append(
-            f"{case.name} {case.mode} {result.mode} {result.period * 1e12:.1f} "
+            f"{case.name} {case.mode} {mode_text(result.mode)} {result.period * 1e12:.1f} "
             f"{result.frequency / 1e6:.1f} {result.tq * 1e12:.2f} {result.level:.4f} "
             f"{result.power * 1e3:.3f} {result.step_dev:.3f} {result.unique} "
             f"{result.middle_error_tq:.2f} {result.offset_error_tq:.2f} {rise:+.3f} {fall:+.3f} "
             f"{rise * result.tq * 1e12:+.2f} {ring:+.3f}")
         print(lines[-1], flush=True)
+        unmeasured(lines, case, result)
     return lines
 
 
@@ -699,10 +693,8 @@ def compare(result, ports, nominal, nominal_ports, mismatch):
     k, j = LOADED_NODE
     node_moves = crossing_moves(result, nominal)
     port_moves = crossing_moves(ports, nominal_ports)
-    node_positions = nominal.position(np.concatenate((nominal.rising.ravel(),
-                                                      nominal.falling.ravel())))
-    port_positions = nominal_ports.position(np.concatenate((nominal_ports.rising.ravel(),
-                                                            nominal_ports.falling.ravel())))
+    node_positions = np.concatenate((nominal.rising.ravel(), nominal.falling.ravel()))
+    port_positions = np.concatenate((nominal_ports.rising.ravel(), nominal_ports.falling.ravel()))
     port_shift = largest(port_moves[:, k, j])
     return {
         "node_shift": largest(node_moves[:, k, j]),
@@ -721,7 +713,8 @@ def buffer_report(selected, folders, design, command):
     lines = [f"# written by urban_lattice.benches.port_load: {command}",
              f"# schematic {design.stages}x{design.rings} array, tt, 27 C, {design.vdd} V, stagger "
              f"{design.stagger}, ideal load capacitors to VSS; node crossings at the main gate's "
-             "trip point, port crossings at the trip point of the buffer's last stage",
+             "trip point, port crossings at the trip point of the buffer's last stage, both "
+             "read by the phase counter (urban_lattice.phases)",
              "# design table: " + ", ".join(f"{name} {device.w:g}/{device.l:g}"
                                             for name, device in design.devices().items()),
              "# buffers (nFET/pFET um, L 0.15): " + "; ".join(
@@ -735,14 +728,12 @@ def buffer_report(selected, folders, design, command):
              "(the opposite edge for an inverting buffer); shifts are of the loaded port against "
              "the nominal run of the same mode, less the median shift of all 70 crossings; "
              "tolerated loads move every crossing in proportion to the load; nan where no "
-             "nominal run or the mode changed",
+             "nominal run, the mode changed or no mode was read",
              "# " + BUFFER_COLUMNS]
     figures = {}
     for case in selected:
         print(f"measure {case.name}", flush=True)
-        waves = read_waveforms(folders[case.name] / WAVES)
-        ring = measure(waves, design)
-        figures[case.name] = (ring, measure_ports(waves, ring, design, case.buffer))
+        figures[case.name] = measure_case(case, folders, design)
 
     for case in selected:
         result, ports = figures[case.name]
@@ -750,13 +741,13 @@ def buffer_report(selected, folders, design, command):
         found = {"node_shift": nan, "port_rise": nan, "port_fall": nan, "port_shift_ps": nan,
                  "sens_ps": nan, "sens_tq": nan, "tolerated_node": nan, "tolerated_port": nan}
         basis = "-"
-        if case.against in figures and figures[case.against][0].mode == result.mode:
+        if case.against in figures and same_mode(result, figures[case.against][0]):
             nominal, nominal_ports = figures[case.against]
             found = compare(result, ports, nominal, nominal_ports, case.mismatch)
             basis = tolerance_basis(min(found["tolerated_node"], found["tolerated_port"]),
                                     case.mismatch)
         lines.append(
-            f"{case.name} {case.buffer or '-'} {case.mode} {result.mode} "
+            f"{case.name} {case.buffer or '-'} {case.mode} {mode_text(result.mode)} "
             f"{result.period * 1e12:.1f} {result.frequency / 1e6:.1f} {result.tq * 1e12:.2f} "
             f"{result.level:.4f} {ports.level:.4f} {result.power * 1e3:.3f} "
             f"{result.step_dev:.3f} {result.unique} {ports.step_dev:.3f} {ports.unique} "
@@ -766,6 +757,7 @@ def buffer_report(selected, folders, design, command):
             f"{found['port_shift_ps']:+.2f} {found['sens_ps']:+.2f} {found['sens_tq']:+.3f} "
             f"{found['tolerated_node'] * 1e15:.2f} {found['tolerated_port'] * 1e15:.2f} {basis}")
         print(lines[-1], flush=True)
+        unmeasured(lines, case, result)
     return lines
 
 
@@ -820,7 +812,7 @@ def main(argv=None):
             lines = buffer_report(reused + selected, folders, design, command.strip())
         else:
             lines = report(selected, folders, design, command.strip())
-    except StudyError as error:
+    except (StudyError, PhaseError) as error:
         print(f"port_load: error: {error}", file=sys.stderr)
         return 1
 

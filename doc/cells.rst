@@ -51,6 +51,17 @@ Cells
    * - ``ccro_enable_buffer``
      - EN ENB VDD VSS
      - The EN to ENB inverter, drawn as its own cell. The array has one.
+   * - ``ccro``
+     - P_0_0 ... P_4_6 (stage, then ring) EN VDD VSS
+     - The array. Node (k, j) is a ``ccro_node`` whose IN is node (k-1, j) and
+       whose CIN is node (k, j-1), both cyclic, except the enable node of
+       ring j, a ``ccro_enable_node`` at stage (j*d) mod N. One
+       ``ccro_enable_buffer`` makes ENB inside the block.
+   * - ``ccro_ref``
+     - P_0 ... P_4 EN VDD VSS
+     - Reference ring. One ring of N cells with its enable node at stage 0
+       and its own buffer, each coupling input tied to its own main input, so
+       every node carries the array's load and sees the in-phase drive.
 
 With EN low the main gate of the enable cell forces its node high, which stops
 the ring, and ENB high tri-states every coupling gate. The dummy edge cells,

@@ -6,9 +6,9 @@ import pytest
 
 from urban_lattice.design import DESIGN, MIN_LENGTH, MIN_WIDTH, Design, Device, DesignError
 
-DEVICES = ("main_n", "main_p", "couple_n", "couple_p", "buffer_n", "buffer_p")
+DEVICES = ("main_n", "main_p", "couple_n", "couple_p", "buffer_n", "buffer_p", "sampler_n")
 KINDS = {"main_n": "nfet", "main_p": "pfet", "couple_n": "nfet", "couple_p": "pfet",
-         "buffer_n": "nfet", "buffer_p": "pfet"}
+         "buffer_n": "nfet", "buffer_p": "pfet", "sampler_n": "nfet"}
 
 
 KEEP = object()
@@ -66,7 +66,7 @@ def test_length_below_minimum_refused(name):
         Design(**resized(name, l=MIN_LENGTH - 0.005))
 
 
-@pytest.mark.parametrize("name", ["main_n", "main_p", "buffer_n", "buffer_p"])
+@pytest.mark.parametrize("name", ["main_n", "main_p", "buffer_n", "buffer_p", "sampler_n"])
 def test_minimum_device_accepted_outside_coupling(name):
     design = Design(**resized(name, w=MIN_WIDTH, l=MIN_LENGTH))
     assert (getattr(design, name).w, getattr(design, name).l) == (MIN_WIDTH, MIN_LENGTH)

@@ -32,6 +32,8 @@ PORTS = {
 WINDOWS = ("ccro_tile_demo", "ccro_strap_demo")
 for _window in WINDOWS:
     PORTS[_window] = tuple(Tiling(5, 7, 1).window_ports(DEMO_COLUMNS, DEMO_ROWS))
+PORTS["ccro"] = tuple(f"P_{k}_{j}" for k in range(5) for j in range(7)) + ("EN", "VDD", "VSS")
+PORTS["ccro_ref"] = ("P_0", "P_1", "P_2", "P_3", "P_4", "EN", "VDD", "VSS")
 CELLS = tuple(PORTS)
 KIT = {"sky130_fd_pr__nfet_01v8": "nfet", "sky130_fd_pr__pfet_01v8": "pfet"}
 
@@ -40,6 +42,7 @@ OTHER = Design(
     main_n=Device("nfet", 1.5, 0.18), main_p=Device("pfet", 2.4, 0.18),
     couple_n=Device("nfet", 0.6, 0.6), couple_p=Device("pfet", 2.5, 0.6),
     buffer_n=Device("nfet", 0.8, 0.2), buffer_p=Device("pfet", 1.6, 0.2),
+    sampler_n=Device("nfet", 0.84, 0.15),
 )
 
 
@@ -140,11 +143,11 @@ def gate(cell, design, prefix="", nets=None):
     }
 
 
-def window(design):
-    """Devices of the demonstration window: its nodes as the tiler wires them, and one buffer."""
+def window(design, columns=DEMO_COLUMNS, rows=DEMO_ROWS):
+    """Devices of an array window: its nodes as the tiler wires them, and one buffer."""
     tiling = Tiling.from_design(design)
     devices = {}
-    for stage, ring in tiling.window(DEMO_COLUMNS, DEMO_ROWS):
+    for stage, ring in tiling.window(columns, rows):
         nets = {"IN": f"P_{(stage - 1) % tiling.stages}_{ring}",
                 "CIN": f"P_{stage}_{(ring - 1) % tiling.rings}",
                 "OUT": f"P_{stage}_{ring}", "ENB": "~ENB"}
@@ -156,9 +159,26 @@ def window(design):
     return devices
 
 
+def reference(design):
+    """Devices of the reference ring: each coupling input on its own main input."""
+    devices = {}
+    for stage in range(design.stages):
+        before = f"P_{(stage - 1) % design.stages}"
+        nets = {"IN": before, "CIN": before, "OUT": f"P_{stage}", "ENB": "~ENB"}
+        main = "ccro_main_enable" if stage == design.enable_stage(0) else "ccro_inv_main"
+        devices.update(gate(main, design, f"xx_{stage}.xmain.", nets))
+        devices.update(gate("ccro_inv_couple", design, f"xx_{stage}.xcouple.", nets))
+    devices.update(gate("ccro_enable_buffer", design, "xbuffer.", {"ENB": "~ENB"}))
+    return devices
+
+
 def expected(cell, design):
     if cell in WINDOWS:
         return window(design)
+    if cell == "ccro":
+        return window(design, range(design.stages), range(design.rings))
+    if cell == "ccro_ref":
+        return reference(design)
     if cell == "ccro_enable_node":
         return {**gate("ccro_main_enable", design, "xmain."),
                 **gate("ccro_inv_couple", design, "xcouple.", {"IN": "CIN"})}
@@ -242,6 +262,26 @@ def test_other_table_gives_other_sizes(tmp_path, cell):
     assert not problems, "\n".join(problems)
     default = expected(cell, DESIGN)
     assert all(found[path][1:3] != default[path][1:3] for path in found)
+
+
+@pytest.mark.parametrize("rings", [6, 9])
+def test_array_follows_ring_count(tmp_path, rings):
+    design = DESIGN.with_(rings=rings)
+    path = write_netlist("ccro", tmp_path / "ccro.spice", design=design)
+    subckts = parse(path.read_text())
+    ports = tuple(f"P_{k}_{j}" for k in range(5) for j in range(rings)) + ("EN", "VDD", "VSS")
+    print(f"5x{rings} array: {len(ports) - 3} node ports")
+    assert subckts["ccro"][0] == ports
+    problems = match(flatten(subckts, "ccro"), expected("ccro", design), ports)
+    assert not problems, "\n".join(problems)
+
+
+def test_array_has_one_enable_buffer(written):
+    found = flatten(parse(written["ccro"]), "ccro")
+    buffers = sorted({path.split(".")[0] for path in found if ".xmain." not in path
+                      and ".xcouple." not in path})
+    print(f"devices outside the nodes: {buffers}")
+    assert buffers == ["xbuffer"]
 
 
 @pytest.mark.parametrize("cell", CELLS)
@@ -413,6 +453,17 @@ WINDOW_NETS = {"P_3_0": "0", "P_3_6": "vdd", "P_0_5": "vdd", "P_4_5": "0", "EN":
 for _window in WINDOWS:
     DECKS[_window] = (f"x1 {' '.join(WINDOW_NETS.get(p, p.lower()) for p in PORTS[_window])} {_window}\n",
                       {"p_0_0": "high", "p_4_0": "high", "p_4_6": "low", "p_0_6": "high"})
+
+# Disabled array and reference ring: each enable node high, the rest of its ring alternating
+def stopped(stages, enable):
+    return {(enable + step) % stages: ("high" if step % 2 == 0 else "low") for step in range(stages)}
+
+
+DECKS["ccro"] = (
+    f"x1 {' '.join({'EN': '0', 'VDD': 'vdd', 'VSS': '0'}.get(p, p.lower()) for p in PORTS['ccro'])} ccro\n",
+    {f"p_{k}_{j}": level for j in range(7) for k, level in stopped(5, j % 5).items()})
+DECKS["ccro_ref"] = ("x1 p_0 p_1 p_2 p_3 p_4 0 vdd 0 ccro_ref\n",
+                     {f"p_{k}": level for k, level in stopped(5, 0).items()})
 LEVELS = {"high": (HIGH, VDD + 0.01), "low": (-0.01, LOW), "mid": (0.85, 0.95)}
 RING = ("n0", "n1", "n2", "n3", "n4")
 

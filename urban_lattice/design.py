@@ -52,6 +52,9 @@ class Design:
     buffer_n: Device = field(default_factory=lambda: Device("nfet", 1.00, 0.15))
     buffer_p: Device = field(default_factory=lambda: Device("pfet", 2.00, 0.15))
 
+    # Sampler input device, whose gate every bench hangs on every port
+    sampler_n: Device = field(default_factory=lambda: Device("nfet", 1.00, 0.15))
+
     # Supply and the strength ratio the sizing aims at
     vdd: float = 1.8
     ratio_target: float = 6.0
@@ -69,7 +72,8 @@ class Design:
 
     def devices(self):
         return {name: getattr(self, name) for name in
-                ("main_n", "main_p", "couple_n", "couple_p", "buffer_n", "buffer_p")}
+                ("main_n", "main_p", "couple_n", "couple_p", "buffer_n", "buffer_p",
+                 "sampler_n")}
 
     def enable_stage(self, ring):
         """Stage that holds the enable cell of a ring."""
@@ -135,7 +139,7 @@ def check(design):
 
     # Device kinds and sizes
     kinds = {"main_n": "nfet", "main_p": "pfet", "couple_n": "nfet", "couple_p": "pfet",
-             "buffer_n": "nfet", "buffer_p": "pfet"}
+             "buffer_n": "nfet", "buffer_p": "pfet", "sampler_n": "nfet"}
     for name, device in design.devices().items():
         if not isinstance(device, Device):
             raise DesignError(f"{name} must be a Device, not {device!r}")

@@ -6,7 +6,8 @@ from .enable import ccro_enable, ccro_enable_node
 from .main import ccro_inv_main, ccro_main_enable
 from .node import ccro_guard_demo, ccro_node
 from .ports import DRIVEN, PORTS, ports_of
-from .window import ccro_strap_demo, ccro_tile_demo
+from .ring import ccro_ref
+from .window import ccro, ccro_strap_demo, ccro_tile_demo
 
 GENERATORS = {
     "ccro_inv_main": ccro_inv_main,
@@ -19,4 +20,6 @@ GENERATORS = {
     "ccro_tile_demo": ccro_tile_demo,
     "ccro_guard_demo": ccro_guard_demo,
     "ccro_strap_demo": ccro_strap_demo,
+    "ccro_ref": ccro_ref,
+    "ccro": ccro,
 }

@@ -26,12 +26,23 @@ DRIVEN = {
 
 # Cells whose ports follow the design table's array shape
 WINDOWS = ("ccro_tile_demo", "ccro_strap_demo")
+ARRAYS = ("ccro",)
+RINGS = ("ccro_ref",)
+
+
+def ring_port(stage):
+    return f"P_{stage}"
 
 
 def ports_of(name, design):
     """Port order of an own cell, or None for a cell that is not the project's."""
-    if name in WINDOWS:
+    if name in WINDOWS or name in ARRAYS:
         from ..layout.tiler import DEMO_COLUMNS, DEMO_ROWS, Tiling
-        return tuple(Tiling.from_design(design).window_ports(DEMO_COLUMNS, DEMO_ROWS))
+        tiling = Tiling.from_design(design)
+        if name in ARRAYS:
+            return tuple(tiling.window_ports(range(design.stages), range(design.rings)))
+        return tuple(tiling.window_ports(DEMO_COLUMNS, DEMO_ROWS))
+    if name in RINGS:
+        return tuple(ring_port(stage) for stage in range(design.stages)) + ("EN", "VDD", "VSS")
     return PORTS.get(name)
 SUPPLIES = ("VDD", "VSS")

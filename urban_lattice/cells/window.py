@@ -1,4 +1,4 @@
-# Array windows: the tile and strap demonstrations
+# Array windows: the tile and strap demonstrations and the whole array
 
 import hdl21 as h
 
@@ -51,3 +51,9 @@ def ccro_tile_demo(design):
 def ccro_strap_demo(design):
     """The same window under the supply strap grid."""
     return window_module("ccro_strap_demo", design, DEMO_COLUMNS, DEMO_ROWS)
+
+
+@cell
+def ccro(design):
+    """The whole array of N stages by M rings."""
+    return window_module("ccro", design, range(design.stages), range(design.rings))

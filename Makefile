@@ -6,8 +6,10 @@ PY := $(VENV)/bin/python
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CELLS := ccro_inv_main ccro_inv_couple ccro_node ccro_enable ccro_enable_node ccro_enable_buffer \
 	ccro_tile_demo ccro_guard_demo ccro_strap_demo
+ARRAYS := ccro ccro_ref
 
-.PHONY: all venv build netlists layout test signoff check-layout strength theory cases clean
+.PHONY: all venv build netlists benches layout test signoff corners check-layout strength theory \
+	cases cases-simulate clean
 
 all: build
 
@@ -22,19 +24,27 @@ venv: $(VENV)/done
 
 # Netlists from the Hdl21 generators
 netlists: venv
-	$(PY) -m urban_lattice.netlist --out build/netlists $(CELLS)
+	$(PY) -m urban_lattice.netlist --out build/netlists $(CELLS) $(ARRAYS)
+
+# Bench decks from the design table
+benches: venv
+	$(PY) -m urban_lattice.benches.modes deck --out build/benches/modes.sp
 
 # Layouts from the Magic Tcl writers
 layout: venv
 	$(PY) -m urban_lattice.layout --out build/gds $(CELLS)
 
-build: netlists layout
+build: netlists benches layout
 
 test: venv
 	$(PY) -m pytest
 
 signoff: build
 	signoff run signoff/ccro.toml
+
+# Every corner of the specification, outside CI
+corners: build
+	signoff run signoff/ccro_corners.toml
 
 # Guard ring and supply straps of the built demonstrations
 check-layout: venv
@@ -52,6 +62,11 @@ theory: venv
 
 cases: venv
 	$(PY) tests/cases/make_cases.py
+	$(PY) tests/cases/make_modes_cases.py
+
+# Short ngspice runs behind the modes bench's hand checks
+cases-simulate: netlists
+	$(PY) tests/cases/make_modes_cases.py --simulate
 
 clean:
 	rm -rf build

@@ -263,3 +263,93 @@ measured the second one on the schematic array.
        port routing (array tiler), the port loads in the benches and the
        allowed load in the datasheet are not built yet (modes bench,
        datasheet). The item is listed in ``signoff/pending``.
+
+Findings of the review of the first revision
+--------------------------------------------
+
+The plan was revised once the first cells existed. The coupling gate became a
+stack of minimum-length devices, stability is judged by the convergence of two
+oppositely seeded runs, each bench is one deck that signoff hands every cell it
+instantiates, and every port carries a sampler load. A reviewer who had no part
+in the plan found five more faults.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 32 7 32 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix in the plan
+     - Covered by
+   * - 15
+     - The budget left about 8 periods for each seed, while the runs made for
+       the plan needed 15 to 80 periods to show a mode leaving. At 15 periods
+       a seed, and with the M = 9 copies at 45 nodes, CI would need about 215
+       CPU minutes, and one corner stretched to 80 periods a seed would pass
+       the 30-minute limit of one bench run.
+     - high
+     - The verdict comes from a fixed settling count and a fixed window. The
+       distance between the two runs must shrink by a stated factor for a
+       stable mode or grow by it for an unstable one, and anything else is
+       undecided and still enters the figures. Simulator settings that move no
+       figure are chosen first, and the budget is settled from the measured
+       cost per period.
+     - The mode-rate runs at the four CI corners (Modes bench, section
+       Stability) set the counts to 4 and 20 periods and the factor to 2, and
+       measured the cost of one schematic period. The check on the first
+       extracted array and the timed ``signoff run -j 2`` of the full layout
+       are not built yet (full layout and extraction).
+   * - 16
+     - The stability test still measured the distance from the ideal offsets.
+       Two runs that both converge with one ring 2.1 tq late read offsets of
+       i +- 0.21 and counted as unstable, so a mode with 60 phases and 1.0 tq
+       of step deviation left every figure, while the same ring 1.9 tq late
+       counted and failed.
+     - high
+     - The mode is the nearest whole offset, the same in every column.
+       Stability is judged by convergence alone, every converged pattern
+       enters the figures, and each mode's largest offset error is reported.
+       The 0.2 window is kept for start-up lock only.
+     - ``urban_lattice.phases.stability`` and its tests, and the modes-bench
+       case of two runs that converge with one ring 2.1 tq off, which counts
+       as stable with its merged phases (``tests/test_modes.py``). The bench
+       prints each mode's offset error.
+   * - 17
+     - No CI corner is one at which a merge was recorded. Merges were seen in
+       mode 5 at ss, -40 C, 1.62 V (62 phases) and with the long-channel
+       coupling gate at fs, -40 C, 1.62 V (35 phases). The widest offsets of
+       the new gate, +0.46 tq at ss, 125 C, 1.98 V and -0.38 tq at ff, -40 C,
+       1.62 V, are not CI corners either.
+     - high
+     - The sizing study names the corners of the chosen sizing that give the
+       widest falling offsets, and those corners join the locked CI list. The
+       list grows and no limit changes.
+     - One run of the modes bench at fs, -40 C, 1.62 V from
+       ``signoff/ccro_corners.toml`` (Modes bench, section Results). The
+       corner choice is not made yet (sizing study).
+   * - 18
+     - The trip-point gate and the reference ring shared the supply on which
+       power and disabled current are read. The gate alone draws 27 uA at tt
+       (1.2 to 88 uA over the corners) against the 1 uA disabled-current row,
+       and the reference ring would add about 0.5 mW to the array's power.
+     - medium
+     - The array, the reference ring and the trip-point gate each have their
+       own source. The leakage deck has no trip-point gate on the array's
+       supply, and the reference ring runs in its own transient.
+     - The modes deck feeds the three blocks from three sources, reads power
+       from the array's source alone and runs the reference ring with the
+       array's sources at zero (``tests/test_modes_deck.py``). The leakage
+       deck is not built yet (leakage bench).
+   * - 19
+     - A sense-amplifier sampler does not resolve at the main gate's trip
+       point, which moves from 0.42 to 0.56 of VDD over the corners. Read at a
+       fixed VDD/2, the first starting-point table's offsets run from -1.40 to
+       +0.61 tq, with 35 phases at ff, -40 C, 1.98 V.
+     - medium
+     - The bank's reference is a replica of ``ccro_inv_main`` with its input
+       tied to its output, switched off with EN, and its input gates are part
+       of the port load.
+     - The benches load every port with one sampler input gate of the size in
+       the design table. The bank and its replica reference are not built yet
+       (sampling-bank release, listed in ``signoff/pending``).

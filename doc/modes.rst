@@ -1,0 +1,452 @@
+Modes bench
+===========
+
+The modes bench seeds the CCRO array in every mode i = 1 to M-1, judges each
+mode stable, unstable or undecided, and measures every mode that is not
+unstable. It also measures the single-ring inverter delay on the reference ring
+``ccro_ref`` at the same corner, which the tq-ratio row needs. signoff runs it
+as ``[[bench]] modes`` at every corner of ``signoff/ccro.toml``, and
+``make corners`` runs it at every corner of ``signoff/ccro_corners.toml``.
+
+Deck
+----
+
+``make benches`` writes the deck ``build/benches/modes.sp`` from the design
+table, so a copy with another N or M gets its own seeds and its own probes.
+The deck holds three blocks, each on its own supply source at ``{vdd}``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 18 60
+
+   * - Block
+     - Source
+     - Use
+   * - ``ccro``
+     - ``VARRAY``, ``VEN``
+     - the array under test, with EN held high; power is read from ``VARRAY``
+       alone
+   * - ``ccro_ref``
+     - ``VREF``, ``VENREF``
+     - the reference ring, which runs in its own transient while the array's
+       sources sit at 0 V
+   * - ``ccro_inv_main``
+     - ``VTRIP``
+     - the trip-point gate, input tied to output, on for every transient
+
+The trip-point gate draws tens of microamps and the reference ring about half a
+milliwatt, so neither may share the array's source. The idle block's sources
+and seeds are scaled to zero by the parameters ``array_on`` and ``ref_on``, so
+one ngspice process runs the reference ring and then every seed with
+``alterparam`` and ``reset``, and the models load once per corner.
+
+Every array node and every reference node carries the gate of one sampler input
+device (``sampler_n`` in the design table, nFET W 1.00 um, L 0.15 um), with
+drain, source and body on VSS. It stands in for one input of the
+sense-amplifier flip-flop that a later release places in each node's tile, so
+that every bench sees the port load that the array will drive. Its 0.15 um2 of
+gate is about a twelfth of the gate area that a node already drives in the next
+stage's main gate and the next ring's coupling gate. The size is a placeholder
+until the sampling bank is designed, and every figure must be run again when it
+changes.
+
+Seeds
+-----
+
+Each mode is seeded twice by ``.ic`` on the array nodes. Node (k, j) starts at
+VDD/2 (1 - sin(phase)), which puts its rising crossing at its phase in mode i,
+``k (pi + pi/N) + j 2 pi i / M``. Ring M // 2 (ring 3 of 7) is moved a tenth of
+a mode step ahead in one run and behind in the other. The transient has no
+``uic``, so the seeded values enter the operating point from which it starts.
+This matters for the extracted array of a later release, whose nodes are split
+into pieces named ``NET__*`` that ``.ic`` reaches only through that operating
+point.
+
+Each seeded run lasts 30 periods, the settling count and the window of the
+stability rule plus two spare periods. ngspice cannot count periods while it
+runs, so the deck first measures the reference ring's period T_ref with two
+``meas`` statements and sets the stop time to 30 times 1.75 T_ref. The array's
+period was at most 1.38 T_ref in every mode at the four CI corners (mode 3 at
+sf, -40 C, 1.62 V). The largest time step is T_ref / 100, about td / 10.
+A run that ends too early fails the bench with the count of periods it holds.
+
+Stability
+---------
+
+The post script reads the crossings of every node at the trip point with the
+phase counter (``urban_lattice.phases``, see Phase counter) and gives the
+rising phases of every node in each period of node (0, 0). The distance between
+the two runs of a mode is the largest circular distance in tq between their
+patterns, node by node.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Verdict
+     - Rule, over the window of periods 4 to 27
+   * - unstable
+     - either run reads another mode (or none) in any period of the window, or
+       the distance at the end of the window is at least twice the distance
+       at its start
+   * - stable
+     - both runs read the seeded mode throughout, and the distance at the end
+       is at most half the distance at the start, or at most 0.01 tq
+   * - undecided
+     - anything else; the mode enters the figures as if stable, and the bench
+       prints ``undecided_modes``
+
+The settling count of 4 periods, the window of 24 periods and the factor of 2
+come from the mode-rate runs, which ran each seed for 105 reference periods (75
+to 150 array periods) at the four CI corners and recorded the distance and the
+mode read in every period (``doc/runs/mode_rates_*.txt``, each with the command
+that wrote it). In those runs modes 1 and 2 had left their mode by period 3 at
+every corner. Modes 3 and 4 converged to a floor of 0.001 to 0.007 tq within
+15 periods, and mode 5, the slowest to converge, shrank by 18 times over the
+window at ff, -40 C, 1.98 V. Mode 6 is the slowest to leave. Its distance
+doubles every 7 to 14 periods under a beat of 6 to 7 periods, and both runs still read
+mode 6 until period 23 at ff and sf, 33 at tt and 48 at ss, 125 C, 1.62 V. Over
+the window its distance grew by 4.3 times at ss and by 8 to 17 times at the
+other corners, so a factor of 2 leaves margin on both sides. A window of 20
+periods gave only 2.5 times at ss, which is why 24 was chosen. The same counts
+hold when the settling count moves by one period either way.
+
+.. list-table:: Distance at the end of the window over the distance at its start
+   :header-rows: 1
+   :widths: 28 12 12 12 12 12 12
+
+   * - Corner
+     - Mode 1
+     - Mode 2
+     - Mode 3
+     - Mode 4
+     - Mode 5
+     - Mode 6
+   * - tt, 27 C, 1.80 V
+     - left
+     - left
+     - 0.023
+     - 0.023
+     - 0.041
+     - 8.2
+   * - ss, 125 C, 1.62 V
+     - left
+     - left
+     - 0.014
+     - 0.016
+     - 0.025
+     - 4.3
+   * - ff, -40 C, 1.98 V
+     - left
+     - left
+     - 0.054
+     - 0.063
+     - 0.054
+     - 8.8
+   * - sf, -40 C, 1.62 V
+     - left
+     - left
+     - 0.13
+     - 0.051
+     - 0.030
+     - 16.5
+
+Figures
+-------
+
+A mode that is not unstable enters the figures, whatever its offset error and
+however many of its phases merge. Each run's figures come from the last period
+of the window (period 27), and a mode's figure is the worse of its two runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 74
+
+   * - Printed name
+     - Figure
+   * - ``unique_phases_min``
+     - fewest unique phases over the modes that enter the figures
+   * - ``inphase_pairs_max``
+     - most node pairs whose rising crossings lie within 0.25 tq
+   * - ``antiphase_pairs_max``
+     - most node pairs whose rising crossings lie half a period apart, within
+       0.25 tq
+   * - ``stable_modes``
+     - modes that enter the figures, stable or undecided
+   * - ``undecided_modes``
+     - those of them that are undecided
+   * - ``tq_ratio_max``
+     - largest tq over td of the reference ring at the same corner
+   * - ``freq_mhz_min``
+     - lowest frequency
+   * - ``step_dev_max``
+     - largest step deviation, in tq
+   * - ``power_mw_max``
+     - largest mean power from ``VARRAY`` over the measured period
+   * - ``td_ref_ps``
+     - reference ring period over 2N, from its last full period in a 12 ns run
+   * - ``modeI_verdict``
+     - 0 stable, 1 undecided, 2 unstable, for each mode I; the reason is
+       printed on a comment line above the figures
+   * - ``modeI_freq_mhz``, ``modeI_tq_ps``, ``modeI_unique_phases``,
+       ``modeI_step_dev``, ``modeI_offset_error``, ``modeI_falling_offset_tq``,
+       ``modeI_power_mw``
+     - the figures of each mode that enters them; the offset error is in mode
+       steps, and the falling offset is the signed mean over the nodes of the
+       falling crossing against the midpoint of the rising crossings around
+       it, from the run whose mean lies further from zero
+
+The post script also writes ``histogram.txt`` into the run folder, the count of
+steps in bins of 0.1 tq over both runs of every mode that enters the figures,
+for the datasheet.
+
+Running it
+----------
+
+Run the bench through signoff on the schematic while you design::
+
+    make build
+    signoff sim signoff/ccro.toml modes --corner tt_27C_1v80 --schematic
+
+or without signoff, which writes the same deck with a local header::
+
+    python -m urban_lattice.benches.modes run --corner ss --temp 125 --vdd 1.62 \
+        --folder build/modes/ss
+
+``python -m urban_lattice.benches.modes post --folder F`` measures a finished
+run folder again, and ``study`` writes the mode-rate tables.
+
+Results
+-------
+
+The table below gives every mode at the four CI corners and at fs, -40 C,
+1.62 V, on the pure schematic with the current design table. It was made by
+``signoff sim signoff/ccro.toml modes -j 4 --schematic`` and
+``signoff sim signoff/ccro_corners.toml modes --corner fs_m40C_1v62
+--schematic``. Modes 1, 2 and 6 are unstable everywhere, and the offset error is
+in mode steps.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 6 10 10 8 8 9 9 10 9
+
+   * - Corner
+     - Mode
+     - Verdict
+     - MHz
+     - tq (ps)
+     - Phases
+     - Step dev. (tq)
+     - Offset error
+     - Falling offset (tq)
+     - Power (mW)
+   * - tt, 27 C, 1.80 V
+     - 3
+     - stable
+     - 906.4
+     - 15.76
+     - 70
+     - 0.096
+     - 0.0000
+     - +0.095
+     - 2.807
+   * -
+     - 4
+     - stable
+     - 1120.5
+     - 12.75
+     - 70
+     - 0.004
+     - 0.0002
+     - +0.002
+     - 2.783
+   * -
+     - 5
+     - stable
+     - 1486.3
+     - 9.61
+     - 70
+     - 0.244
+     - 0.0008
+     - -0.238
+     - 3.095
+   * - ss, 125 C, 1.62 V
+     - 3
+     - stable
+     - 626.2
+     - 22.81
+     - 70
+     - 0.127
+     - 0.0001
+     - +0.126
+     - 1.603
+   * -
+     - 4
+     - stable
+     - 771.2
+     - 18.52
+     - 70
+     - 0.065
+     - 0.0001
+     - +0.063
+     - 1.590
+   * -
+     - 5
+     - stable
+     - 1012.5
+     - 14.11
+     - 70
+     - 0.205
+     - 0.0006
+     - -0.200
+     - 1.764
+   * - ff, -40 C, 1.98 V
+     - 3
+     - stable
+     - 1205.9
+     - 11.85
+     - 70
+     - 0.046
+     - 0.0002
+     - +0.045
+     - 4.609
+   * -
+     - 4
+     - stable
+     - 1531.5
+     - 9.33
+     - 70
+     - 0.104
+     - 0.0002
+     - -0.101
+     - 4.580
+   * -
+     - 5
+     - stable
+     - 2086.3
+     - 6.85
+     - 70
+     - 0.265
+     - 0.0018
+     - -0.253
+     - 5.192
+   * - sf, -40 C, 1.62 V
+     - 3
+     - stable
+     - 712.6
+     - 20.05
+     - 70
+     - 0.171
+     - 0.0001
+     - +0.170
+     - 1.680
+   * -
+     - 4
+     - stable
+     - 924.4
+     - 15.46
+     - 70
+     - 0.084
+     - 0.0006
+     - -0.081
+     - 1.701
+   * -
+     - 5
+     - stable
+     - 1213.0
+     - 11.78
+     - 70
+     - 0.353
+     - 0.0005
+     - -0.347
+     - 1.878
+   * - fs, -40 C, 1.62 V
+     - 3
+     - stable
+     - 799.1
+     - 17.88
+     - 70
+     - 0.184
+     - 0.0002
+     - -0.181
+     - 1.871
+   * -
+     - 4
+     - stable
+     - 989.2
+     - 14.44
+     - 70
+     - 0.206
+     - 0.0007
+     - -0.203
+     - 1.863
+   * -
+     - 5
+     - stable
+     - 1293.7
+     - 11.04
+     - 70
+     - 0.680
+     - 0.0007
+     - -0.675
+     - 2.053
+
+The reference ring gave td = 83.1, 120.9, 60.4, 101.8 and 94.9 ps at these five
+corners, so the tq ratio is at most 0.197 (mode 3 at sf, -40 C, 1.62 V). Every
+binding row of the bench is met on the schematic at the CI corners. Mode 5
+draws 3.09 mW at tt, above the 3 mW stretch row. At fs, -40 C, 1.62 V, mode 5
+still has 70 phases, but its falling crossings sit 0.68 tq early, which would
+break the 0.5 tq step row if it applied there. That corner is not a CI corner,
+and the sizing study must centre mode 5.
+
+The step deviation of each mode is almost exactly the size of its mean falling
+offset, because the rising crossings are evenly spread and the falling ones
+move together. The histogram of a corner therefore has up to six narrow peaks,
+two for each stable mode.
+
+A seeded run of 52.5 reference periods takes about 15 s at tt on one core
+(5,250 time steps, 2.9 ms a step), so one schematic period costs 0.38 s in
+mode 3 and 0.24 s in mode 5. One corner, with its model load, the reference
+ring and 12 seeds, takes about 3.2 minutes. A run with 200 steps per reference
+period moved no figure by more than 0.0012 tq against 100 steps, while 50 steps
+moved the step deviation of mode 4 by 0.009 tq
+(``doc/runs/modes_tt_steps100.txt`` and ``doc/runs/modes_tt_steps200.txt``).
+
+The bench was also run once at all 35 corners of ``signoff/ccro_corners.toml``
+on the schematic (``signoff sim signoff/ccro_corners.toml modes -j 6
+--schematic``), and ``doc/runs/modes_corners_schematic.txt`` gives one line per
+corner. Modes 3, 4 and 5 are stable and modes 1 and 2 unstable at every corner.
+Mode 6 is unstable at 34 corners and undecided at fs, 125 C, 1.98 V, where it
+enters the figures with 55 phases and 8 antiphase pairs, so the unique-phase
+row is missed there. The falling offsets of the stable modes run from -0.675 to
++0.402 tq, and mode 5 at 1.62 V sits below -0.5 tq at ff and fs from -40 to
+27 C and at tt, -40 C. The step-deviation row applies at tt only, but these
+corners show where the sizing study must centre mode 5. The frequency is at
+least 626 MHz (ss, 125 C, 1.62 V) and the tq ratio at most 0.199. The four RC
+corners give the figures of their process corner, because the schematic has no
+wiring.
+
+In ``signoff run`` the same bench gives other figures at tt (step deviation
+0.37 tq, offset errors near 0.02 mode steps, 3.27 mW). signoff hands the deck
+the extracted ``ccro_inv_main`` for the trip-point gate ahead of the
+schematics of ``ccro`` and ``ccro_ref``, and ngspice keeps the first
+definition of a subcircuit. The ordinary nodes then run with extracted main
+gates and the enable nodes with schematic ones, which splits the rings. The
+item is listed in ``signoff/pending`` and closes once the array is laid out and
+extracted whole. Until then, use ``signoff sim ... --schematic`` for the
+figures of the schematic.
+
+Limits
+------
+
+* The run length rests on the array's period being at most 1.75 reference
+  periods. A design that breaks this fails the bench with the count of periods
+  that a run holds, and the ratio must then be raised.
+* The verdict compares single periods at both ends of the window. Mode 6 shows
+  a beat of 6 to 7 periods in its distance, which the window of 24 periods
+  covers more than three times over, but a design with a slower beat could
+  land one end on a dip.
+* The reference ring runs for a fixed 12 ns, which holds at least nine of its
+  periods at every CI corner. A corner with a reference period above 2.4 ns
+  would fail the bench.
+* Both runs of every mode enter the histogram, so each mode adds 140 steps.

@@ -1,0 +1,662 @@
+# Modes bench of the CCRO array
+
+import argparse
+import math
+import os
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from urban_lattice import phases
+from urban_lattice.cells.ports import ports_of, ring_port
+from urban_lattice.design import DESIGN, Design, DesignError
+from urban_lattice.phases import PhaseError
+
+# Seeds: ring SKEW_RING a tenth of a mode step ahead of, or behind, its ideal offset
+SKEW_STEPS = 0.1
+DIRECTIONS = {"ahead": -1, "behind": +1}
+
+# Verdict counts in periods of node (0, 0), and the distance factor over the window,
+# chosen from the mode-rate runs at the four CI corners
+SETTLE = 4
+WINDOW = 24
+FACTOR = 2.0
+
+# Run length: periods after the window, and the array period allowed per reference period
+# (1.38 at most in the mode-rate runs)
+SPARE = 2
+PERIOD_RATIO = 1.75
+
+# Largest time step, as a fraction of the reference ring's period (about td / 10)
+STEPS_PER_REF_PERIOD = 100
+
+# Reference ring: fixed run, settling periods before its measured period
+REF_STOP = 12e-9
+REF_STEP = 5e-12
+REF_SETTLE = 3
+
+# Levels that must not move: the trip-point gate's output, and the array supply
+SETTLED_V = 1e-3
+
+DECK = "modes.sp"
+REF_FILE = "modes_ref.txt"
+HISTOGRAM = "histogram.txt"
+
+VERDICTS = ("stable", "undecided", "unstable")
+
+
+class BenchError(RuntimeError):
+    """A run or waveform that the bench cannot measure."""
+
+
+# Seeds
+
+
+def skew_ring(design):
+    return design.rings // 2
+
+
+def seed_name(mode, direction):
+    return f"m{mode}_{direction}"
+
+
+def seed_file(mode, direction):
+    return f"modes_{seed_name(mode, direction)}.txt"
+
+
+def seeds(design):
+    """Every seeded run: modes 1 to M-1, each ahead and behind."""
+    return [(mode, direction) for mode in range(1, design.rings) for direction in DIRECTIONS]
+
+
+def node_phase(design, stage, ring, mode, skew):
+    """Phase of a node's rising crossing in radians, with ring SKEW_RING moved by skew steps."""
+    phase = stage * (math.pi + math.pi / design.stages) + ring * 2 * math.pi * mode / design.rings
+    if ring == skew_ring(design):
+        phase += skew * 2 * math.pi / design.rings
+    return phase
+
+
+def seed_voltage(vdd, phase):
+    """Half sine whose rising crossing of vdd/2 lies at the phase, seen at time 0."""
+    return vdd / 2 * (1 - math.sin(phase))
+
+
+def array_nodes(design):
+    return [(k, j) for k in range(design.stages) for j in range(design.rings)]
+
+
+def array_net(node):
+    return f"P_{node[0]}_{node[1]}"
+
+
+def ref_net(stage):
+    return f"R_{stage}"
+
+
+# Deck
+
+
+def ic_expression(design, stage, ring):
+    """Seed voltage of an array node as a deck expression of the seed parameters."""
+    phase = (f"{stage * (math.pi + math.pi / design.stages):.12f}"
+             f"+{2 * math.pi / design.rings:.12f}*({ring}*seed_mode")
+    if ring == skew_ring(design):
+        phase += "+seed_skew"
+    phase += ")"
+    return f"{{array_on*supply/2*(1-sin({phase}))}}"
+
+
+def ref_ic_expression(design, stage):
+    phase = stage * (math.pi + math.pi / design.stages)
+    return f"{{ref_on*supply/2*(1-sin({phase:.12f}))}}"
+
+
+def load_line(name, node, design):
+    """Gate of one sampler input device, drain, source and body on VSS."""
+    device = design.sampler_n
+    return (f"XL_{name} 0 {node} 0 0 {device.model} w={device.w:g} l={device.l:g} nf=1 "
+            f"ad={device.w * 0.29:.6g} as={device.w * 0.29:.6g} "
+            f"pd={2 * (device.w + 0.29):.6g} ps={2 * (device.w + 0.29):.6g} "
+            f"nrd={0.29 / device.w:.6g} nrs={0.29 / device.w:.6g} mult=1 m=1")
+
+
+def probes(design):
+    return " ".join(f"v({array_net(node)})" for node in array_nodes(design))
+
+
+def circuit_lines(design=DESIGN, header=()):
+    """Title, supplies, the three blocks, the sampler loads and the seeds, without control."""
+    nodes = array_nodes(design)
+    array_ports = ports_of("ccro", design)
+    ref_ports = ports_of("ccro_ref", design)
+    array_map = {array_net(node): array_net(node) for node in nodes}
+    array_map.update(EN="EN", VDD="VARRAY", VSS="0")
+    ref_map = {ring_port(k): ref_net(k) for k in range(design.stages)}
+    ref_map.update(EN="ENREF", VDD="VREF", VSS="0")
+
+    return [
+        f"* CCRO {design.stages}x{design.rings} modes bench, written by "
+        "urban_lattice.benches.modes from the design table",
+        *header,
+        ".param supply={vdd}",
+        ".param seed_mode=1 seed_skew=0 array_on=0 ref_on=1",
+        "",
+        "* array, reference ring and trip-point gate, each on its own supply",
+        "VARRAY VARRAY 0 {supply*array_on}",
+        "VEN EN 0 {supply*array_on}",
+        "VREF VREF 0 {supply*ref_on}",
+        "VENREF ENREF 0 {supply*ref_on}",
+        "VTRIP VTRIP 0 {supply}",
+        "XARRAY " + " ".join(array_map[port] for port in array_ports) + " ccro",
+        "XREF " + " ".join(ref_map[port] for port in ref_ports) + " ccro_ref",
+        "XTRIP TRIP TRIP VTRIP 0 ccro_inv_main",
+        "",
+        "* one sampler input gate on every node",
+        *[load_line(array_net(node), array_net(node), design) for node in nodes],
+        *[load_line(ref_net(k), ref_net(k), design) for k in range(design.stages)],
+        "",
+        "* seeds, scaled to zero on the idle block",
+        ".ic " + " ".join(f"v({array_net(node)})={ic_expression(design, *node)}" for node in nodes),
+        ".ic " + " ".join(f"v({ref_net(k)})={ref_ic_expression(design, k)}"
+                          for k in range(design.stages)),
+        "",
+    ]
+
+
+def deck_text(design=DESIGN, header=(), periods=SETTLE + WINDOW + SPARE, ratio=PERIOD_RATIO,
+              steps=STEPS_PER_REF_PERIOD):
+    """The modes deck: reference ring, then every seed, all in one ngspice process.
+
+    Each seeded run lasts periods times ratio reference periods, so that it holds at
+    least that many array periods when the array's period is at most ratio times the
+    reference ring's.
+    """
+    lines = circuit_lines(design, header) + [
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "option numdgt=8",
+        "",
+        "* reference ring alone, array idle",
+        f"tran {REF_STEP:.4g} {REF_STOP:.4g}",
+        "let trip_level = v(trip)[length(v(trip)) - 1]",
+        f"meas tran ref_first_s when v({ref_net(0)})=$&trip_level rise={REF_SETTLE}",
+        f"meas tran ref_last_s when v({ref_net(0)})=$&trip_level rise={REF_SETTLE + 2}",
+        f"wrdata {REF_FILE} " + " ".join(f"v({ref_net(k)})" for k in range(design.stages))
+        + " v(trip) v(vref) i(vref)",
+        "",
+        "* run length and time step from the reference period",
+        f"let run_stop = {periods} * {ratio:g} * (ref_last_s - ref_first_s) / 2",
+        f"let run_step = (ref_last_s - ref_first_s) / 2 / {steps}",
+        "set run_stop = \"$&run_stop\"",
+        "set run_step = \"$&run_step\"",
+        "destroy all",
+        "",
+        "* array alone, reference idle, each mode seeded ahead and behind",
+    ]
+    for mode, direction in seeds(design):
+        lines += [
+            "alterparam array_on=1",
+            "alterparam ref_on=0",
+            f"alterparam seed_mode={mode}",
+            f"alterparam seed_skew={DIRECTIONS[direction] * SKEW_STEPS:g}",
+            "reset",
+            "tran $run_step $run_stop",
+            f"wrdata {seed_file(mode, direction)} {probes(design)} v(trip) v(varray) i(varray)",
+            "destroy all",
+        ]
+    lines += ["quit", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def local_header(design, corner, temp, vdd, netlists):
+    """Models, temperature, supply and cells for a run outside signoff."""
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise BenchError("PDK_ROOT is not set, so the sky130A models cannot be found")
+    library = Path(root) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
+    if not library.is_file():
+        raise BenchError(f"model library {library} is missing")
+    lines = [f".lib \"{library}\" {corner}", f".temp {temp:g}", f".param vdd={vdd:g}"]
+    for cell in ("ccro", "ccro_ref", "ccro_inv_main"):
+        path = Path(netlists) / f"{cell}.spice"
+        if not path.is_file():
+            raise BenchError(f"netlist {path} is missing; run make netlists")
+        lines.append(f".include \"{path.resolve()}\"")
+    return lines
+
+
+# Waveforms
+
+
+@dataclass(frozen=True)
+class Run:
+    """Crossings of one seeded run, with the waveforms behind them."""
+
+    name: str
+    level: float
+    crossings: list
+    waves: dict
+
+
+def trip_level(waves, path):
+    """Trip point of the main gate, which must hold still over the run."""
+    trip = phases.column(waves, "v(trip)")
+    if np.ptp(trip) > SETTLED_V:
+        raise BenchError(f"{path}: trip-point gate moved by {np.ptp(trip) * 1e3:.2f} mV")
+    return float(np.mean(trip))
+
+
+def read_run(path, design, name=None):
+    """Crossings of every array node in one seeded run at the trip level."""
+    path = Path(path)
+    try:
+        waves = phases.read_waveforms(path)
+        level = trip_level(waves, path)
+        time = phases.column(waves, "time")
+        node_waves = {node: phases.column(waves, f"v({array_net(node)})")
+                      for node in array_nodes(design)}
+        for name in ("v(varray)", "i(varray)"):
+            phases.column(waves, name)
+        crossings = phases.crossings_from_waves(time, node_waves, level)
+    except PhaseError as error:
+        raise BenchError(str(error)) from None
+
+    # A node without a crossing stops the whole count, so name it
+    crossed = {crossing.node for crossing in crossings}
+    silent = [node for node in array_nodes(design) if node not in crossed]
+    if silent:
+        raise BenchError(f"{path}: {', '.join(phases.name(node) for node in silent)} never "
+                         f"crosses the trip level {level:.4f} V")
+    return Run(name or path.stem, level, crossings, waves)
+
+
+def supply_power(waves, start, end, supply="varray"):
+    """Mean power delivered by a supply source from start to end, trapezoids on the samples."""
+    time = phases.column(waves, "time")
+    volts = phases.column(waves, f"v({supply})")
+    amps = phases.column(waves, f"i({supply})")
+    if not time[0] <= start < end <= time[-1]:
+        raise BenchError(f"power window {start * 1e12:.1f} to {end * 1e12:.1f} ps lies outside "
+                         "the run")
+    inside = (time > start) & (time < end)
+    grid = np.concatenate(([start], time[inside], [end]))
+    drawn = -np.interp(grid, time, amps) * np.interp(grid, time, volts)
+    return float(np.sum((drawn[1:] + drawn[:-1]) * np.diff(grid)) / 2 / (end - start))
+
+
+def ref_delay(path, design):
+    """Single-ring inverter delay: the reference ring's period over 2N, after it settles."""
+    path = Path(path)
+    try:
+        waves = phases.read_waveforms(path)
+        level = trip_level(waves, path)
+        time = phases.column(waves, "time")
+        rising = {}
+        for stage in range(design.stages):
+            edges = phases.edge_times(time, phases.column(waves, f"v({ref_net(stage)})"), level)
+            rising[stage] = edges["rise"]
+    except PhaseError as error:
+        raise BenchError(str(error)) from None
+
+    # Period from the reference node, after the settling periods
+    starts = rising[0]
+    if len(starts) < REF_SETTLE + 2:
+        raise BenchError(f"{path}: reference node {ref_net(0)} rises {len(starts)} times, the "
+                         f"delay needs {REF_SETTLE + 2}")
+    start, end = starts[-2], starts[-1]
+    for stage, times in rising.items():
+        inside = np.count_nonzero((times >= start) & (times < end))
+        if inside != 1:
+            raise BenchError(f"{path}: reference node {ref_net(stage)} rises {inside} times in "
+                             "the last period, expected 1")
+    return (end - start) / (2 * design.stages)
+
+
+# Verdicts and figures
+
+
+@dataclass(frozen=True)
+class ModeResult:
+    """Verdict of one seeded mode, and its figures when it enters them."""
+
+    mode: int
+    stability: object
+    figures: tuple = ()
+    powers: tuple = ()
+
+    @property
+    def verdict(self):
+        return self.stability.verdict
+
+    @property
+    def counted(self):
+        return self.verdict in ("stable", "undecided")
+
+    def worst(self, pick, attribute):
+        return pick(getattr(figures, attribute) for figures in self.figures)
+
+    @property
+    def frequency(self):
+        return self.worst(min, "frequency")
+
+    @property
+    def tq(self):
+        return self.worst(max, "tq")
+
+    @property
+    def unique(self):
+        return self.worst(min, "unique")
+
+    @property
+    def inphase(self):
+        return self.worst(max, "inphase")
+
+    @property
+    def antiphase(self):
+        return self.worst(max, "antiphase")
+
+    @property
+    def step_dev(self):
+        return self.worst(max, "step_dev")
+
+    @property
+    def offset_error(self):
+        return self.worst(max, "offset_error")
+
+    @property
+    def falling_offset(self):
+        """Mean falling-edge offset in tq, of the run whose mean lies further from zero."""
+        return max((figures.falling_offset_mean for figures in self.figures), key=abs)
+
+    @property
+    def power(self):
+        return max(self.powers)
+
+
+def judge(ahead, behind, design, mode, settle=SETTLE, window=WINDOW, factor=FACTOR):
+    """Verdict of a mode and, when it enters the figures, the figures of both runs.
+
+    The figures come from the last period of the window in each run.
+    """
+    try:
+        verdict = phases.stability(ahead.crossings, behind.crossings, design.stages,
+                                   design.rings, mode, settle, window, factor)
+    except PhaseError as error:
+        raise BenchError(f"mode {mode}: {error}") from None
+    if verdict.verdict == "unstable":
+        return ModeResult(mode, verdict)
+
+    figures, powers = [], []
+    for run in (ahead, behind):
+        try:
+            nodes = phases.by_node(run.crossings, design.stages, design.rings)
+            starts = phases.reference_starts(nodes)
+            index = settle + window - 1
+            if len(starts) < index + 2:
+                raise BenchError(f"run {run.name} has {len(starts) - 1} periods, the figures need "
+                                 f"{index + 1}")
+            period = phases.measure_window(nodes, design.stages, design.rings, starts[index],
+                                           starts[index + 1])
+        except PhaseError as error:
+            raise BenchError(f"run {run.name}: {error}") from None
+        figures.append(period)
+        try:
+            powers.append(supply_power(run.waves, period.start, period.start + period.period))
+        except PhaseError as error:
+            raise BenchError(f"run {run.name}: {error}") from None
+    return ModeResult(mode, verdict, tuple(figures), tuple(powers))
+
+
+@dataclass(frozen=True)
+class Result:
+    """Every mode of one corner, and the reference delay."""
+
+    modes: tuple
+    td_ref: float
+
+    @property
+    def counted(self):
+        return [mode for mode in self.modes if mode.counted]
+
+    def tq_ratio(self, mode):
+        return mode.tq / self.td_ref
+
+
+def evaluate(folder, design=DESIGN, settle=SETTLE, window=WINDOW, factor=FACTOR):
+    """Verdict and figures of every seeded mode in a run folder."""
+    folder = Path(folder)
+    td_ref = ref_delay(folder / REF_FILE, design)
+    results = []
+    for mode in range(1, design.rings):
+        runs = [read_run(folder / seed_file(mode, direction), design, seed_name(mode, direction))
+                for direction in DIRECTIONS]
+        results.append(judge(*runs, design, mode, settle, window, factor))
+    return Result(tuple(results), td_ref)
+
+
+def histogram(result):
+    """Count of steps in each bin of 0.1 tq, over every period that enters the figures."""
+    counts = {}
+    for mode in result.counted:
+        for figures in mode.figures:
+            for step in figures.steps:
+                low = math.floor(step * 10 + 1e-9) / 10
+                counts[low] = counts.get(low, 0) + 1
+    return dict(sorted(counts.items()))
+
+
+def histogram_lines(result, corner):
+    lines = [f"# phase steps of every stable and undecided mode at {corner}, written by "
+             "urban_lattice.benches.modes",
+             "# bin_low_tq bin_high_tq steps"]
+    lines += [f"{low:.1f} {low + 0.1:.1f} {count}" for low, count in histogram(result).items()]
+    return lines
+
+
+def figure_lines(result):
+    """Figures for signoff, then one block per mode."""
+    counted = result.counted
+    lines = []
+    if counted:
+        lines += [
+            f"unique_phases_min = {min(mode.unique for mode in counted)}",
+            f"inphase_pairs_max = {max(mode.inphase for mode in counted)}",
+            f"antiphase_pairs_max = {max(mode.antiphase for mode in counted)}",
+            f"tq_ratio_max = {max(result.tq_ratio(mode) for mode in counted):.4f}",
+            f"freq_mhz_min = {min(mode.frequency for mode in counted) / 1e6:.2f}",
+            f"step_dev_max = {max(mode.step_dev for mode in counted):.4f}",
+            f"power_mw_max = {max(mode.power for mode in counted) * 1e3:.4f}",
+        ]
+    lines += [f"stable_modes = {len(counted)}",
+              f"undecided_modes = {sum(1 for mode in result.modes if mode.verdict == 'undecided')}",
+              f"td_ref_ps = {result.td_ref * 1e12:.3f}"]
+
+    # One block per mode
+    for mode in result.modes:
+        prefix = f"mode{mode.mode}"
+        lines.append(f"{prefix}_verdict = {VERDICTS.index(mode.verdict)}")
+        if mode.counted:
+            lines += [
+                f"{prefix}_freq_mhz = {mode.frequency / 1e6:.2f}",
+                f"{prefix}_tq_ps = {mode.tq * 1e12:.3f}",
+                f"{prefix}_unique_phases = {mode.unique}",
+                f"{prefix}_step_dev = {mode.step_dev:.4f}",
+                f"{prefix}_offset_error = {mode.offset_error:.4f}",
+                f"{prefix}_falling_offset_tq = {round(mode.falling_offset, 4) + 0.0:+.4f}",
+                f"{prefix}_power_mw = {mode.power * 1e3:.4f}",
+            ]
+    return lines
+
+
+def verdict_lines(result):
+    return [f"mode {mode.mode}: {mode.verdict}, {mode.stability.reason}" for mode in result.modes]
+
+
+# Corner tables
+
+
+SUMMARY_COLUMNS = ("corner verdicts unique_phases_min inphase_pairs_max antiphase_pairs_max "
+                   "step_dev_max falling_offset_min falling_offset_max freq_mhz_min "
+                   "power_mw_max tq_ratio_max td_ref_ps")
+
+
+def summary_line(corner, result):
+    """One corner: a letter per mode (s stable, u undecided, x unstable) and the figures."""
+    letters = "".join({"stable": "s", "undecided": "u", "unstable": "x"}[mode.verdict]
+                      for mode in result.modes)
+    counted = result.counted
+    if not counted:
+        return f"{corner} {letters} " + " ".join(["-"] * 10) + f" {result.td_ref * 1e12:.2f}"
+    falls = [mode.falling_offset for mode in counted]
+    return (f"{corner} {letters} {min(mode.unique for mode in counted)} "
+            f"{max(mode.inphase for mode in counted)} {max(mode.antiphase for mode in counted)} "
+            f"{max(mode.step_dev for mode in counted):.3f} {min(falls):+.3f} {max(falls):+.3f} "
+            f"{min(mode.frequency for mode in counted) / 1e6:.1f} "
+            f"{max(mode.power for mode in counted) * 1e3:.3f} "
+            f"{max(result.tq_ratio(mode) for mode in counted):.4f} {result.td_ref * 1e12:.2f}")
+
+
+# Local runs
+
+
+def run_local(folder, design, corner, temp, vdd, netlists="build/netlists", **lengths):
+    """Write the deck with a local header into folder and run it in one ngspice process."""
+    import subprocess
+
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    header = local_header(design, corner, temp, vdd, netlists)
+    (folder / DECK).write_text(deck_text(design, header, **lengths))
+    (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\n")
+    print(f"modes: ngspice in {folder}", flush=True)
+    with open(folder / "ngspice.log", "w") as log:
+        try:
+            process = subprocess.run(["ngspice", "-b", DECK], cwd=folder, stdout=log,
+                                     stderr=subprocess.STDOUT)
+        except FileNotFoundError:
+            raise BenchError("ngspice is not on PATH") from None
+    if process.returncode != 0:
+        raise BenchError(f"ngspice failed with exit code {process.returncode}, see "
+                         f"{folder / 'ngspice.log'}")
+
+
+def rate_lines(folder, design, title):
+    """Distance between the two runs of each mode, and the mode each reads, period by period."""
+    lines = [f"# {title}",
+             "# distance: largest circular distance in tq between the two runs' rising phases",
+             "# modes: mode read by the run ahead / behind in each period, - where the columns "
+             "disagree",
+             "# mode period distance_tq mode_ahead mode_behind"]
+    for mode in range(1, design.rings):
+        found = {}
+        for direction in DIRECTIONS:
+            run = read_run(Path(folder) / seed_file(mode, direction), design)
+            found[direction] = phases.patterns(run.crossings, design.stages, design.rings)
+        count = min(len(pattern) for pattern in found.values())
+        for index in range(count):
+            ahead, behind = found["ahead"][index], found["behind"][index]
+            read = [phases.pattern_mode(pattern, design.stages, design.rings)[0]
+                    for pattern in (ahead, behind)]
+            lines.append(f"{mode} {index} "
+                         f"{phases.distance(ahead, behind, design.stages, design.rings):.4f} "
+                         + " ".join(str(value) if value else "-" for value in read))
+    return lines
+
+
+# Command line
+
+
+def post(folder, design, corner):
+    """Print every figure of a finished run folder and write its step histogram."""
+    result = evaluate(folder, design)
+    for line in verdict_lines(result):
+        print(f"# {line}")
+    print("\n".join(figure_lines(result)), flush=True)
+    (Path(folder) / HISTOGRAM).write_text("\n".join(histogram_lines(result, corner)) + "\n")
+    return result
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m urban_lattice.benches.modes",
+                                     description="Seeded modes bench of the CCRO array")
+    commands = parser.add_subparsers(dest="command", required=True)
+    deck = commands.add_parser("deck", help="write the deck that signoff runs")
+    deck.add_argument("--out", required=True, type=Path)
+    after = commands.add_parser("post", help="figures of a finished run folder")
+    after.add_argument("--folder", help="run folder (default $SIGNOFF_DIR)")
+    table = commands.add_parser("table", help="one line per corner folder of a finished run")
+    table.add_argument("folders", nargs="+", type=Path, help="run folders, one per corner")
+    table.add_argument("--out", required=True, type=Path)
+    table.add_argument("--runs", help="the command that made the run folders, for the header")
+    for name, text in (("run", "run the bench outside signoff"),
+                       ("study", "long runs: distance between the seeded runs, period by period")):
+        local = commands.add_parser(name, help=text)
+        local.add_argument("--corner", default="tt", choices=("tt", "ss", "ff", "sf", "fs"))
+        local.add_argument("--temp", type=float, default=27.0)
+        local.add_argument("--vdd", type=float, default=DESIGN.vdd)
+        local.add_argument("--folder", required=True)
+        local.add_argument("--netlists", default="build/netlists")
+        local.add_argument("--steps", type=int, default=STEPS_PER_REF_PERIOD,
+                           help="time steps per reference period")
+        if name == "study":
+            local.add_argument("--periods", type=int, default=60)
+            local.add_argument("--ratio", type=float, default=1.5)
+            local.add_argument("--out", required=True, type=Path)
+            local.add_argument("--measure-only", action="store_true")
+    args = parser.parse_args(argv)
+    design = DESIGN
+
+    try:
+        if args.command == "deck":
+            args.out.parent.mkdir(parents=True, exist_ok=True)
+            args.out.write_text(deck_text(design))
+            print(f"modes: wrote {args.out}", flush=True)
+        elif args.command == "post":
+            folder = args.folder or os.environ.get("SIGNOFF_DIR")
+            if not folder:
+                raise BenchError("no run folder: give --folder or set SIGNOFF_DIR")
+            post(folder, design, os.environ.get("SIGNOFF_CORNER", "unnamed corner"))
+        elif args.command == "table":
+            command = "python -m urban_lattice.benches.modes " + " ".join(
+                str(word) for word in (argv if argv is not None else sys.argv[1:]))
+            lines = [f"# written by {command}",
+                     *([f"# run folders made by {args.runs}"] if args.runs else []),
+                     "# verdicts: one letter per mode from 1 (s stable, u undecided, x unstable); "
+                     "figures over the stable and undecided modes, falling offsets in tq",
+                     f"# {SUMMARY_COLUMNS}"]
+            for folder in args.folders:
+                print(f"modes: measuring {folder}", flush=True)
+                lines.append(summary_line(folder.name, evaluate(folder, design)))
+            args.out.parent.mkdir(parents=True, exist_ok=True)
+            args.out.write_text("\n".join(lines) + "\n")
+            print(f"modes: wrote {args.out}", flush=True)
+        elif args.command == "run":
+            run_local(args.folder, design, args.corner, args.temp, args.vdd, args.netlists,
+                      steps=args.steps)
+            post(args.folder, design, f"{args.corner}, {args.temp:g} C, {args.vdd:g} V")
+        else:
+            if not args.measure_only:
+                run_local(args.folder, design, args.corner, args.temp, args.vdd, args.netlists,
+                          periods=args.periods, ratio=args.ratio, steps=args.steps)
+            command = "python -m urban_lattice.benches.modes " + " ".join(
+                argv if argv is not None else sys.argv[1:])
+            title = (f"written by {command}\n# schematic {design.stages}x{design.rings} array, "
+                     f"{args.corner}, {args.temp:g} C, {args.vdd:g} V, seeds {SKEW_STEPS:g} mode "
+                     f"step ahead and behind on ring {skew_ring(design)}, "
+                     f"{args.steps} time steps per reference period, sampler gate "
+                     f"{design.sampler_n.w:g}/{design.sampler_n.l:g} on every node")
+            args.out.parent.mkdir(parents=True, exist_ok=True)
+            args.out.write_text("\n".join(rate_lines(args.folder, design, title)) + "\n")
+            print(f"modes: wrote {args.out}", flush=True)
+    except (BenchError, DesignError) as error:
+        print(f"modes: error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

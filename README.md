@@ -32,8 +32,10 @@ You need a machine with Magic, netgen, ngspice, the sky130A kit under `$PDK_ROOT
 | `ccro_tile_demo` | the top left 2 by 2 window of the tiled array with its dummy edge cells |
 | `ccro_strap_demo` | the same window under the supply strap grid |
 | `ccro_guard_demo` | one node cell inside the guard ring |
+| `ccro` | the 5 by 7 array, with its ports P_k_j, EN, VDD and VSS (netlist only so far) |
+| `ccro_ref` | the reference ring, one ring of five node cells whose coupling inputs are tied to their main inputs (netlist only so far) |
 
-`doc/array.rst` describes the tiler, its routing, the dummy edge cells, the strap grid and the guard ring. `doc/cells.rst` gives the device sizes, the layouts and the measured strength ratios, `doc/design_review.rst` the known faults of the plan with the test or run that covers each, and `doc/studies/port_load.rst` what a load on the ports does to the phases of the schematic array.
+`doc/array.rst` describes the tiler, its routing, the dummy edge cells, the strap grid and the guard ring. `doc/cells.rst` gives the device sizes, the layouts and the measured strength ratios, `doc/design_review.rst` the known faults of the plan with the test or run that covers each, and `doc/studies/port_load.rst` what a load on the ports does to the phases of the schematic array. `doc/modes.rst` is the guide to the modes bench, with its stability rule, its figures and the results at the CI corners.
 
 ## Measurement code
 
@@ -41,6 +43,7 @@ You need a machine with Magic, netgen, ngspice, the sky130A kit under `$PDK_ROOT
 |---|---|
 | `urban_lattice.theory` | crossing phases, in-phase and antiphase pairs and undesired modes of any N by M (`python -m urban_lattice.theory 5 7`) |
 | `urban_lattice.checks.layout` | guard ring and supply strap check of a built GDS in KLayout Python (`doc/layout_check.rst`) |
+| `urban_lattice.benches.modes` | the modes bench: writes the deck that seeds every mode ahead and behind and runs the reference ring, and its post script prints each mode's verdict and figures (`doc/modes.rst`) |
 | `urban_lattice.phases` | crossings from waveforms, and from a crossing list the period, tq, steps, unique phases, pair terms, mode, stability of a seeded mode and start-up lock (`python -m urban_lattice.phases FILE --stages 5 --rings 7`) |
 
 `doc/theory.rst` is the theory guide with its table of undesired modes, written by `make theory`, and `doc/phases.rst` defines every figure of the phase counter. The counter's hand-placed crossing lists in `tests/cases/` are written by `make cases`.
@@ -49,13 +52,14 @@ You need a machine with Magic, netgen, ngspice, the sky130A kit under `$PDK_ROOT
 
 | target | does |
 |---|---|
-| `make build` | netlists into `build/netlists`, layouts into `build/gds` |
+| `make build` | netlists into `build/netlists`, bench decks into `build/benches`, layouts into `build/gds` |
 | `make test` | unit tests of the design table, the generators, the tiler, the layout check, the benches, the mode theory and the phase counter |
 | `make signoff` | `signoff run signoff/ccro.toml` on the built tree |
+| `make corners` | `signoff run signoff/ccro_corners.toml`, the modes bench at every corner of the specification (outside CI) |
 | `make check-layout` | the layout check on the built guard-ring and strap demonstrations |
 | `make strength` | DC strength-ratio bench of the main and coupling gates at tt |
 | `make theory` | rewrites the theory guide `doc/theory.rst` |
-| `make cases` | rewrites the phase counter's crossing lists in `tests/cases/` |
+| `make cases` | rewrites the phase counter's crossing lists and the modes bench's small waveform files in `tests/cases/` (the ngspice excerpts need `make cases-simulate`) |
 
 ## Packages
 

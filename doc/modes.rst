@@ -436,6 +436,43 @@ item is listed in ``signoff/pending`` and closes once the array is laid out and
 extracted whole. Until then, use ``signoff sim ... --schematic`` for the
 figures of the schematic.
 
+Planted faults
+--------------
+
+Four faults of ``signoff/ccro.toml`` patch a copy of the project, rebuild the
+netlists and the deck with ``make netlists benches``, and must fail one row of
+this bench. Each was first run on the schematic at tt with
+``signoff sim signoff/ccro.toml modes --corner tt_27C_1v80 --schematic`` in a
+patched copy, which gave the figures below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 30 20 30
+
+   * - Fault
+     - Patch
+     - Must fail
+     - Schematic at tt
+   * - ``m9_merges_phases``
+     - M = 9
+     - ``unique_phases``
+     - modes 4, 5 and 6 stable, 7 and 8 undecided; fewest phases 30 (mode 6)
+   * - ``m9_inphase_term``
+     - M = 9
+     - ``unique_phases_inphase``
+     - 45 in-phase pairs in mode 6
+   * - ``m6_antiphase``
+     - M = 6
+     - ``unique_phases_antiphase``
+     - modes 3 and 4 stable; 45 antiphase pairs and 10 phases in mode 3
+   * - ``min_size_column``
+     - every coupling device of stage 2 at W 0.42 um, L 0.15 um
+     - ``step_deviation``
+     - step deviation 1.22 tq (modes 3, 4 and 5 stable)
+
+The deck is written from the design table, so the M = 9 and M = 6 copies are
+seeded in their own modes (16 and 10 runs) and probe their own nodes.
+
 Limits
 ------
 

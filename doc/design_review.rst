@@ -296,8 +296,9 @@ in the plan found five more faults.
        figure are chosen first, and the budget is settled from the measured
        cost per period.
      - The mode-rate runs at the four CI corners (Modes bench, section
-       Stability) set the counts to 4 and 20 periods and the factor to 2, and
-       measured the cost of one schematic period. The check on the first
+       Stability) set the counts to 4 and 24 periods and the factor to 2. One
+       schematic period costs 0.24 to 0.38 s at tt (Modes bench, section
+       Results). The check on the first
        extracted array and the timed ``signoff run -j 2`` of the full layout
        are not built yet (full layout and extraction).
    * - 16

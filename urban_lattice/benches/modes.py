@@ -11,10 +11,10 @@ import numpy as np
 
 from urban_lattice import phases
 from urban_lattice.cells.ports import ports_of, ring_port
-from urban_lattice.design import DESIGN, Design, DesignError
+from urban_lattice.design import DESIGN, DesignError
 from urban_lattice.phases import PhaseError
 
-# Seeds: ring SKEW_RING a tenth of a mode step ahead of, or behind, its ideal offset
+# Seeds: the middle ring a tenth of a mode step ahead of, or behind, its ideal offset
 SKEW_STEPS = 0.1
 DIRECTIONS = {"ahead": -1, "behind": +1}
 
@@ -37,7 +37,7 @@ REF_STOP = 12e-9
 REF_STEP = 5e-12
 REF_SETTLE = 3
 
-# Levels that must not move: the trip-point gate's output, and the array supply
+# Largest move of the trip-point gate's output over a run
 SETTLED_V = 1e-3
 
 DECK = "modes.sp"

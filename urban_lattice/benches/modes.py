@@ -71,10 +71,14 @@ def seeds(design):
     return [(mode, direction) for mode in range(1, design.rings) for direction in DIRECTIONS]
 
 
-def node_phase(design, stage, ring, mode, skew):
-    """Phase of a node's rising crossing in radians, with ring SKEW_RING moved by skew steps."""
+def node_phase(design, stage, ring, mode, skew, skewed=None):
+    """Phase of a node's rising crossing in radians, with one ring moved by skew mode steps.
+
+    The moved ring is the middle one unless skewed names another.
+    """
+    skewed = skew_ring(design) if skewed is None else skewed
     phase = stage * (math.pi + math.pi / design.stages) + ring * 2 * math.pi * mode / design.rings
-    if ring == skew_ring(design):
+    if ring == skewed:
         phase += skew * 2 * math.pi / design.rings
     return phase
 
@@ -212,15 +216,20 @@ def deck_text(design=DESIGN, header=(), periods=SETTLE + WINDOW + SPARE, ratio=P
     return "\n".join(lines)
 
 
-def local_header(design, corner, temp, vdd, netlists):
-    """Models, temperature, supply and cells for a run outside signoff."""
+def model_library():
+    """The kit's combined model library under PDK_ROOT."""
     root = os.environ.get("PDK_ROOT")
     if not root:
         raise BenchError("PDK_ROOT is not set, so the sky130A models cannot be found")
     library = Path(root) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
     if not library.is_file():
         raise BenchError(f"model library {library} is missing")
-    lines = [f".lib \"{library}\" {corner}", f".temp {temp:g}", f".param vdd={vdd:g}"]
+    return library
+
+
+def local_header(design, corner, temp, vdd, netlists):
+    """Models, temperature, supply and cells for a run outside signoff."""
+    lines = [f".lib \"{model_library()}\" {corner}", f".temp {temp:g}", f".param vdd={vdd:g}"]
     for cell in ("ccro", "ccro_ref", "ccro_inv_main"):
         path = Path(netlists) / f"{cell}.spice"
         if not path.is_file():
@@ -275,10 +284,14 @@ def read_run(path, design, name=None):
 
 
 def supply_power(waves, start, end, supply="varray"):
-    """Mean power delivered by a supply source from start to end, trapezoids on the samples."""
-    time = phases.column(waves, "time")
-    volts = phases.column(waves, f"v({supply})")
-    amps = phases.column(waves, f"i({supply})")
+    """Mean power delivered by a supply source from start to end, from its v() and i() columns."""
+    return mean_power(phases.column(waves, "time"), phases.column(waves, f"v({supply})"),
+                      phases.column(waves, f"i({supply})"), start, end)
+
+
+def mean_power(time, volts, amps, start, end):
+    """Mean of -v * i from start to end, trapezoids on the samples; volts may be one number."""
+    volts = np.broadcast_to(np.asarray(volts, dtype=float), np.shape(time))
     if not time[0] <= start < end <= time[-1]:
         raise BenchError(f"power window {start * 1e12:.1f} to {end * 1e12:.1f} ps lies outside "
                          "the run")

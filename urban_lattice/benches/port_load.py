@@ -2,7 +2,6 @@
 
 import argparse
 import math
-import os
 import shutil
 import subprocess
 import sys
@@ -14,6 +13,7 @@ from pathlib import Path
 import numpy as np
 
 from urban_lattice import phases
+from urban_lattice.benches import modes
 from urban_lattice.design import DESIGN
 from urban_lattice.phases import PhaseError
 
@@ -212,14 +212,6 @@ def error_tq(window):
     return window.offset_error * 2 * window.stages
 
 
-def supply_power(time, current, vdd, start, stop):
-    """Average power drawn from a supply source over [start, stop]."""
-    inside = (time > start) & (time < stop)
-    grid = np.concatenate(([start], time[inside], [stop]))
-    drawn = -np.interp(grid, time, current) * vdd
-    return float(np.sum((drawn[1:] + drawn[:-1]) * np.diff(grid)) / 2 / (stop - start))
-
-
 def measure(waves, design=DESIGN, vdd=None):
     """Figures of the last full period of node (0, 0), and the mode error halfway through."""
     vdd = design.vdd if vdd is None else vdd
@@ -241,7 +233,10 @@ def measure(waves, design=DESIGN, vdd=None):
     with study_errors():
         time = phases.column(waves, "time")
         current = phases.column(waves, "i(vdd)")
-    power = supply_power(time, current, vdd, starts[-2], starts[-1])
+    try:
+        power = modes.mean_power(time, vdd, current, starts[-2], starts[-1])
+    except modes.BenchError as error:
+        raise StudyError(str(error)) from None
     return Figures(window=window, middle=middle_window, level=level, power=power)
 
 
@@ -380,24 +375,16 @@ def seed_voltages(design, mode, vdd, skew_ring=SKEW_RING, skew_steps=SKEW_STEPS)
     """Half-sine initial voltages whose rising crossings sit at the mode's phases.
 
     Only the phase of each node enters, so the same voltages seed any period."""
-    voltages = {}
-    for k in range(design.stages):
-        for j in range(design.rings):
-            phase = k * (math.pi + math.pi / design.stages) + j * 2 * math.pi * mode / design.rings
-            if j == skew_ring:
-                phase += skew_steps * 2 * math.pi / design.rings
-            voltages[node(k, j)] = vdd / 2 * (1 - math.sin(phase))
-    return voltages
+    return {node(k, j): modes.seed_voltage(vdd, modes.node_phase(design, k, j, mode, skew_steps,
+                                                                 skewed=skew_ring))
+            for k in range(design.stages) for j in range(design.rings)}
 
 
 def pdk_library(corner):
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise StudyError("PDK_ROOT is not set, so the sky130A models cannot be found")
-    library = Path(root) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
-    if not library.is_file():
-        raise StudyError(f"model library {library} is missing")
-    return f".lib \"{library}\" {corner}"
+    try:
+        return f".lib \"{modes.model_library()}\" {corner}"
+    except modes.BenchError as error:
+        raise StudyError(str(error)) from None
 
 
 def array_lines(design, loads):

@@ -478,6 +478,15 @@ def test_corner_summary_of_a_corner_without_a_counted_mode():
     assert words == ["ss", "x"] + ["-"] * 10 + ["50.00"]
 
 
+def test_run_keeps_its_name():
+    # Error messages name the run, so the reader must not lose the name it was given
+    path = MODES / "folder_3x3" / modes.seed_file(1, "ahead")
+    named = modes.read_run(path, SMALL, "m1_ahead")
+    unnamed = modes.read_run(path, SMALL)
+    print(f"named run {named.name}, unnamed run {unnamed.name}")
+    assert (named.name, unnamed.name) == ("m1_ahead", "modes_m1_ahead")
+
+
 def test_folder_histogram():
     # 18 steps in each of two runs of two modes, binned by 0.1 tq
     result = modes.evaluate(MODES / "folder_3x3", SMALL, SETTLE, WINDOW, FACTOR)

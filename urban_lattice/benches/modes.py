@@ -268,8 +268,8 @@ def read_run(path, design, name=None):
         time = phases.column(waves, "time")
         node_waves = {node: phases.column(waves, f"v({array_net(node)})")
                       for node in array_nodes(design)}
-        for name in ("v(varray)", "i(varray)"):
-            phases.column(waves, name)
+        for supply in ("v(varray)", "i(varray)"):
+            phases.column(waves, supply)
         crossings = phases.crossings_from_waves(time, node_waves, level)
     except PhaseError as error:
         raise BenchError(str(error)) from None

@@ -145,3 +145,33 @@ def test_run_length_is_a_count_of_periods():
     print(stop)
     assert stop.startswith(f"let run_stop = {modes.SETTLE + modes.WINDOW + modes.SPARE} * "
                            f"{modes.PERIOD_RATIO:g} * ")
+
+
+# Command line and the mode-rate table
+
+
+def test_deck_command_writes_the_deck(tmp_path, capsys):
+    out = tmp_path / "benches" / "modes.sp"
+    assert modes.main(["deck", "--out", str(out)]) == 0
+    print(capsys.readouterr().out.strip())
+    assert out.read_text() == modes.deck_text(DESIGN)
+
+
+def test_rate_table_of_a_small_folder():
+    # The 3x3 folder of the modes cases: mode 1 converges, mode 2 stays within the factor
+    from pathlib import Path
+    from urban_lattice import phases
+    from urban_lattice.design import Design
+
+    small = Design(stages=3, rings=3)
+    folder = Path(__file__).parent / "cases" / "modes" / "folder_3x3"
+    lines = modes.rate_lines(folder, small, "test")
+    rows = [line.split() for line in lines if not line.startswith("#")]
+    print(f"{len(rows)} rows, first {rows[0]}")
+    assert lines[0] == "# test"
+    assert {row[0] for row in rows} == {"1", "2"}
+    ahead = modes.read_run(folder / modes.seed_file(1, "ahead"), small)
+    behind = modes.read_run(folder / modes.seed_file(1, "behind"), small)
+    first = [phases.patterns(run.crossings, 3, 3)[0] for run in (ahead, behind)]
+    assert float(rows[0][2]) == pytest.approx(phases.distance(*first, 3, 3), abs=1e-4)
+    assert rows[0][3:] == ["1", "1"]

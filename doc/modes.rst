@@ -407,7 +407,9 @@ two for each stable mode.
 A seeded run of 52.5 reference periods takes about 15 s at tt on one core
 (5,250 time steps, 2.9 ms a step), so one schematic period costs 0.38 s in
 mode 3 and 0.24 s in mode 5. One corner, with its model load, the reference
-ring and 12 seeds, takes about 3.2 minutes. A run with 200 steps per reference
+ring and 12 seeds, takes about 3.2 minutes. A whole ``signoff run -j 2`` of the
+schematic array took 2,865 s, of which 2,334 s were the planted faults, most of
+them the two M = 9 copies at about 5.5 minutes a corner. A run with 200 steps per reference
 period moved no figure by more than 0.0012 tq against 100 steps, while 50 steps
 moved the step deviation of mode 4 by 0.009 tq
 (``doc/runs/modes_tt_steps100.txt`` and ``doc/runs/modes_tt_steps200.txt``).

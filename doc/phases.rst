@@ -96,39 +96,62 @@ standard output.
 Stability of a seeded mode
 --------------------------
 
-The ``modes`` bench seeds every mode twice, with one ring a tenth of a mode step
-ahead and once behind, and ``stability(ahead, behind, ...)`` judges the pair.
-For each period of node (0, 0), a run's pattern is the rising phase of every
-node in tq, taken from its first rising crossing at or after the start of the
-period, so a node that slips across the boundary still has a phase. The distance
-between the runs is the largest difference of any node, around the period.
+The ``modes`` bench seeds every mode once, with the middle ring a tenth of a
+mode step ahead of its place, and ``stability(crossings, stages, rings, mode,
+settle, window, factor, span)`` judges that one run by its own change from
+period to period. For each period of node (0, 0), the run's pattern is the
+rising phase of every node in tq, taken from its first rising crossing at or
+after the start of the period, so a node that slips across the boundary still
+has a phase. The change of a period is the largest shift of any node's phase
+from the period before, around the period of 2NM tq. You can compute it for
+any list of patterns with ``changes(patterns(crossings, stages, rings), stages,
+rings)``, which returns one value fewer than it is given.
 
-After ``settle`` periods, the distance is compared over ``window`` periods.
+The window holds the periods ``settle`` to ``settle + window - 1``. The start
+change is the largest change over the first ``span`` periods of the window, and
+the end change the largest over its last ``span`` periods. Periods between the
+two spans are checked for their mode only. A span of several periods keeps one
+quiet period of a beating run from deciding the verdict on its own. The rules
+below are taken in order, and the first that holds gives the verdict.
 
 .. list-table::
    :header-rows: 1
-   :widths: 22 78
+   :widths: 14 46 40
 
    * - Verdict
      - Condition
+     - Reason given
    * - unstable
-     - either run reads another mode (or none) in any period of the window,
-       or the distance has grown by ``factor`` to more than 0.01 tq
+     - a period of the window reads another mode, or none
+     - ``reads mode 5 in period 9``, for the first such period
    * - stable
-     - both runs read the seeded mode in every period of the window, and the
-       distance has shrunk by ``factor`` or ends at 0.01 tq or less
+     - the end change is 0.01 tq or less
+     - ``change ends at 0.0080 tq, at or below the floor of 0.01 tq``
+   * - unstable
+     - the end change is at least ``factor`` times the start change
+     - ``change grew from 0.039 to 0.149 tq``
+   * - stable
+     - the end change is at most the start change over ``factor``
+     - ``change shrank from 0.103 to 0.012 tq``
    * - undecided
-     - both runs hold the seeded mode and the distance ends within
-       ``factor`` of where it began; the mode enters the figures as if
-       stable and is flagged
+     - anything else; the mode enters the figures as if stable and is flagged
+     - ``change went from 0.300 to 0.250 tq, within the factor 2``
 
 The 0.01 tq floor is the amount by which a simulator setting may move a figure,
-so a smaller distance is taken as converged. Two identical runs are therefore
-stable, and a distance that grows fourfold from 0.002 tq is not unstable. The settling count, window and
-factor are counts chosen by the ``modes`` bench from the rate at which an
-unstable mode leaves, never times. Stability is judged by convergence alone, so a
-pattern that settles with one ring 2.1 tq late (offset error 0.21, 60 phases) is
-stable, and its figures count against the rows.
+so a smaller change is taken as converged. It is applied before the factor, so
+a change that grows fourfold from 0.002 tq to 0.008 tq is stable, and a run that
+holds still is stable whatever its start. Stability is judged by convergence
+alone, so a pattern that settles with one ring 2.1 tq late (offset error 0.21,
+60 phases) is stable, and its figures count against the rows. A run that leaves
+its mode for a single period is unstable even if it returns and holds still.
+
+The settling count, window, span and factor are counts of periods chosen by the
+``modes`` bench from the mode-rate runs, never times. The call refuses a
+settling count below 1, because the first period of the window is compared with
+the one before it, a span below 1, a window shorter than two spans, a factor
+that is not a real number above 1, and a floor that is negative or not finite.
+A run with fewer periods than the settling count and the window together fails
+with a message such as ``the run covers 9 periods, the verdict needs 2 + 10``.
 
 Start-up lock
 -------------
@@ -176,10 +199,13 @@ crossings that the list's name gives.
        45 antiphase pairs
    * - ``inphase_all_5x7``
      - every ring in phase, never a mode
-   * - ``stable_far_*_5x7_mode4``
-     - two runs that converge with ring 3 2.1 tq late
-   * - ``drift_*_5x7_mode6``, ``slip_*_5x7_mode6``
-     - two runs whose distance grows, and two that both slip into mode 5
+   * - ``converge_far_5x7_mode4``
+     - one run that converges with ring 3 2.1 tq late, stable with its errors
+       in the figures
+   * - ``grow_5x7_mode6``
+     - one run whose change grows by 1.25 a period while it holds mode 6
+   * - ``slip_5x7_mode6``
+     - one run that slides through no mode into mode 5 and holds still there
    * - ``startup_settling_5x7_mode4``, ``startup_broken_5x7_mode4``
      - start-up runs whose phases separate after the offsets settle, one with
        a period that breaks the locked run

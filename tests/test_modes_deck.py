@@ -120,34 +120,137 @@ def test_idle_block_is_seeded_at_zero():
     assert any(values[f"R_{k}"] > 1 for k in range(5))
 
 
+def seeded_runs(lines):
+    """Seed mode and skew of every seeded run, and the file it writes."""
+    runs = []
+    for index, line in enumerate(lines):
+        if line.startswith("alterparam seed_mode="):
+            skew = lines[index + 1].split("=")[1]
+            write = next(line for line in lines[index:] if line.startswith("wrdata "))
+            runs.append((int(line.split("=")[1]), skew, write.split()[1]))
+    return runs
+
+
 @pytest.mark.parametrize("rings", [6, 7, 9])
-def test_every_mode_is_seeded_twice(rings):
+def test_every_mode_is_seeded_once_ahead(rings):
     design = DESIGN.with_(rings=rings)
-    lines = deck_lines(design)
-    seeded = [(int(line.split("=")[1]), lines[index + 1].split("=")[1])
-              for index, line in enumerate(lines) if line.startswith("alterparam seed_mode=")]
-    print(f"5x{rings}: {len(seeded)} seeded runs")
-    assert sorted(seeded) == sorted((mode, skew) for mode in range(1, rings)
-                                    for skew in ("-0.1", "0.1"))
-    files = [line.split()[1] for line in lines if line.startswith("wrdata modes_m")]
-    assert len(set(files)) == 2 * (rings - 1)
+    runs = seeded_runs(deck_lines(design))
+    print(f"5x{rings}: {len(runs)} seeded runs")
+    assert runs == [(mode, "-0.1", f"modes_m{mode}_ahead.txt") for mode in range(1, rings)]
+    assert modes.DIRECTIONS["ahead"] * modes.SKEW_STEPS == -0.1
+
+
+@pytest.mark.parametrize("rings", [6, 7, 9])
+def test_study_deck_seeds_every_mode_twice(rings):
+    design = DESIGN.with_(rings=rings)
+    lines = modes.deck_text(design, directions=tuple(modes.DIRECTIONS)).splitlines()
+    runs = seeded_runs(lines)
+    print(f"5x{rings} study: {len(runs)} seeded runs")
+    assert sorted(runs) == sorted((mode, skew, f"modes_m{mode}_{direction}.txt")
+                                  for mode in range(1, rings)
+                                  for direction, skew in (("ahead", "-0.1"), ("behind", "0.1")))
+    assert len({file for _, _, file in runs}) == 2 * (rings - 1)
+
+
+def test_only_restricts_the_modes():
+    lines = modes.deck_text(DESIGN, only=(5, 3)).splitlines()
+    runs = seeded_runs(lines)
+    print(f"modes 3 and 5 only: {runs}")
+    assert runs == [(3, "-0.1", "modes_m3_ahead.txt"), (5, "-0.1", "modes_m5_ahead.txt")]
+    assert sum(1 for line in lines if line.startswith("tran $run_step $run_stop")) == 2
+
+
+def test_options_add_one_line():
+    plain = deck_lines()
+    lines = modes.deck_text(DESIGN, options=("reltol=2e-3", "method=gear")).splitlines()
+    found = [line for line in lines if line.startswith(".options")]
+    print(f"options line: {found}")
+    assert found == [".options reltol=2e-3 method=gear"]
+    assert not any(line.startswith(".options") for line in plain)
+    assert lines.index(found[0]) < lines.index(".control")
+    assert [line for line in lines if line not in found and line] == [line for line in plain
+                                                                      if line]
+
+
+def block(lines, opening):
+    """The lines of an ngspice control block from its opening line to its matching end."""
+    start = next(index for index, line in enumerate(lines) if line.strip().startswith(opening))
+    depth = 0
+    for index in range(start, len(lines)):
+        word = lines[index].split()[0] if lines[index].split() else ""
+        if word in ("while", "if", "repeat", "dowhile", "foreach"):
+            depth += 1
+        elif word == "end":
+            depth -= 1
+            if depth == 0:
+                return lines[start:index + 1]
+    raise AssertionError(f"{opening} has no end")
+
+
+def test_reference_ring_runs_until_it_holds_its_periods():
+    lines = deck_lines()
+    loop = block(lines, "while ")
+    print("\n".join(loop[:8]))
+    need = modes.REF_PERIODS + 1
+    assert loop[0].strip() == f"while ref_rises < {need}"
+
+    # The loop stops after REF_PASSES passes at most, with a break at its top
+    guard = block(loop[1:], "if ")
+    assert guard[0].strip() == f"if ref_pass >= {modes.REF_PASSES}"
+    assert [line.strip() for line in guard[1:]] == ["break", "end"]
+    assert "let ref_pass = ref_pass + 1" in [line.strip() for line in loop]
+    assert lines[lines.index(loop[0]) - 1] == "let ref_pass = 0"
+    assert f"let ref_stop = {modes.REF_GUESS:.4g}" in lines[:lines.index(loop[0])]
+
+    # One transient inside, each pass its own stop and step
+    transients = [line.strip() for line in loop if line.strip().startswith("tran")]
+    assert transients == ["tran $ref_step_text $ref_stop_text"]
+
+
+def test_reference_period_is_measured_after_it_settles():
+    lines = deck_lines()
+    loop = block(lines, "while ")
+    after = lines[lines.index(loop[-1]) + 1:]
+    measured = [line for line in after if line.startswith("meas tran ref_")]
+    print("\n".join(measured))
+    assert measured == [
+        f"meas tran ref_first_s when v(R_0)=$&trip_level rise={modes.REF_SETTLE}",
+        f"meas tran ref_last_s when v(R_0)=$&trip_level rise={modes.REF_SETTLE + 2}"]
+    assert modes.REF_SETTLE + 2 <= modes.REF_PERIODS + 1
+    assert next(line for line in after if line.startswith("wrdata")).startswith(
+        f"wrdata {modes.REF_FILE} v(R_0)")
 
 
 def test_no_transient_uses_uic():
     # With rc extraction .ic reaches the other pieces of a node only without uic
-    transients = [line for line in deck_lines() if line.startswith("tran")]
-    assert transients and not any("uic" in line.lower() for line in transients)
+    transients = [line.strip() for line in deck_lines() if line.strip().startswith("tran")]
+    print(f"{len(transients)} transients")
+    assert len(transients) == 1 + len(modes.seeds(DESIGN))
+    assert not any("uic" in line.lower() for line in transients)
 
 
 def test_run_length_is_a_count_of_periods():
+    # The reference period is half the time from its rise REF_SETTLE to two rises later
     lines = deck_lines()
     stop = next(line for line in lines if line.startswith("let run_stop"))
+    step = next(line for line in lines if line.startswith("let run_step"))
     print(stop)
-    assert stop.startswith(f"let run_stop = {modes.SETTLE + modes.WINDOW + modes.SPARE} * "
-                           f"{modes.PERIOD_RATIO:g} * ")
+    print(step)
+    assert stop == (f"let run_stop = {modes.SETTLE + modes.WINDOW + modes.SPARE} * "
+                    f"{modes.PERIOD_RATIO:g} * (ref_last_s - ref_first_s) / 2")
+    assert step == (f"let run_step = (ref_last_s - ref_first_s) / 2 / "
+                    f"{modes.STEPS_PER_REF_PERIOD}")
 
 
-# Command line and the mode-rate table
+def test_run_length_follows_the_counts_given():
+    lines = modes.deck_text(DESIGN, periods=80, ratio=1.5, steps=50).splitlines()
+    stop = next(line for line in lines if line.startswith("let run_stop"))
+    print(stop)
+    assert stop.startswith("let run_stop = 80 * 1.5 * ")
+    assert f"  let ref_step = ref_stop / {(modes.REF_PERIODS + 1) * 50}" in lines
+
+
+# Command line
 
 
 def test_deck_command_writes_the_deck(tmp_path, capsys):
@@ -155,23 +258,3 @@ def test_deck_command_writes_the_deck(tmp_path, capsys):
     assert modes.main(["deck", "--out", str(out)]) == 0
     print(capsys.readouterr().out.strip())
     assert out.read_text() == modes.deck_text(DESIGN)
-
-
-def test_rate_table_of_a_small_folder():
-    # The 3x3 folder of the modes cases: mode 1 converges, mode 2 stays within the factor
-    from pathlib import Path
-    from urban_lattice import phases
-    from urban_lattice.design import Design
-
-    small = Design(stages=3, rings=3)
-    folder = Path(__file__).parent / "cases" / "modes" / "folder_3x3"
-    lines = modes.rate_lines(folder, small, "test")
-    rows = [line.split() for line in lines if not line.startswith("#")]
-    print(f"{len(rows)} rows, first {rows[0]}")
-    assert lines[0] == "# test"
-    assert {row[0] for row in rows} == {"1", "2"}
-    ahead = modes.read_run(folder / modes.seed_file(1, "ahead"), small)
-    behind = modes.read_run(folder / modes.seed_file(1, "behind"), small)
-    first = [phases.patterns(run.crossings, 3, 3)[0] for run in (ahead, behind)]
-    assert float(rows[0][2]) == pytest.approx(phases.distance(*first, 3, 3), abs=1e-4)
-    assert rows[0][3:] == ["1", "1"]

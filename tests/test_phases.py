@@ -253,114 +253,266 @@ def test_distance_takes_the_largest_node(order):
 
 
 def test_converged_far_from_ideal_is_stable():
-    # Both runs settle with ring 3 2.1 tq late, offset error 0.21: stable by convergence
-    ahead, behind = case("stable_far_ahead_5x7_mode4"), case("stable_far_behind_5x7_mode4")
-    verdict = stability(ahead, behind, 5, 7, 4, settle=4, window=10, factor=2.0)
+    # Ring 3 settles 2.1 tq late from 1 tq further, closing by 0.7 a period: its change
+    # is 0.3 * 0.7^(p - 1) tq, stable by convergence although far from its ideal place
+    run = case("converge_far_5x7_mode4")
+    verdict = stability(run, 5, 7, 4, settle=4, window=8, factor=2.0, span=2)
+    print(f"ring 3 settling 2.1 tq late: {verdict.verdict}, {verdict.reason}")
     assert verdict.verdict == "stable"
-
-    # Ring 3 is 2.1 + 0.7^4 and 2.1 - 0.7^4 tq late at period 4: 2 * 0.2401 apart
-    assert verdict.distance_start == pytest.approx(2 * 0.7 ** 4)
-    assert verdict.distance_end == pytest.approx(2 * 0.7 ** 13)
+    assert verdict.change_start == pytest.approx(0.3 * 0.7 ** 3)
+    assert verdict.change_end == pytest.approx(0.3 * 0.7 ** 9)
+    assert verdict.changes == pytest.approx([0.3 * 0.7 ** (p - 1) for p in range(4, 12)])
+    assert verdict.modes == (4,) * 8
 
     # The converged pattern enters the figures with its errors
-    figures = measure(ahead, 5, 7)
+    figures = measure(run, 5, 7)
+    print(f"  last period: offset error {figures.offset_error:.4f}, {figures.unique} phases")
     assert figures.mode == 4
     assert figures.offset_error == pytest.approx(0.21, abs=0.001)
     assert figures.unique == 60
     assert figures.step_dev == pytest.approx(1.0, abs=0.01)
 
 
-def test_growing_distance_is_unstable():
-    ahead, behind = case("drift_ahead_5x7_mode6"), case("drift_behind_5x7_mode6")
-    verdict = stability(ahead, behind, 5, 7, 6, settle=2, window=8, factor=2.0)
+def test_growing_change_is_unstable():
+    # Ring 3 sits 0.1 * 1.25^p tq late: its change grows by 1.25 a period, 1.25^6 over
+    # the window, while the ring stays within half a mode step
+    verdict = stability(case("grow_5x7_mode6"), 5, 7, 6, settle=2, window=8, factor=2.0,
+                        span=2)
+    print(f"ring 3 leaving mode 6: {verdict.verdict}, {verdict.reason}")
     assert verdict.verdict == "unstable"
-    assert "grew" in verdict.reason
-
-    # Ring 3 sits 0.2 + 0.4 p tq off either way: 2 * 1.0 at p = 2, 2 * 3.8 at p = 9
-    assert verdict.distance_start == pytest.approx(2.0)
-    assert verdict.distance_end == pytest.approx(7.6)
-    assert set(verdict.modes_ahead) == {6}
+    assert verdict.reason == "change grew from 0.039 to 0.149 tq"
+    assert verdict.change_start == pytest.approx(0.025 * 1.25 ** 2)
+    assert verdict.change_end == pytest.approx(0.025 * 1.25 ** 8)
+    assert set(verdict.modes) == {6}
 
 
-def test_slip_into_another_mode_is_unstable():
-    # Both runs end in mode 5 on the same pattern, so the distance shrinks to zero
-    ahead, behind = case("slip_ahead_5x7_mode6"), case("slip_behind_5x7_mode6")
-    verdict = stability(ahead, behind, 5, 7, 6, settle=4, window=10, factor=2.0)
+@pytest.mark.parametrize("settle,window,reason,read", [
+    (2, 6, "reads mode none in period 4", (6, 6) + (None,) * 4),
+    (9, 6, "reads mode 5 in period 9", (5,) * 6),
+])
+def test_slip_into_another_mode_is_unstable(settle, window, reason, read):
+    # The rings slide from mode 6 through no mode into mode 5 and hold still there, so
+    # a window in mode 5 ends with no change at all, which the floor alone would pass
+    verdict = stability(case("slip_5x7_mode6"), 5, 7, 6, settle, window, 2.0, 2)
+    print(f"slip from settle {settle}: {verdict.verdict}, {verdict.reason}, "
+          f"modes {verdict.modes}")
     assert verdict.verdict == "unstable"
-    assert verdict.distance_end == pytest.approx(0, abs=1e-6)
-    assert verdict.modes_ahead[-1] == 5 and verdict.modes_behind[-1] == 5
+    assert verdict.reason == reason
+    assert verdict.modes == read
+    if settle == 9:
+        assert verdict.change_end == pytest.approx(0, abs=1e-9)
 
 
 def held(offset, count=10, ring=3, mode=4):
     return make_cases.periods(5, 7, mode, count, lambda p, n, e: offset(p) if n[1] == ring else 0.0)
 
 
-def test_constant_distance_is_undecided():
-    verdict = stability(held(lambda p: 0.5), held(lambda p: -0.5), 5, 7, 4, 2, 6, 2.0)
+def stepping(changes, start=2.0, settle=2, count=10):
+    """Ring 3 of mode 4 swinging by the given change in each window period, held outside."""
+    positions = [start] * settle
+    for index, change in enumerate(changes):
+        positions.append(positions[-1] + (-1) ** index * change)
+    positions += [positions[-1]] * (count - len(positions))
+    return held(lambda p: positions[p], count)
+
+
+def test_constant_change_is_undecided():
+    # Ring 3 drifts 0.3 tq later each period
+    verdict = stability(held(lambda p: 0.3 * p), 5, 7, 4, 2, 6, 2.0, 2)
+    print(f"steady drift: {verdict.verdict}, {verdict.reason}")
     assert verdict.verdict == "undecided"
-    assert verdict.distance_start == pytest.approx(1.0)
-    assert verdict.distance_end == pytest.approx(1.0)
+    assert verdict.reason == "change went from 0.300 to 0.300 tq, within the factor 2"
+    assert verdict.change_start == pytest.approx(0.3)
+    assert verdict.change_end == pytest.approx(0.3)
+    assert verdict.changes == pytest.approx([0.3] * 6)
 
 
-@pytest.mark.parametrize("ratio,verdict", [(2.1, "stable"), (1.9, "undecided")])
-def test_shrink_just_past_the_factor(ratio, verdict):
-    # Ring 3 of one run closes from 1 tq to 1 / ratio tq over periods 2 to 7
-    closing = held(lambda p: 1.0 if p <= 2 else (1.0 / ratio if p >= 7 else 1.0 - 0.05 * p))
-    assert stability(closing, held(lambda p: 0.0), 5, 7, 4, 2, 6, 2.0).verdict == verdict
+@pytest.mark.parametrize("end,verdict", [
+    (1 / 2.02, "stable"), (1 / 1.98, "undecided"), (2.02, "unstable"), (1.98, "undecided")])
+def test_change_just_past_the_factor(end, verdict):
+    # The swing is 1 tq over the first span and end tq over the last
+    found = stability(stepping([1.0, 1.0, 1.0, 1.0, end, end]), 5, 7, 4, 2, 6, 2.0, 2)
+    print(f"change 1 tq to {end:.4f} tq against the factor 2: {found.verdict}, {found.reason}")
+    assert found.verdict == verdict
+    assert found.change_end / found.change_start == pytest.approx(end, rel=1e-9)
 
 
-@pytest.mark.parametrize("ratio,verdict", [(2.1, "unstable"), (1.9, "undecided")])
-def test_growth_just_past_the_factor(ratio, verdict):
-    opening = held(lambda p: 1.0 if p <= 2 else (ratio if p >= 7 else 1.0 + 0.05 * p))
-    assert stability(opening, held(lambda p: 0.0), 5, 7, 4, 2, 6, 2.0).verdict == verdict
-
-
-def test_identical_runs_are_stable_at_the_floor():
-    run = held(lambda p: 0.3)
-    verdict = stability(run, run, 5, 7, 4, 2, 6, 2.0)
-    assert verdict.verdict == "stable"
-    assert verdict.distance_end == pytest.approx(0, abs=1e-9)
-
-
-def test_growth_below_the_floor_is_not_unstable():
+def test_growth_below_the_floor_is_stable():
     # 0.002 to 0.008 tq grows fourfold, all of it under the 0.01 tq floor
-    growing = held(lambda p: 0.002 if p <= 2 else 0.008)
-    assert stability(growing, held(lambda p: 0.0), 5, 7, 4, 2, 6, 2.0).verdict == "stable"
+    verdict = stability(stepping([0.002, 0.002, 0.004, 0.004, 0.008, 0.008]), 5, 7, 4, 2, 6,
+                        2.0, 2)
+    print(f"growth under the floor: {verdict.verdict}, {verdict.reason}")
+    assert verdict.verdict == "stable"
+    assert verdict.reason == "change ends at 0.0080 tq, at or below the floor of 0.01 tq"
+
+
+def test_floor_is_a_setting():
+    # Without a floor, the same fourfold growth is unstable
+    verdict = stability(stepping([0.002, 0.002, 0.004, 0.004, 0.008, 0.008]), 5, 7, 4, 2, 6,
+                        2.0, 2, floor=0.0)
+    print(f"growth with no floor: {verdict.verdict}, {verdict.reason}")
+    assert verdict.verdict == "unstable"
+
+
+def test_identical_periods_are_stable_at_the_floor():
+    verdict = stability(held(lambda p: 0.3), 5, 7, 4, 2, 6, 2.0, 2)
+    print(f"ring 3 held 0.3 tq late: {verdict.verdict}, {verdict.reason}")
+    assert verdict.verdict == "stable"
+    assert verdict.change_end == pytest.approx(0, abs=1e-9)
+
+
+# Growth and shrink of exactly the factor, and a change of exactly the floor after a
+# doubling, each with the verdict that its rule gives on the limit
+LIMITS = {
+    "growth of the factor": ([0.5, 0.5, 0.5, 0.5, 1.0, 1.0], "unstable"),
+    "shrink of the factor": ([1.0, 1.0, 0.5, 0.5, 0.5, 0.5], "stable"),
+    "floor": ([0.005, 0.005, 0.005, 0.005, 0.01, 0.01], "stable"),
+}
+
+
+@pytest.mark.parametrize("limit", list(LIMITS))
+def test_change_exactly_on_a_limit_reads_the_same_in_any_unit(limit):
+    # Every other tolerance of the counter allows EPS for rounding, so that a figure
+    # exactly on it reads the same in seconds, nanoseconds or picoseconds
+    changes, expected = LIMITS[limit]
+    run = stepping(changes)
+    found = {scale: stability(scaled(run, scale), 5, 7, 4, 2, 6, 2.0, 2).verdict
+             for scale in (1.0, 1e9, 1e12)}
+    print(f"{limit}: {found}, expected {expected}")
+    assert set(found.values()) == {expected}
 
 
 def test_leaving_and_returning_is_unstable():
-    # Ring 3 of one run strays past half a mode step for one period, then closes in
+    # Ring 3 strays past half a mode step for one period, then holds still
     away = held(lambda p: {4: 5.5}.get(p, 1.0 if p < 4 else 0.2))
-    verdict = stability(away, held(lambda p: 0.0), 5, 7, 4, 2, 6, 2.0)
+    verdict = stability(away, 5, 7, 4, 2, 6, 2.0, 2)
+    print(f"one period away: {verdict.verdict}, {verdict.reason}, modes {verdict.modes}")
     assert verdict.verdict == "unstable"
-    assert verdict.reason == "run ahead reads mode none in period 4"
-    assert verdict.modes_ahead == (4, 4, None, 4, 4, 4)
+    assert verdict.reason == "reads mode none in period 4"
+    assert verdict.modes == (4, 4, None, 4, 4, 4)
+    assert verdict.change_end == pytest.approx(0, abs=1e-9)
 
 
-def test_straying_in_the_run_behind_is_unstable():
-    away = held(lambda p: {5: -5.5}.get(p, -1.0 if p < 5 else -0.2))
-    verdict = stability(held(lambda p: 0.0), away, 5, 7, 4, 2, 6, 2.0)
-    assert verdict.verdict == "unstable"
-    assert verdict.reason == "run behind reads mode none in period 5"
+@pytest.mark.parametrize("changes,verdict,single", [
+    ([0.02, 0.5, 0.5, 0.5, 0.5, 0.5], "undecided", "unstable"),
+    ([0.5, 0.02, 0.5, 0.5, 0.5, 0.5], "undecided", "undecided"),
+    ([0.5, 0.5, 0.5, 0.5, 0.5, 0.02], "undecided", "stable"),
+    ([0.5, 0.5, 0.5, 0.5, 0.02, 0.5], "undecided", "undecided"),
+])
+def test_single_dip_does_not_decide(changes, verdict, single):
+    # A steady swing of 0.5 tq with one period of 0.02 tq: the span of two takes its
+    # largest change wherever the dip lies, and a span of one falls for a dip at its end
+    run = stepping(changes)
+    spanned = stability(run, 5, 7, 4, 2, 6, 2.0, 2)
+    alone = stability(run, 5, 7, 4, 2, 6, 2.0, 1)
+    print(f"changes {changes}: span 2 {spanned.verdict}, span 1 {alone.verdict}")
+    assert (spanned.change_start, spanned.change_end) == pytest.approx((0.5, 0.5))
+    assert spanned.verdict == verdict
+    assert alone.verdict == single
+
+
+def test_middle_of_the_window_is_not_compared():
+    # Periods 4 and 5 lie in neither span of a window of 6, so a burst there is no growth
+    verdict = stability(stepping([0.5, 0.5, 2.0, 2.0, 0.2, 0.2]), 5, 7, 4, 2, 6, 2.0, 2)
+    print(f"burst in the middle: {verdict.verdict}, {verdict.reason}")
+    assert verdict.verdict == "stable"
+    assert verdict.reason == "change shrank from 0.500 to 0.200 tq"
 
 
 @pytest.mark.parametrize("changes,message", [
     ({"mode": 0}, "mode must be a whole number from 1 to 6"),
     ({"mode": 7}, "mode must be a whole number from 1 to 6"),
+    ({"settle": 0}, "settling count must be a whole number of periods of at least 1, not 0"),
     ({"settle": -1}, "settling count must be a whole number"),
     ({"settle": 1.5}, "settling count must be a whole number"),
-    ({"window": 1}, "window must be a whole number of periods of at least 2"),
+    ({"settle": True}, "settling count must be a whole number"),
+    ({"span": 0}, "span must be a whole number of periods of at least 1, not 0"),
+    ({"span": 2.0}, "span must be a whole number"),
+    ({"span": True}, "span must be a whole number"),
+    ({"window": 3}, "window must be a whole number of periods of at least 4, not 3"),
+    ({"window": 5, "span": 3}, "window must be a whole number of periods of at least 6"),
+    ({"window": "6"}, "window must be a whole number"),
     ({"factor": 1.0}, "factor must be a number above 1"),
+    ({"factor": 0.5}, "factor must be a number above 1"),
     ({"factor": math.nan}, "factor must be a number above 1"),
-    ({"floor": -0.1}, "convergence floor"),
-    ({"window": 20}, "covers 10 periods, the verdict needs 2 \\+ 20"),
+    ({"factor": math.inf}, "factor must be a number above 1"),
+    ({"factor": True}, "factor must be a number above 1"),
+    ({"factor": "2"}, "factor must be a number above 1"),
+    ({"floor": -0.1}, "convergence floor must be a number of tq at or above 0"),
+    ({"floor": math.nan}, "convergence floor"),
+    ({"floor": math.inf}, "convergence floor"),
+    ({"floor": True}, "convergence floor"),
+    ({"floor": None}, "convergence floor"),
+    ({"window": 20}, "the run covers 10 periods, the verdict needs 2 \\+ 20"),
+    ({"settle": 5, "window": 6}, "the run covers 10 periods, the verdict needs 5 \\+ 6"),
 ])
 def test_stability_refuses_bad_input(changes, message):
-    arguments = {"mode": 4, "settle": 2, "window": 6, "factor": 2.0, "floor": 0.01}
+    arguments = {"mode": 4, "settle": 2, "window": 6, "factor": 2.0, "span": 2, "floor": 0.01}
     arguments.update(changes)
-    run = held(lambda p: 0.0)
+    print(f"stability with {changes}: {message}")
     with pytest.raises(PhaseError, match=message):
-        stability(run, run, 5, 7, **arguments)
+        stability(held(lambda p: 0.0), 5, 7, **arguments)
+
+
+def test_stability_takes_a_number_of_any_kind():
+    # A factor or a floor from numpy is a real number like any other
+    run = held(lambda p: 0.3 * p)
+    verdict = stability(run, 5, 7, 4, 2, 6, np.float64(2.0), 2, floor=np.float32(0.01))
+    print(f"numpy factor and floor: {verdict.verdict}")
+    assert verdict.verdict == "undecided"
+
+
+def test_window_of_a_run_just_long_enough():
+    # Ten periods hold the window of periods 4 to 9 and the one before it
+    verdict = stability(held(lambda p: 0.3 * p), 5, 7, 4, 4, 6, 2.0, 3)
+    print(f"settle 4 and window 6 on 10 periods: {verdict.verdict}")
+    assert len(verdict.changes) == len(verdict.modes) == 6
+
+
+# Change between periods
+
+
+def pattern(**moved):
+    """A 5x7 pattern of rising phases in tq: every node at 10, some moved elsewhere."""
+    phases_of = {(k, j): 10.0 for k in range(5) for j in range(7)}
+    phases_of.update({tuple(int(digit) for digit in key[1:]): value
+                      for key, value in moved.items()})
+    return phases_of
+
+
+def test_changes_by_hand():
+    # Node (1, 2) moves 0.4 tq and back, then node (3, 4) 1.2 tq
+    found = [pattern(), pattern(n12=10.4), pattern(), pattern(n34=11.2)]
+    moves = phases.changes(found, 5, 7)
+    print(f"changes: {moves}")
+    assert moves == pytest.approx([0.4, 0.4, 1.2])
+    assert phases.changes(found[:1], 5, 7) == []
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_changes_take_the_largest_node(order):
+    first, second = (0.4, 1.2) if order == 0 else (1.2, 0.4)
+    moves = phases.changes([pattern(), pattern(n12=10 + first, n34=10 - second)], 5, 7)
+    print(f"nodes moved {first} and {second} tq: change {moves[0]:.3f} tq")
+    assert moves == pytest.approx([1.2])
+
+
+@pytest.mark.parametrize("before,after,change", [
+    (69.5, 0.3, 0.8), (0.3, 69.5, 0.8), (0.0, 35.0, 35.0), (1.0, 36.5, 34.5)])
+def test_changes_wrap_around_the_period(before, after, change):
+    # A period of 5x7 is 70 tq, so a node never moves by more than half of it
+    moves = phases.changes([pattern(n21=before), pattern(n21=after)], 5, 7)
+    print(f"node (2, 1) from {before} to {after} tq: change {moves[0]:.3f} tq")
+    assert moves == pytest.approx([change])
+
+
+def test_changes_follow_the_patterns_of_a_run():
+    # Ring 3 drifts 0.3 tq a period: every change is 0.3 tq
+    found = phases.patterns(held(lambda p: 0.3 * p), 5, 7)
+    moves = phases.changes(found, 5, 7)
+    print(f"{len(found)} patterns, {len(moves)} changes")
+    assert len(moves) == len(found) - 1 == 9
+    assert moves == pytest.approx([0.3] * 9)
 
 
 # Start-up lock
@@ -602,11 +754,21 @@ def test_command_fails_on_wrong_shape():
     assert "stages must be odd" in result.stderr
 
 
-def test_command_reads_no_mode_after_a_drift():
-    # Ring 3 has drifted 6.2 tq early, 0.62 of a mode step
-    result = run(CASES / "drift_behind_5x7_mode6.csv")
+def test_command_reads_the_mode_a_run_slipped_into():
+    # The rings have slid a whole mode step, from mode 6 to mode 5
+    result = run(CASES / "slip_5x7_mode6.csv")
     assert result.returncode == 0, result.stderr
     figures = values(result.stdout)
+    print(f"slipped run: mode {figures['mode']}, offset error {figures['offset_error']}")
+    assert figures["mode"] == "5"
+    assert figures["unique_phases"] == "70"
+
+
+def test_command_reads_no_mode_past_half_a_step():
+    result = run(CASES / "round_outside_5x7_mode4.csv")
+    assert result.returncode == 0, result.stderr
+    figures = values(result.stdout)
+    print(f"ring 3 0.51 of a step off: mode {figures['mode']}")
     assert figures["mode"] == "none"
     assert figures["offset_error"] == "none"
 

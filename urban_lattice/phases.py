@@ -29,8 +29,8 @@ LOCK_OFFSET = 0.2
 LOCK_STEP_TQ = 0.1
 LOCK_PERIODS = 3
 
-# Distance between two seeded runs that counts as converged, in tq. It matches the
-# 0.01 tq by which a simulator setting may move a figure, so a smaller distance is noise.
+# Change of a seeded run between periods that counts as converged, in tq. It matches the
+# 0.01 tq by which a simulator setting may move a figure, so a smaller change is noise.
 CONVERGED_TQ = 0.01
 
 
@@ -447,14 +447,23 @@ def distance(first, second, stages, rings):
     return max(circular(first[node] - second[node], period) for node in first)
 
 
+def changes(found, stages, rings):
+    """Change of a run's pattern from each period to the next, in tq.
+
+    The change of period p is the largest circular shift of any node's rising phase
+    between periods p - 1 and p, so the list is one shorter than the patterns.
+    """
+    return [distance(after, before, stages, rings) for before, after in zip(found, found[1:])]
+
+
 @dataclass(frozen=True)
 class Stability:
     verdict: str
     mode: int
-    distance_start: float
-    distance_end: float
-    modes_ahead: tuple
-    modes_behind: tuple
+    change_start: float
+    change_end: float
+    modes: tuple
+    changes: tuple
     reason: str
 
 
@@ -464,54 +473,56 @@ def check_count(value, label, least):
                          f"not {value!r}")
 
 
-def stability(ahead, behind, stages, rings, mode, settle, window, factor, floor=CONVERGED_TQ):
-    """Verdict on a seeded mode from two runs seeded on either side of it.
+def stability(crossings, stages, rings, mode, settle, window, factor, span,
+              floor=CONVERGED_TQ):
+    """Verdict on a seeded mode from its run's own change between periods.
 
-    Over the window after the settling count, the distance between the runs' patterns
-    must shrink by the factor (or fall to the floor) with both runs in the seeded mode.
-    Either run in another mode in any period of the window, or the distance grown by the
-    factor, is unstable. Anything else is undecided.
+    The window holds the periods settle to settle + window - 1 of node (0, 0). The change
+    is compared as its largest value over the first span and over the last span periods
+    of the window. Another mode (or none) in any period of the window is unstable. With
+    the seeded mode throughout, a last change at or below the floor is stable, a change
+    grown by the factor is unstable, one shrunk by the factor is stable, and anything else
+    is undecided.
     """
     shape(stages, rings, mode)
-    check_count(settle, "settling count", 0)
-    check_count(window, "window", 2)
-    if not (isinstance(factor, (int, float)) and math.isfinite(factor) and factor > 1):
+    check_count(settle, "settling count", 1)
+    check_count(span, "span", 1)
+    check_count(window, "window", 2 * span)
+    if isinstance(factor, bool) or not (isinstance(factor, numbers.Real)
+                                        and math.isfinite(factor) and factor > 1):
         raise PhaseError(f"factor must be a number above 1, not {factor!r}")
-    if not (isinstance(floor, (int, float)) and math.isfinite(floor) and floor >= 0):
+    if isinstance(floor, bool) or not (isinstance(floor, numbers.Real)
+                                       and math.isfinite(floor) and floor >= 0):
         raise PhaseError(f"convergence floor must be a number of tq at or above 0, not {floor!r}")
 
-    # Patterns of both runs over the window
+    # Patterns over the window and the period before it
     need = settle + window
-    runs = {}
-    for label, crossings in (("ahead", ahead), ("behind", behind)):
-        found = patterns(crossings, stages, rings)
-        if len(found) < need:
-            raise PhaseError(f"run {label} covers {len(found)} periods, the verdict needs "
-                             f"{settle} + {window}")
-        runs[label] = found[settle:need]
+    found = patterns(crossings, stages, rings)
+    if len(found) < need:
+        raise PhaseError(f"the run covers {len(found)} periods, the verdict needs "
+                         f"{settle} + {window}")
+    moves = tuple(changes(found[settle - 1:need], stages, rings))
+    modes = tuple(pattern_mode(pattern, stages, rings)[0] for pattern in found[settle:need])
+    first, last = max(moves[:span]), max(moves[-span:])
 
-    distances = [distance(a, b, stages, rings) for a, b in zip(runs["ahead"], runs["behind"])]
-    modes = {label: tuple(pattern_mode(pattern, stages, rings)[0] for pattern in run)
-             for label, run in runs.items()}
-    first, last = distances[0], distances[-1]
-
-    # Any period of either run in another mode is unstable
-    strayed = {label: [p for p, read in enumerate(modes[label]) if read != mode] for label in runs}
-    if any(strayed.values()):
+    # Any period in another mode is unstable, then the floor, then the factor
+    strayed = [p for p, read in enumerate(modes) if read != mode]
+    if strayed:
         verdict = "unstable"
-        reason = ", ".join(f"run {label} reads mode {modes[label][periods[0]] or 'none'} "
-                           f"in period {settle + periods[0]}"
-                           for label, periods in strayed.items() if periods)
-    elif last > floor and last >= factor * first:
-        verdict = "unstable"
-        reason = f"distance grew from {first:.3f} to {last:.3f} tq"
-    elif last <= first / factor or last <= floor:
+        reason = f"reads mode {modes[strayed[0]] or 'none'} in period {settle + strayed[0]}"
+    elif last <= floor + EPS:
         verdict = "stable"
-        reason = f"distance shrank from {first:.3f} to {last:.3f} tq"
+        reason = f"change ends at {last:.4f} tq, at or below the floor of {floor:g} tq"
+    elif last >= factor * first - EPS:
+        verdict = "unstable"
+        reason = f"change grew from {first:.3f} to {last:.3f} tq"
+    elif last <= first / factor + EPS:
+        verdict = "stable"
+        reason = f"change shrank from {first:.3f} to {last:.3f} tq"
     else:
         verdict = "undecided"
-        reason = f"distance went from {first:.3f} to {last:.3f} tq, within the factor {factor}"
-    return Stability(verdict, mode, first, last, modes["ahead"], modes["behind"], reason)
+        reason = f"change went from {first:.3f} to {last:.3f} tq, within the factor {factor:g}"
+    return Stability(verdict, mode, first, last, modes, moves, reason)
 
 
 @dataclass(frozen=True)

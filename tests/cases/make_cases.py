@@ -136,24 +136,21 @@ def inphase_all():
 # Multi-period runs
 
 
-def converging(sign, late=2.1, start=1.0, rate=0.7, count=16, mode=4, ring=3):
-    # Ring 3 settles late by 2.1 tq, from 1 tq further on one side of it
-    return periods(5, 7, mode, count, lambda p, n, e: (late + sign * start * rate ** p)
+def converging(late=2.1, start=1.0, rate=0.7, count=16, mode=4, ring=3):
+    # Ring 3 settles late by 2.1 tq, from 1 tq further, closing by 0.7 a period
+    return periods(5, 7, mode, count, lambda p, n, e: (late + start * rate ** p)
                    if n[1] == ring else 0.0)
 
 
-def drifting(sign, count=16, mode=6, ring=3, rate=0.4):
-    # Ring 3 leaves mode 6, by 0.2 tq more each period, early in one run and late in the other
-    return periods(5, 7, mode, count, lambda p, n, e: sign * (0.2 + rate * p)
-                   if n[1] == ring else 0.0)
+def growing(start=0.1, rate=1.25, count=16, mode=6, ring=3):
+    # Ring 3 leaves mode 6 late, by 0.1 * 1.25^p tq
+    return periods(5, 7, mode, count, lambda p, n, e: start * rate ** p if n[1] == ring else 0.0)
 
 
-def slipping(sign, count=16):
-    # Every ring j slides j * x tq early, so the offsets fall from mode 6 to mode 5 at x = 10.
-    # The run ahead starts at x = 0.2 and the run behind at x = -0.15, which slips later.
-    def grown(p):
-        return min(10.0, 0.2 * 1.6 ** p) if sign > 0 else min(10.0, -0.2 + 0.05 * 1.6 ** p)
-    return periods(5, 7, 6, count, lambda p, n, e: -n[1] * grown(p))
+def slipping(count=16):
+    # Every ring j slides j * x tq early, x = 0.2 * 1.6^p up to 10 tq, so the offsets fall
+    # from mode 6 through no mode to mode 5, where the run holds still
+    return periods(5, 7, 6, count, lambda p, n, e: -n[1] * min(10.0, 0.2 * 1.6 ** p))
 
 
 # Start-up: ring 3's offset in tq for each period, and each period's length
@@ -188,18 +185,11 @@ CASES = {
                                 "ring 3 late by 5.1 tq, 0.51 of the 10 tq mode step"),
     "duty_5x6_mode3": (duty, "5x6 mode 3 with every falling crossing 0.5 tq late"),
     "inphase_all_5x7": (inphase_all, "5x7 with every ring in phase (mode 0)"),
-    "stable_far_ahead_5x7_mode4": (lambda: converging(+1),
-                                   "ring 3 settles 2.1 tq late from 3.1 tq, 16 periods"),
-    "stable_far_behind_5x7_mode4": (lambda: converging(-1),
-                                    "ring 3 settles 2.1 tq late from 1.1 tq, 16 periods"),
-    "drift_ahead_5x7_mode6": (lambda: drifting(+1),
-                              "ring 3 leaves mode 6 late by 0.2 + 0.4 p tq, 16 periods"),
-    "drift_behind_5x7_mode6": (lambda: drifting(-1),
-                               "ring 3 leaves mode 6 early by 0.2 + 0.4 p tq, 16 periods"),
-    "slip_ahead_5x7_mode6": (lambda: slipping(+1),
-                             "every ring j slides j * 0.2 * 1.6^p tq early, mode 6 to 5"),
-    "slip_behind_5x7_mode6": (lambda: slipping(-1),
-                              "every ring j slides j * (0.05 * 1.6^p - 0.2) tq early, mode 6 to 5"),
+    "converge_far_5x7_mode4": (converging,
+                               "ring 3 settles 2.1 tq late from 3.1 tq, 16 periods"),
+    "grow_5x7_mode6": (growing, "ring 3 leaves mode 6 late by 0.1 * 1.25^p tq, 16 periods"),
+    "slip_5x7_mode6": (slipping, "every ring j slides j * min(10, 0.2 * 1.6^p) tq early, "
+                                 "mode 6 to 5"),
     "startup_settling_5x7_mode4": (settling, "ring 3 settles over 10 periods, EN at 40 ps"),
     "startup_broken_5x7_mode4": (lambda: settling(BROKEN_SHIFTS),
                                  "ring 3 settles, a 0.3 tq period breaks the locked run, "

@@ -34,9 +34,13 @@ START_TQ = 2.0
 PERIOD_PS = 900.0
 TD_PS = 80.0
 
-# Large array: period and the late ring of the converged pair
-LARGE_PERIOD_PS = 700.0
-FAR_LATE_TQ = 2.1
+# Verdict counts the runs are drawn for, and their length: the window of periods 2 to 7
+# and one spare period after it. The tests pass these counts, never the bench's own.
+SETTLE = 2
+WINDOW = 6
+SPAN = 2
+FACTOR = 2.0
+COUNT = SETTLE + WINDOW + 1
 
 
 # Waveforms
@@ -61,6 +65,11 @@ def number(value, digits):
     return "0" if text == "-0" else text
 
 
+def written(value):
+    """A time as wrdata_text writes it and the reader reads it back."""
+    return float(number(value, 6))
+
+
 def wrdata_text(columns):
     """Columns in the layout of ngspice's wrdata: a header of names, then rows of numbers."""
     names = list(columns)
@@ -72,16 +81,17 @@ def wrdata_text(columns):
     return "\n".join(lines) + "\n"
 
 
-def run_text(design, mode, count=5, period_ps=None, shift=None, late_fall=0.0, current_ma=1.5,
-             step_tq=1.0, ramp_tq=4.0, trip=TRIP, column_modes=None, silent=None, drop=(),
-             midpoint=False):
+def run_text(design, mode, count=COUNT, period_ps=None, shift=None, late_fall=0.0,
+             current_ma=1.5, step_tq=1.0, ramp_tq=4.0, trip=TRIP, column_modes=None,
+             silent=None, drop=(), midpoint=False, exact=False):
     """wrdata text of one seeded run: count full periods of node (0, 0) and 2 tq more.
 
     shift(p, node) moves a node's crossings in period p by that many tq, and periods past
     the last one keep the last one's shift. Each falling crossing lies half a period after
     its rising one, or with midpoint halfway to the node's next rising one, and late_fall
     moves it later still. column_modes gives each stage its own mode, silent holds one
-    node at 0 V, and drop leaves columns out.
+    node at 0 V, and drop leaves columns out. With exact, every crossing is rounded to the
+    written time and sampled there, so that the reader finds it on the level itself.
     """
     total = 2 * design.stages * design.rings
     period = (period_ps or PERIOD_PS) * PS
@@ -91,7 +101,7 @@ def run_text(design, mode, count=5, period_ps=None, shift=None, late_fall=0.0, c
     time = np.arange(round(stop / (step_tq * tq)) + 1) * step_tq * tq
 
     # Place every crossing, one period either side of the file
-    columns = {"time": time}
+    placed = {}
     for k, j in modes.array_nodes(design):
         slot = rising_phase(design.stages, design.rings, (column_modes or {}).get(k, mode), k, j)
         rises = []
@@ -104,8 +114,19 @@ def run_text(design, mode, count=5, period_ps=None, shift=None, late_fall=0.0, c
         for rise, following in zip(rises, rises[1:]):
             fall = (rise + following) / 2 if midpoint else rise + total / 2 * tq
             crossings += [(rise, 1), (fall + late_fall * tq, -1)]
+        if exact:
+            crossings = [(written(t), sign) for t, sign in crossings]
+        placed[k, j] = crossings
+
+    # Sample on every crossing inside the file as well
+    if exact:
+        inside = [t for crossings in placed.values() for t, _ in crossings if 0 < t < stop]
+        time = np.union1d([written(t) for t in time], inside)
+
+    columns = {"time": time}
+    for node, crossings in placed.items():
         wave = edge_waves(time, crossings, VDD / (ramp_tq * tq), trip)
-        columns[f"v({modes.array_net((k, j))})"] = np.zeros_like(time) if (k, j) == silent else wave
+        columns[f"v({modes.array_net(node)})"] = np.zeros_like(time) if node == silent else wave
     columns["v(trip)"] = np.full_like(time, trip)
     columns["v(varray)"] = np.full_like(time, VDD)
     columns["i(varray)"] = -current_ma * 1e-3 * (1 + time / CURRENT_RISE)
@@ -134,7 +155,7 @@ def ref_text(design, count=10, td_ps=TD_PS, step_td=0.5, ramp_td=2.0, trip=TRIP)
     return wrdata_text(columns)
 
 
-# Seeded pairs: ring moves in tq for the run ahead and the run behind
+# Seeded runs: where a ring sits in each period
 
 
 def ring_move(ring, amount):
@@ -142,41 +163,70 @@ def ring_move(ring, amount):
     return lambda p, node: amount(p) if node[1] == ring else 0.0
 
 
-def skew_pair(design, start, rate, hold=None):
-    """Ring SKEW_RING early in the run ahead and late in the run behind by start * rate^p.
-
-    From period hold on, the ring stays where it is.
-    """
-    def amount(p):
-        return start * rate ** (p if hold is None else min(p, hold))
-    ring = modes.skew_ring(design)
-    return ring_move(ring, lambda p: -amount(p)), ring_move(ring, amount)
+def ring_path(ring, positions):
+    """Shift that holds one ring positions[p] tq late in period p."""
+    return ring_move(ring, lambda p: positions[p])
 
 
-def slide(p):
-    # Ring j slides j * x tq late, x = 0.3 * 4^p up to one 6 tq mode step: mode 1 to mode 2
-    return min(6.0, 0.3 * 4 ** p)
+def rings_path(positions):
+    """Shift that holds each ring j positions[j][p] tq late in period p."""
+    return lambda p, node: positions[node[1]][p] if node[1] in positions else 0.0
 
 
-def far(sign):
-    # Ring 3 settles 2.1 tq late, from 0.5 tq either side of it
-    return ring_move(3, lambda p: FAR_LATE_TQ + sign * 0.5 * 0.3 ** p)
-
-
-# Skew ring's distance from its place, scaled each period
-STABLE_RATE = 0.5
-DIVERGE_RATE = 1.5
-
-# Folder: ring 1 closes in for two periods and then holds, so the last period of the
-# window has every falling crossing exactly late_fall after its half period
-FOLDER = {
-    "period_ps": {1: 900.0, 2: 864.0},
-    "current_ma": {1: 1.5, 2: 1.7},
-    "rate": {1: 0.4, 2: 0.85},
-    "late_fall": {1: 0.0, 2: -0.1},
+# Ring 1 of the small array in mode 1, in tq late of its place, periods 0 to 8. Each
+# comment gives the changes of the window periods 2 to 7, of which the first two and the
+# last two are the spans. Every ring of mode 1 holds a node that rises with node (0, 0),
+# so no position is early: such a node would leave the period at its start.
+PATHS = {
+    # 0.3 0.2 0.12 0.08 0.04 0.01: shrinks from 0.3 to 0.04 tq, past the factor
+    "converge": [1.3, 1.0, 0.7, 0.5, 0.38, 0.3, 0.26, 0.25, 0.25],
+    # 0.1 0.15 0.2 0.3 0.4 0.5: the ring leaves its place, from 0.15 to 0.5 tq
+    "diverge": [0.1, 0.15, 0.25, 0.4, 0.6, 0.9, 1.3, 1.8, 2.4],
+    # 0.3 0.2 0.25 0.2 0.25 0.2: a steady drift, from 0.3 to 0.25 tq
+    "undecided": [0.2, 0.5, 0.8, 1.0, 1.25, 1.45, 1.7, 1.9, 2.1],
+    # 0.5 0.42 0.35 0.29 0.245 0.205: a damped swing that shrinks by 0.49 over the window
+    "slow": [0.7, 1.25, 0.75, 1.17, 0.82, 1.11, 0.865, 1.07, 0.9],
+    # 0.1 0.15 0.2 0.3 0.4 0.02: growth from 0.15 to 0.4 tq, one period of it dips
+    "beat_end": [0.2, 0.2, 0.3, 0.45, 0.65, 0.95, 1.35, 1.37, 1.9],
+    # 0.02 0.3 0.3 0.3 0.3 0.3: a steady drift whose first period dips
+    "beat_start": [0.2, 0.2, 0.22, 0.52, 0.82, 1.12, 1.42, 1.72, 2.02],
+    # 1 1 1 1 2.02 1: a swing of 1 tq whose end grows 2.02 times
+    "grow_past": [0.5, 0.5, 1.5, 0.5, 1.5, 0.5, 2.52, 1.52, 1.52],
+    # 1 1 1 1 1.98 1: grows 1.98 times
+    "grow_short": [0.5, 0.5, 1.5, 0.5, 1.5, 0.5, 2.48, 1.48, 1.48],
+    # 1 1 0.495 0.495 0.495 0.495: shrinks 2.02 times
+    "shrink_past": [0.5, 0.5, 1.5, 0.5, 0.995, 0.5, 0.995, 0.5, 0.5],
+    # 1 1 0.505 0.505 0.505 0.505: shrinks 1.98 times
+    "shrink_short": [0.5, 0.5, 1.5, 0.5, 1.005, 0.5, 1.005, 0.5, 0.5],
+    # 0.005 0.005 0.005 0.005 0.01 0.01: doubles, to the floor of 0.01 tq exactly
+    "floor_at": [0.5, 0.5, 0.505, 0.51, 0.515, 0.52, 0.53, 0.54, 0.54],
+    # 0.005 0.005 0.005 0.005 0.0102 0.0102: grows 2.04 times, to just above the floor
+    "floor_above": [0.5, 0.5, 0.505, 0.51, 0.515, 0.52, 0.5302, 0.5404, 0.5404],
 }
-FOLDER_SKEW = 0.6
-FOLDER_HOLD = 2
+
+# Stray: ring 1 closes in, 0.05 to 0.01 tq a period, then in period 7, the last of the
+# window, ring j jumps 6 j tq late, which is mode 2
+STRAY = {1: [0.3, 0.25, 0.2, 0.16, 0.13, 0.11, 0.1, 6.0, 6.0],
+         2: [0.0] * 7 + [12.0, 12.0]}
+
+
+def path_text(name):
+    return run_text(SMALL, 1, shift=ring_path(1, PATHS[name]), exact=True)
+
+
+# Folder: mode 1 converges with ring 1 0.1 tq late, so that its crossings merge in
+# threes, and mode 2 stays within the factor with ring 2 2.9 tq late, where its rises lie
+# 0.1 tq from half a period off others. Each holds still over the last two periods of
+# the window, so the figures of period 7 come from one fixed pattern.
+FOLDER = {
+    "ring": {1: 1, 2: 2},
+    # 0.15 0.1 0.08 0.06 0.06 0 and 0.3 0.2 0.25 0.25 0.2 0
+    "positions": {1: [0.7, 0.55, 0.4, 0.3, 0.22, 0.16, 0.1, 0.1, 0.1],
+                  2: [2.5, 2.6, 2.9, 2.7, 2.95, 2.7, 2.9, 2.9, 2.9]},
+    "period_ps": {1: 900.0, 2: 936.0},
+    "current_ma": {1: 1.8, 2: 1.5},
+    "late_fall": {1: 0.1, 2: -0.5},
+}
 
 
 def swapped(table):
@@ -184,21 +234,16 @@ def swapped(table):
 
 
 def folder_files(design=SMALL, table=None):
-    """Run folder of the small array: mode 1 converges, mode 2 stays within the factor."""
+    """Run folder of the small array: the reference ring and one run a mode."""
     table = table or FOLDER
     files = {modes.REF_FILE: ref_text(design)}
     for mode in range(1, design.rings):
-        pair = skew_pair(design, FOLDER_SKEW, table["rate"][mode], FOLDER_HOLD)
-        for direction, shift in zip(modes.DIRECTIONS, pair):
-            files[modes.seed_file(mode, direction)] = run_text(
-                design, mode, period_ps=table["period_ps"][mode], shift=shift,
-                current_ma=table["current_ma"][mode], late_fall=table["late_fall"][mode])
+        shift = ring_path(table["ring"][mode], table["positions"][mode])
+        files[modes.seed_file(mode, "ahead")] = run_text(
+            design, mode, period_ps=table["period_ps"][mode], shift=shift,
+            current_ma=table["current_ma"][mode], late_fall=table["late_fall"][mode],
+            exact=True)
     return files
-
-
-def pair_files(name, design, mode, shifts, **options):
-    return {f"{name}_{direction}.txt": run_text(design, mode, shift=shift, **options)
-            for direction, shift in zip(modes.DIRECTIONS, shifts)}
 
 
 def truncated():
@@ -210,15 +255,10 @@ def truncated():
 
 CASES = {
     "folder_3x3": lambda: folder_files(),
-    "diverge_3x3_m1": lambda: pair_files("diverge_3x3_m1", SMALL, 1,
-                                         skew_pair(SMALL, 0.3, DIVERGE_RATE)),
-    "stray_3x3_m1": lambda: pair_files("stray_3x3_m1", SMALL, 1,
-                                       (lambda p, node: node[1] * slide(p),
-                                        skew_pair(SMALL, 0.6, STABLE_RATE)[1])),
-    "columns_3x3": lambda: pair_files("columns_3x3", SMALL, 1, skew_pair(SMALL, 0.6, STABLE_RATE),
-                                      column_modes={0: 1, 1: 2, 2: 2}),
-    "far_5x7_m4": lambda: pair_files("far_5x7_m4", LARGE, 4, (far(-1), far(+1)),
-                                     period_ps=LARGE_PERIOD_PS, step_tq=2.0, ramp_tq=6.0),
+    **{f"{name}_3x3_m1": (lambda name=name: {f"{name}_3x3_m1.txt": path_text(name)})
+       for name in PATHS},
+    "stray_3x3_m1": lambda: {"stray_3x3_m1.txt": run_text(SMALL, 1, shift=rings_path(STRAY),
+                                                          exact=True)},
     "missing_column_3x3": lambda: {"missing_column_3x3.txt":
                                    run_text(SMALL, 1, count=2, drop=("v(P_1_2)",))},
     "truncated_3x3": lambda: {"truncated_3x3.txt": truncated()},

@@ -4,6 +4,7 @@ import argparse
 import math
 import os
 import sys
+import time as clock
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -14,15 +15,19 @@ from urban_lattice.cells.ports import ports_of, ring_port
 from urban_lattice.design import DESIGN, DesignError
 from urban_lattice.phases import PhaseError
 
-# Seeds: the middle ring a tenth of a mode step ahead of, or behind, its ideal offset
+# Seeds: the middle ring a tenth of a mode step ahead of its ideal offset. The bench seeds
+# every mode ahead; the mode-rate study also seeds it behind, to compare the two-run distance.
 SKEW_STEPS = 0.1
 DIRECTIONS = {"ahead": -1, "behind": +1}
+BENCH_DIRECTIONS = ("ahead",)
 
-# Verdict counts in periods of node (0, 0), and the distance factor over the window,
-# chosen from the mode-rate runs at the four CI corners
-SETTLE = 4
-WINDOW = 24
-FACTOR = 2.0
+# Verdict counts in periods of node (0, 0): settling count, window, the span at each end of
+# the window over which the largest change is taken, and the factor between the two,
+# chosen from the mode-rate runs
+SETTLE = 6
+WINDOW = 35
+SPAN = 7
+FACTOR = 1.5
 
 # Run length: periods after the window, and the array period allowed per reference period
 # (1.38 at most in the mode-rate runs)
@@ -32,10 +37,12 @@ PERIOD_RATIO = 1.75
 # Largest time step, as a fraction of the reference ring's period (about td / 10)
 STEPS_PER_REF_PERIOD = 100
 
-# Reference ring: fixed run, settling periods before its measured period
-REF_STOP = 12e-9
-REF_STEP = 5e-12
+# Reference ring: periods of its own in its run, settling periods before its measured one,
+# the first guess of its run length and the most passes it may take to reach the count
+REF_PERIODS = 6
 REF_SETTLE = 3
+REF_GUESS = 2e-9
+REF_PASSES = 4
 
 # Largest move of the trip-point gate's output over a run
 SETTLED_V = 1e-3
@@ -66,9 +73,16 @@ def seed_file(mode, direction):
     return f"modes_{seed_name(mode, direction)}.txt"
 
 
-def seeds(design):
-    """Every seeded run: modes 1 to M-1, each ahead and behind."""
-    return [(mode, direction) for mode in range(1, design.rings) for direction in DIRECTIONS]
+def seeds(design, directions=BENCH_DIRECTIONS, only=None):
+    """Every seeded run: modes 1 to M-1 (or those in only), once in each direction."""
+    for direction in directions:
+        if direction not in DIRECTIONS:
+            raise BenchError(f"seed direction {direction!r} is not ahead or behind")
+    chosen = range(1, design.rings) if only is None else sorted(set(only))
+    for mode in chosen:
+        if not 1 <= mode < design.rings:
+            raise BenchError(f"mode {mode} is outside 1 to {design.rings - 1}")
+    return [(mode, direction) for mode in chosen for direction in directions]
 
 
 def node_phase(design, stage, ring, mode, skew, skewed=None):
@@ -170,27 +184,73 @@ def circuit_lines(design=DESIGN, header=()):
     ]
 
 
+def ref_lines(design, steps):
+    """Reference ring alone, rerun until it holds REF_PERIODS periods of its own.
+
+    The first pass runs for REF_GUESS. A pass with fewer than REF_PERIODS + 1 rising
+    crossings of R_0 sets the next pass's stop half a period past the crossing that would
+    complete the count, from the period that it saw, or quadruples its stop when it saw
+    fewer than two crossings. Every pass steps at its stop over (REF_PERIODS + 1) * steps,
+    which is about T_ref / steps in the pass that holds the count.
+    """
+    need = REF_PERIODS + 1
+    node = f"v({ref_net(0)})"
+    return [
+        "* reference ring alone, array idle, until it holds its count of periods",
+        f"let ref_stop = {REF_GUESS:.4g}",
+        "let ref_rises = 0",
+        "let ref_pass = 0",
+        f"while ref_rises < {need}",
+        f"  if ref_pass >= {REF_PASSES}",
+        "    break",
+        "  end",
+        "  let ref_pass = ref_pass + 1",
+        f"  let ref_step = ref_stop / {need * steps}",
+        "  set ref_stop_text = \"$&ref_stop\"",
+        "  set ref_step_text = \"$&ref_step\"",
+        "  tran $ref_step_text $ref_stop_text",
+        "  let trip_level = v(trip)[length(v(trip)) - 1]",
+        f"  let ref_above = {node} gt trip_level",
+        "  let ref_samples = length(ref_above)",
+        "  let ref_edges = ref_above[1, ref_samples - 1] - ref_above[0, ref_samples - 2]",
+        "  let ref_rises = mean(ref_edges gt 0.5) * (ref_samples - 1)",
+        "  echo reference pass $&ref_pass: $&ref_rises rises of R_0 in $&ref_stop s",
+        f"  if ref_rises < {need}",
+        "    if ref_rises > 1",
+        f"      meas tran ref_rise_first when {node}=$&trip_level rise=1",
+        f"      meas tran ref_rise_last when {node}=$&trip_level rise=$&ref_rises",
+        "      let ref_guess = (ref_rise_last - ref_rise_first) / (ref_rises - 1)",
+        f"      let ref_stop = ref_rise_first + {need - 0.5:g} * ref_guess",
+        "    else",
+        "      let ref_stop = ref_stop * 4",
+        "    end",
+        "  end",
+        "end",
+        f"meas tran ref_first_s when {node}=$&trip_level rise={REF_SETTLE}",
+        f"meas tran ref_last_s when {node}=$&trip_level rise={REF_SETTLE + 2}",
+        f"wrdata {REF_FILE} " + " ".join(f"v({ref_net(k)})" for k in range(design.stages))
+        + " v(trip) v(vref) i(vref)",
+    ]
+
+
 def deck_text(design=DESIGN, header=(), periods=SETTLE + WINDOW + SPARE, ratio=PERIOD_RATIO,
-              steps=STEPS_PER_REF_PERIOD):
+              steps=STEPS_PER_REF_PERIOD, directions=BENCH_DIRECTIONS, only=None, options=()):
     """The modes deck: reference ring, then every seed, all in one ngspice process.
 
     Each seeded run lasts periods times ratio reference periods, so that it holds at
     least that many array periods when the array's period is at most ratio times the
-    reference ring's.
+    reference ring's. options are solver settings for the .options line.
     """
-    lines = circuit_lines(design, header) + [
+    lines = circuit_lines(design, header)
+    if options:
+        lines += [".options " + " ".join(options), ""]
+    lines += [
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
         "option numdgt=8",
         "",
-        "* reference ring alone, array idle",
-        f"tran {REF_STEP:.4g} {REF_STOP:.4g}",
-        "let trip_level = v(trip)[length(v(trip)) - 1]",
-        f"meas tran ref_first_s when v({ref_net(0)})=$&trip_level rise={REF_SETTLE}",
-        f"meas tran ref_last_s when v({ref_net(0)})=$&trip_level rise={REF_SETTLE + 2}",
-        f"wrdata {REF_FILE} " + " ".join(f"v({ref_net(k)})" for k in range(design.stages))
-        + " v(trip) v(vref) i(vref)",
+        *ref_lines(design, steps),
         "",
         "* run length and time step from the reference period",
         f"let run_stop = {periods} * {ratio:g} * (ref_last_s - ref_first_s) / 2",
@@ -199,9 +259,9 @@ def deck_text(design=DESIGN, header=(), periods=SETTLE + WINDOW + SPARE, ratio=P
         "set run_step = \"$&run_step\"",
         "destroy all",
         "",
-        "* array alone, reference idle, each mode seeded ahead and behind",
+        "* array alone, reference idle, each mode seeded once",
     ]
-    for mode, direction in seeds(design):
+    for mode, direction in seeds(design, directions, only):
         lines += [
             "alterparam array_on=1",
             "alterparam ref_on=0",
@@ -334,12 +394,12 @@ def ref_delay(path, design):
 
 @dataclass(frozen=True)
 class ModeResult:
-    """Verdict of one seeded mode, and its figures when it enters them."""
+    """Verdict of one seeded mode, and the measured period and power when it enters the figures."""
 
     mode: int
     stability: object
-    figures: tuple = ()
-    powers: tuple = ()
+    period: object = None
+    power: float = None
 
     @property
     def verdict(self):
@@ -349,79 +409,66 @@ class ModeResult:
     def counted(self):
         return self.verdict in ("stable", "undecided")
 
-    def worst(self, pick, attribute):
-        return pick(getattr(figures, attribute) for figures in self.figures)
-
     @property
     def frequency(self):
-        return self.worst(min, "frequency")
+        return self.period.frequency
 
     @property
     def tq(self):
-        return self.worst(max, "tq")
+        return self.period.tq
 
     @property
     def unique(self):
-        return self.worst(min, "unique")
+        return self.period.unique
 
     @property
     def inphase(self):
-        return self.worst(max, "inphase")
+        return self.period.inphase
 
     @property
     def antiphase(self):
-        return self.worst(max, "antiphase")
+        return self.period.antiphase
 
     @property
     def step_dev(self):
-        return self.worst(max, "step_dev")
+        return self.period.step_dev
 
     @property
     def offset_error(self):
-        return self.worst(max, "offset_error")
+        return self.period.offset_error
 
     @property
     def falling_offset(self):
-        """Mean falling-edge offset in tq, of the run whose mean lies further from zero."""
-        return max((figures.falling_offset_mean for figures in self.figures), key=abs)
-
-    @property
-    def power(self):
-        return max(self.powers)
+        """Mean falling-edge offset over the nodes, in tq."""
+        return self.period.falling_offset_mean
 
 
-def judge(ahead, behind, design, mode, settle=SETTLE, window=WINDOW, factor=FACTOR):
-    """Verdict of a mode and, when it enters the figures, the figures of both runs.
+def judge(run, design, mode, settle=SETTLE, window=WINDOW, factor=FACTOR, span=SPAN):
+    """Verdict of a mode from its one seeded run and, when it enters them, its figures.
 
-    The figures come from the last period of the window in each run.
+    The figures come from the last period of the window.
     """
     try:
-        verdict = phases.stability(ahead.crossings, behind.crossings, design.stages,
-                                   design.rings, mode, settle, window, factor)
+        verdict = phases.stability(run.crossings, design.stages, design.rings, mode, settle,
+                                   window, factor, span)
     except PhaseError as error:
-        raise BenchError(f"mode {mode}: {error}") from None
+        raise BenchError(f"mode {mode}: run {run.name}: {error}") from None
     if verdict.verdict == "unstable":
         return ModeResult(mode, verdict)
 
-    figures, powers = [], []
-    for run in (ahead, behind):
-        try:
-            nodes = phases.by_node(run.crossings, design.stages, design.rings)
-            starts = phases.reference_starts(nodes)
-            index = settle + window - 1
-            if len(starts) < index + 2:
-                raise BenchError(f"run {run.name} has {len(starts) - 1} periods, the figures need "
-                                 f"{index + 1}")
-            period = phases.measure_window(nodes, design.stages, design.rings, starts[index],
-                                           starts[index + 1])
-        except PhaseError as error:
-            raise BenchError(f"run {run.name}: {error}") from None
-        figures.append(period)
-        try:
-            powers.append(supply_power(run.waves, period.start, period.start + period.period))
-        except PhaseError as error:
-            raise BenchError(f"run {run.name}: {error}") from None
-    return ModeResult(mode, verdict, tuple(figures), tuple(powers))
+    try:
+        nodes = phases.by_node(run.crossings, design.stages, design.rings)
+        starts = phases.reference_starts(nodes)
+        index = settle + window - 1
+        if len(starts) < index + 2:
+            raise BenchError(f"run {run.name} has {len(starts) - 1} periods, the figures need "
+                             f"{index + 1}")
+        period = phases.measure_window(nodes, design.stages, design.rings, starts[index],
+                                       starts[index + 1])
+        power = supply_power(run.waves, period.start, period.start + period.period)
+    except PhaseError as error:
+        raise BenchError(f"run {run.name}: {error}") from None
+    return ModeResult(mode, verdict, period, power)
 
 
 @dataclass(frozen=True)
@@ -439,15 +486,15 @@ class Result:
         return mode.tq / self.td_ref
 
 
-def evaluate(folder, design=DESIGN, settle=SETTLE, window=WINDOW, factor=FACTOR):
-    """Verdict and figures of every seeded mode in a run folder."""
+def evaluate(folder, design=DESIGN, settle=SETTLE, window=WINDOW, factor=FACTOR, span=SPAN,
+             only=None):
+    """Verdict and figures of every seeded mode in a run folder, or of the modes in only."""
     folder = Path(folder)
     td_ref = ref_delay(folder / REF_FILE, design)
     results = []
-    for mode in range(1, design.rings):
-        runs = [read_run(folder / seed_file(mode, direction), design, seed_name(mode, direction))
-                for direction in DIRECTIONS]
-        results.append(judge(*runs, design, mode, settle, window, factor))
+    for mode, direction in seeds(design, only=only):
+        run = read_run(folder / seed_file(mode, direction), design, seed_name(mode, direction))
+        results.append(judge(run, design, mode, settle, window, factor, span))
     return Result(tuple(results), td_ref)
 
 
@@ -455,10 +502,9 @@ def histogram(result):
     """Count of steps in each bin of 0.1 tq, over every period that enters the figures."""
     counts = {}
     for mode in result.counted:
-        for figures in mode.figures:
-            for step in figures.steps:
-                low = math.floor(step * 10 + 1e-9) / 10
-                counts[low] = counts.get(low, 0) + 1
+        for step in mode.period.steps:
+            low = math.floor(step * 10 + 1e-9) / 10
+            counts[low] = counts.get(low, 0) + 1
     return dict(sorted(counts.items()))
 
 
@@ -537,7 +583,10 @@ def summary_line(corner, result):
 
 
 def run_local(folder, design, corner, temp, vdd, netlists="build/netlists", **lengths):
-    """Write the deck with a local header into folder and run it in one ngspice process."""
+    """Write the deck with a local header into folder and run it in one ngspice process.
+
+    Returns the wall time of the ngspice process in seconds.
+    """
     import subprocess
 
     folder = Path(folder)
@@ -546,6 +595,7 @@ def run_local(folder, design, corner, temp, vdd, netlists="build/netlists", **le
     (folder / DECK).write_text(deck_text(design, header, **lengths))
     (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\n")
     print(f"modes: ngspice in {folder}", flush=True)
+    begun = clock.monotonic()
     with open(folder / "ngspice.log", "w") as log:
         try:
             process = subprocess.run(["ngspice", "-b", DECK], cwd=folder, stdout=log,
@@ -555,28 +605,178 @@ def run_local(folder, design, corner, temp, vdd, netlists="build/netlists", **le
     if process.returncode != 0:
         raise BenchError(f"ngspice failed with exit code {process.returncode}, see "
                          f"{folder / 'ngspice.log'}")
+    return clock.monotonic() - begun
 
 
 def rate_lines(folder, design, title):
-    """Distance between the two runs of each mode, and the mode each reads, period by period."""
+    """Each run's own change and the two runs' distance for every mode, period by period."""
     lines = [f"# {title}",
+             "# change: largest circular shift in tq of any node's rising phase from the period "
+             "before, run ahead / behind",
              "# distance: largest circular distance in tq between the two runs' rising phases",
              "# modes: mode read by the run ahead / behind in each period, - where the columns "
              "disagree",
-             "# mode period distance_tq mode_ahead mode_behind"]
+             "# mode period change_ahead_tq change_behind_tq distance_tq mode_ahead mode_behind"]
     for mode in range(1, design.rings):
         found = {}
         for direction in DIRECTIONS:
             run = read_run(Path(folder) / seed_file(mode, direction), design)
             found[direction] = phases.patterns(run.crossings, design.stages, design.rings)
         count = min(len(pattern) for pattern in found.values())
+        moves = {direction: [None] + phases.changes(pattern, design.stages, design.rings)
+                 for direction, pattern in found.items()}
         for index in range(count):
             ahead, behind = found["ahead"][index], found["behind"][index]
             read = [phases.pattern_mode(pattern, design.stages, design.rings)[0]
                     for pattern in (ahead, behind)]
-            lines.append(f"{mode} {index} "
+            change = ["-" if moves[direction][index] is None else f"{moves[direction][index]:.4f}"
+                      for direction in DIRECTIONS]
+            lines.append(f"{mode} {index} {' '.join(change)} "
                          f"{phases.distance(ahead, behind, design.stages, design.rings):.4f} "
                          + " ".join(str(value) if value else "-" for value in read))
+    return lines
+
+
+def window_lines(folder, design, windows, settle=SETTLE, span=SPAN, factor=FACTOR,
+                 direction="ahead"):
+    """Verdict and change ratio of every mode of one run per mode, for each window length.
+
+    A window is clear when every unstable mode strays or grows by 1.5 times the factor and
+    every stable mode ends at the floor or shrinks by as much. The run length is in counted
+    periods, the settling count, the window and the spare periods.
+    """
+    runs = {mode: read_run(Path(folder) / seed_file(mode, direction), design)
+            for mode in range(1, design.rings)}
+    lines = [f"# one run a mode ({direction}), settle {settle}, span {span}, factor {factor:g}; "
+             "per mode the verdict (s stable, u undecided, x unstable) and the largest change "
+             "over the last span over the largest over the first, or the period it strayed",
+             "# window counted_periods clear " + " ".join(f"mode{mode}" for mode in runs)]
+    for window in windows:
+        words, clear = [], True
+        for mode, run in runs.items():
+            try:
+                verdict = phases.stability(run.crossings, design.stages, design.rings, mode,
+                                           settle, window, factor, span)
+            except PhaseError as error:
+                raise BenchError(f"mode {mode}, window {window}: {error}") from None
+            letter = {"stable": "s", "undecided": "u", "unstable": "x"}[verdict.verdict]
+            strayed = [index for index, read in enumerate(verdict.modes) if read != mode]
+            if strayed:
+                words.append(f"{letter}@{settle + strayed[0]}")
+                continue
+            if verdict.change_end <= phases.CONVERGED_TQ + phases.EPS:
+                words.append(f"{letter}:floor")
+                continue
+            ratio = verdict.change_end / verdict.change_start
+            words.append(f"{letter}:{ratio:.3g}")
+            if not (ratio >= 1.5 * factor - phases.EPS or ratio <= 1 / (1.5 * factor) + phases.EPS):
+                clear = False
+        lines.append(f"{window} {settle + window + SPARE} {'yes' if clear else 'no'} "
+                     + " ".join(words))
+    return lines
+
+
+# Simulator settings
+
+# Candidates against today's setting: time steps per reference period and .options
+SETTINGS = {
+    "steps100": (100, ()),
+    "steps75": (75, ()),
+    "steps50": (50, ()),
+    "reltol2e-3": (100, ("reltol=2e-3",)),
+    "gear": (100, ("method=gear",)),
+    "steps50_reltol2e-3": (50, ("reltol=2e-3",)),
+}
+BASE_SETTING = "steps100"
+SETTING_MODES = (3, 4, 5)
+
+# Largest move a kept setting may cause: a time figure in tq, a frequency as a fraction
+MOVE_TQ = 0.01
+MOVE_FREQUENCY = 1e-3
+
+
+@dataclass(frozen=True)
+class Moves:
+    """Largest moves of one setting's figures against the base setting's."""
+
+    time_tq: float
+    time_figure: str
+    frequency: float
+    frequency_figure: str
+    power: float
+    changed: tuple
+
+    @property
+    def kept(self):
+        return (not self.changed and self.time_tq <= MOVE_TQ + phases.EPS
+                and self.frequency <= MOVE_FREQUENCY + phases.EPS)
+
+
+def setting_moves(base, other, design):
+    """Moves of every figure from the base result to the other, over the base's modes.
+
+    Step deviation, falling offset and offset error (a mode step is 2N tq) move in tq,
+    each mode's frequency and the reference delay as a fraction. A verdict, phase count or
+    pair count that differs is a change, and so is a mode that one result lacks.
+    """
+    found = {mode.mode: mode for mode in other.modes}
+    times, frequencies, powers, changed = [(0.0, "none")], [(0.0, "none")], [0.0], []
+    known = {mode.mode for mode in base.modes}
+    changed += [f"mode {mode} missing from the base" for mode in sorted(set(found) - known)]
+    frequencies.append((abs(other.td_ref / base.td_ref - 1), "td_ref"))
+    for mode in base.modes:
+        label = f"mode {mode.mode}"
+        if mode.mode not in found:
+            changed.append(f"{label} missing")
+            continue
+        twin = found[mode.mode]
+        if twin.verdict != mode.verdict:
+            changed.append(f"{label} {mode.verdict} to {twin.verdict}")
+            continue
+        if not mode.counted:
+            continue
+        for name in ("unique", "inphase", "antiphase"):
+            if getattr(twin, name) != getattr(mode, name):
+                changed.append(f"{label} {name} {getattr(mode, name)} to {getattr(twin, name)}")
+        times += [(abs(twin.step_dev - mode.step_dev), f"{label} step_dev"),
+                  (abs(twin.falling_offset - mode.falling_offset), f"{label} falling_offset"),
+                  (abs(twin.offset_error - mode.offset_error) * 2 * design.stages,
+                   f"{label} offset_error")]
+        frequencies.append((abs(twin.frequency / mode.frequency - 1), f"{label} frequency"))
+        powers.append(abs(twin.power / mode.power - 1))
+    time_move, time_figure = max(times, key=lambda move: move[0])
+    frequency_move, frequency_figure = max(frequencies, key=lambda move: move[0])
+    return Moves(time_move, time_figure, frequency_move, frequency_figure, max(powers),
+                 tuple(changed))
+
+
+def setting_lines(results, walls, design):
+    """Figures of every setting, and each one's moves against the base setting."""
+    lines = ["# setting steps options ngspice_s td_ref_ps | per mode: mode verdict MHz "
+             "step_dev falling_offset_tq offset_error unique mW",
+             ]
+    for name, result in results.items():
+        steps, options = SETTINGS[name]
+        words = [name, str(steps), ",".join(options) or "-", f"{walls[name]:.1f}",
+                 f"{result.td_ref * 1e12:.3f}", "|"]
+        for mode in result.modes:
+            if mode.counted:
+                words += [str(mode.mode), mode.verdict, f"{mode.frequency / 1e6:.3f}",
+                          f"{mode.step_dev:.4f}", f"{mode.falling_offset:+.4f}",
+                          f"{mode.offset_error:.5f}", str(mode.unique), f"{mode.power * 1e3:.4f}"]
+            else:
+                words += [str(mode.mode), mode.verdict]
+        lines.append(" ".join(words))
+    lines += ["# setting largest_move_tq figure largest_frequency_move_percent figure "
+              "power_move_percent changes kept"]
+    base = results[BASE_SETTING]
+    for name, result in results.items():
+        moves = setting_moves(base, result, design)
+        lines.append(f"{name} {moves.time_tq:.4f} {moves.time_figure.replace(' ', '_')} "
+                     f"{moves.frequency * 100:.4f} {moves.frequency_figure.replace(' ', '_')} "
+                     f"{moves.power * 100:.3f} "
+                     f"{';'.join(change.replace(' ', '_') for change in moves.changed) or '-'} "
+                     f"{'yes' if moves.kept else 'no'}")
     return lines
 
 
@@ -593,6 +793,40 @@ def post(folder, design, corner):
     return result
 
 
+def settings_command(args, design, argv):
+    """Run every chosen setting on SETTING_MODES at one corner and compare their figures."""
+    from concurrent.futures import ThreadPoolExecutor
+
+    folders = {name: Path(args.folder) / name for name in args.only}
+    if BASE_SETTING not in folders:
+        raise BenchError(f"the settings must include {BASE_SETTING}, the base of the comparison")
+
+    def one(name):
+        steps, options = SETTINGS[name]
+        if args.measure_only:
+            return float("nan")
+        return run_local(folders[name], design, args.corner, args.temp, args.vdd,
+                         args.netlists, steps=steps, only=SETTING_MODES, options=options)
+
+    with ThreadPoolExecutor(max_workers=max(1, args.jobs)) as pool:
+        walls = dict(zip(folders, pool.map(one, folders)))
+    results = {name: evaluate(folder, design, only=SETTING_MODES)
+               for name, folder in folders.items()}
+    command = "python -m urban_lattice.benches.modes " + " ".join(
+        argv if argv is not None else sys.argv[1:])
+    lines = [f"# written by {command}",
+             f"# schematic {design.stages}x{design.rings} array, {args.corner}, {args.temp:g} C, "
+             f"{args.vdd:g} V, modes {', '.join(str(mode) for mode in SETTING_MODES)} seeded "
+             f"once, settle {SETTLE}, window {WINDOW}, span {SPAN}, factor {FACTOR:g}; base "
+             f"{BASE_SETTING}; kept when no figure moves by more than {MOVE_TQ:g} tq and no "
+             f"frequency by more than {MOVE_FREQUENCY * 100:g} %"]
+    lines += setting_lines(results, walls, design)
+    args.out.parent.mkdir(parents=True, exist_ok=True)
+    args.out.write_text("\n".join(lines) + "\n")
+    print("\n".join(lines))
+    print(f"modes: wrote {args.out}", flush=True)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m urban_lattice.benches.modes",
                                      description="Seeded modes bench of the CCRO array")
@@ -606,20 +840,32 @@ def main(argv=None):
     table.add_argument("--out", required=True, type=Path)
     table.add_argument("--runs", help="the command that made the run folders, for the header")
     for name, text in (("run", "run the bench outside signoff"),
-                       ("study", "long runs: distance between the seeded runs, period by period")):
+                       ("study", "long runs ahead and behind: each run's change and the two "
+                                 "runs' distance, period by period"),
+                       ("settings", "simulator settings against today's on a few modes")):
         local = commands.add_parser(name, help=text)
         local.add_argument("--corner", default="tt", choices=("tt", "ss", "ff", "sf", "fs"))
         local.add_argument("--temp", type=float, default=27.0)
         local.add_argument("--vdd", type=float, default=DESIGN.vdd)
         local.add_argument("--folder", required=True)
         local.add_argument("--netlists", default="build/netlists")
-        local.add_argument("--steps", type=int, default=STEPS_PER_REF_PERIOD,
-                           help="time steps per reference period")
+        if name != "settings":
+            local.add_argument("--steps", type=int, default=STEPS_PER_REF_PERIOD,
+                               help="time steps per reference period")
         if name == "study":
-            local.add_argument("--periods", type=int, default=60)
-            local.add_argument("--ratio", type=float, default=1.5)
+            local.add_argument("--periods", type=int, default=80,
+                               help="run length in counted periods")
+            local.add_argument("--ratio", type=float, default=PERIOD_RATIO)
+            local.add_argument("--windows", type=int, nargs="+", default=list(range(14, 62, 2)),
+                               help="window lengths for the one-run table")
+        if name in ("study", "settings"):
             local.add_argument("--out", required=True, type=Path)
             local.add_argument("--measure-only", action="store_true")
+        if name == "settings":
+            local.add_argument("--only", nargs="+", choices=list(SETTINGS),
+                               default=list(SETTINGS))
+            local.add_argument("--jobs", type=int, default=1,
+                               help="settings run side by side, one ngspice process each")
     args = parser.parse_args(argv)
     design = DESIGN
 
@@ -651,20 +897,26 @@ def main(argv=None):
             run_local(args.folder, design, args.corner, args.temp, args.vdd, args.netlists,
                       steps=args.steps)
             post(args.folder, design, f"{args.corner}, {args.temp:g} C, {args.vdd:g} V")
-        else:
+        elif args.command == "study":
             if not args.measure_only:
                 run_local(args.folder, design, args.corner, args.temp, args.vdd, args.netlists,
-                          periods=args.periods, ratio=args.ratio, steps=args.steps)
+                          periods=args.periods, ratio=args.ratio, steps=args.steps,
+                          directions=tuple(DIRECTIONS))
             command = "python -m urban_lattice.benches.modes " + " ".join(
                 argv if argv is not None else sys.argv[1:])
             title = (f"written by {command}\n# schematic {design.stages}x{design.rings} array, "
                      f"{args.corner}, {args.temp:g} C, {args.vdd:g} V, seeds {SKEW_STEPS:g} mode "
                      f"step ahead and behind on ring {skew_ring(design)}, "
+                     f"{args.periods} counted periods of {args.ratio:g} T_ref a seed, "
                      f"{args.steps} time steps per reference period, sampler gate "
                      f"{design.sampler_n.w:g}/{design.sampler_n.l:g} on every node")
+            lines = window_lines(args.folder, design, args.windows)
+            lines += rate_lines(args.folder, design, title)
             args.out.parent.mkdir(parents=True, exist_ok=True)
-            args.out.write_text("\n".join(rate_lines(args.folder, design, title)) + "\n")
+            args.out.write_text("\n".join(lines) + "\n")
             print(f"modes: wrote {args.out}", flush=True)
+        else:
+            settings_command(args, design, argv)
     except (BenchError, DesignError) as error:
         print(f"modes: error: {error}", file=sys.stderr)
         return 1

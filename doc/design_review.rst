@@ -234,10 +234,10 @@ measured the second one on the schematic array.
        Two opposite perturbations of the seed must converge to the same
        pattern, and every converged pattern enters the figures whatever its
        phase error.
-     - The rule is ``urban_lattice.phases.stability``, tested with two runs
-       that converge with one ring 2.1 tq late and count as stable
-       (``tests/test_phases.py``). No bench uses it yet (modes bench), and the
-       item stays in ``signoff/pending``.
+     - The rule is ``urban_lattice.phases.stability``, now judged on one run
+       per mode, and tested with a run that converges with one ring 2.1 tq
+       late and counts as stable with its errors (``tests/test_phases.py``).
+       The modes bench uses it.
    * - 2
      - All 35 ports are bare ring nodes, and the sampling bank of a later
        release will be wired straight to them. Routes to the edge of the array
@@ -268,8 +268,8 @@ Findings of the review of the first revision
 --------------------------------------------
 
 The plan was revised once the first cells existed. The coupling gate became a
-stack of minimum-length devices, stability is judged by the convergence of two
-oppositely seeded runs, each bench is one deck that signoff hands every cell it
+stack of minimum-length devices, stability was judged by the convergence of two
+oppositely seeded runs (one run per mode since the second revision), each bench is one deck that signoff hands every cell it
 instantiates, and every port carries a sampler load. A reviewer who had no part
 in the plan found five more faults.
 
@@ -290,15 +290,14 @@ in the plan found five more faults.
        the 30-minute limit of one bench run.
      - high
      - The verdict comes from a fixed settling count and a fixed window. The
-       distance between the two runs must shrink by a stated factor for a
+       run's change between periods must shrink by a stated factor for a
        stable mode or grow by it for an unstable one, and anything else is
        undecided and still enters the figures. Simulator settings that move no
        figure are chosen first, and the budget is settled from the measured
        cost per period.
-     - The mode-rate runs at the four CI corners (Modes bench, section
-       Stability) set the counts to 4 and 24 periods and the factor to 2. One
-       schematic period costs 0.24 to 0.38 s at tt (Modes bench, section
-       Results). The check on the first
+     - The mode-rate runs at the four CI corners and at fs, 125 C, 1.98 V
+       (Modes bench, section Stability) set the settling count to 6, the
+       window to 35 periods and the factor to 1.5. The check on the first
        extracted array and the timed ``signoff run -j 2`` of the full layout
        are not built yet (full layout and extraction).
    * - 16
@@ -312,10 +311,10 @@ in the plan found five more faults.
        Stability is judged by convergence alone, every converged pattern
        enters the figures, and each mode's largest offset error is reported.
        The 0.2 window is kept for start-up lock only.
-     - ``urban_lattice.phases.stability`` and its tests, and the modes-bench
-       case of two runs that converge with one ring 2.1 tq off, which counts
-       as stable with its merged phases (``tests/test_modes.py``). The bench
-       prints each mode's offset error.
+     - ``urban_lattice.phases.stability`` and its tests, with a run that
+       converges with one ring 2.1 tq off and counts as stable with its merged
+       phases (``tests/test_phases.py``). The bench prints each mode's offset
+       error.
    * - 17
      - No CI corner is one at which a merge was recorded. Merges were seen in
        mode 5 at ss, -40 C, 1.62 V (62 phases) and with the long-channel
@@ -354,3 +353,91 @@ in the plan found five more faults.
      - The benches load every port with one sampler input gate of the size in
        the design table. The bank and its replica reference are not built yet
        (sampling-bank release, listed in ``signoff/pending``).
+
+Findings of the review of the second revision
+---------------------------------------------
+
+The plan was revised again once the modes bench existed. Each mode is seeded
+once and judged by its own change from one period to the next, every start-up
+run lasts a fixed count of periods, and the budget was worked out again from
+measured figures. A reviewer who had no part in the plan found five more
+faults, none of which relaxed a requirement or a limit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 32 7 32 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix in the plan
+     - Covered by
+   * - 20
+     - A start that lands near an unstable mode may not lock in time, and 20
+       random states may never land there. After mode 6 breaks at tt, both
+       seeded runs read no mode from period 36 to 148, at ss the same holds
+       from period 52, and at ff mode 5 is reached only at period 54. Such a
+       start misses the 50-period start-up row.
+     - high
+     - The start-up bench adds one start a tenth of a step off each mode 1 to
+       M-1. The sizing study reports, for each unstable mode, how many periods
+       a seeded run takes to lock into a stable mode.
+     - The mode-rate runs record the mode read in every period of 80 counted
+       periods (Modes bench, section Stability). The start-up bench and the
+       escape counts are not built yet (start-up bench, sizing study).
+   * - 21
+     - The budget priced an average array period, while every run is set in
+       counted periods of 1.75 T_ref, and it took wall time for CPU time over
+       the cores. Priced right, 1.75 x 0.286 s x 2.5 gives 1.25 s a counted
+       period extracted, about 167 CPU minutes. The schematic job ran only
+       1.7 times faster at ``-j 8`` than at ``-j 2``, and one corner's starts
+       in one process would take about 31 minutes, past the 30-minute limit
+       of one run.
+     - high
+     - Every run is priced in counted periods, with its model loads and fault
+       rebuilds. Simulator settings are chosen for each bench first, one
+       corner's starts are split into parts that run side by side, and wall
+       time comes from a timed ``-j 8`` run.
+     - The modes bench now runs 6 seeds of 43 counted periods a corner in
+       place of 12 of 30, and its settings were compared on modes 3 to 5
+       (Modes bench, sections Stability, Simulator settings and Results). The
+       start-up split and the timed runs of the extracted array are not built
+       yet (start-up bench, full layout).
+   * - 22
+     - A start-up run sized from the slowest lock seen fails starts that meet
+       the row. A run of 25 counted periods holds 31.7 periods of mode 3 at
+       sf, -40 C, 1.62 V, so a start that locks at period 30 meets the
+       50-period row and still ends unlocked.
+     - medium
+     - Every start runs for 55 counted periods: the 50 of the row, the
+       three-period lock run and two spare.
+     - Not built yet (start-up bench).
+   * - 23
+     - At the budgeted window the single seed barely rejects mode 6. Over
+       periods 4 to 32 the run ahead grows 2.13 times at ss, and scaled to the
+       bench's own deck, whose mode 6 leaves more slowly, about 1.94, under
+       the factor of 2. Mode 6 would be undecided at a CI corner and enter the
+       figures half departed.
+     - medium
+     - The one-run rule is measured with the bench's own deck at the CI
+       corners and at fs, 125 C, 1.98 V. The change is compared as its largest
+       value over the first and the last seven periods of the window, the
+       floor is applied first, and the two-run rule stays if one run needs
+       more than 45 counted periods for a growth of 1.5 times the factor.
+     - The mode-rate runs (``doc/runs/mode_rates_*.txt``) and the choice they
+       gave (Modes bench, section Stability). Mode 6 grows 6.6 times over the
+       window at ss, 125 C, 1.62 V, and 2.25 times at fs, 125 C, 1.98 V, which
+       sets the factor of 1.5. The span and floor rules are tested on small
+       waveform files (``tests/test_modes.py``) and crossing lists
+       (``tests/test_phases.py``).
+   * - 24
+     - The minimum-size column copy keeps an unpatched layout. Its patch edits
+       the netlist generator only and rebuilds the netlists and the deck. Once
+       ``ccro`` is laid out, signoff simulates the copy's extracted netlist,
+       which is the design's own array, so the fault can never fail the step
+       row.
+     - medium
+     - Every spec fault changes the layout as well as the netlist and
+       rebuilds both, and the M = 9 and M = 6 copies rebuild their layouts.
+     - Holds today only because ``ccro`` is judged on its schematic. The
+       layout side of each patch is not built yet (full layout).

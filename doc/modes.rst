@@ -53,110 +53,116 @@ changes.
 Seeds
 -----
 
-Each mode is seeded twice by ``.ic`` on the array nodes. Node (k, j) starts at
+Each mode is seeded once by ``.ic`` on the array nodes. Node (k, j) starts at
 VDD/2 (1 - sin(phase)), which puts its rising crossing at its phase in mode i,
-``k (pi + pi/N) + j 2 pi i / M``. Ring M // 2 (ring 3 of 7) is moved a tenth of
-a mode step ahead in one run and behind in the other. The transient has no
-``uic``, so the seeded values enter the operating point from which it starts.
-This matters for the extracted array of a later release, whose nodes are split
-into pieces named ``NET__*`` that ``.ic`` reaches only through that operating
-point.
+``k (pi + pi/N) + j 2 pi i / M``. Ring M // 2 (ring 3 of 7) starts a tenth of a
+mode step ahead, so that no run starts on the exactly symmetric pattern that
+can hold an unstable mode. The transient has no ``uic``, so the seeded values
+enter the operating point from which it starts. This matters for the extracted
+array, whose nodes are split into pieces named ``NET__*`` that ``.ic`` reaches
+only through that operating point.
 
-Each seeded run lasts 30 periods, the settling count and the window of the
-stability rule plus two spare periods. ngspice cannot count periods while it
-runs, so the deck first measures the reference ring's period T_ref with two
-``meas`` statements and sets the stop time to 30 times 1.75 T_ref. The array's
-period was at most 1.38 T_ref in every mode at the four CI corners (mode 3 at
-sf, -40 C, 1.62 V). The largest time step is T_ref / 100, about td / 10.
-A run that ends too early fails the bench with the count of periods it holds.
+The reference ring runs first, for a count of its own periods. Its first pass
+lasts 2 ns. A pass that holds fewer than seven rising crossings of R_0 is run
+again, to half a period past the seventh crossing as the pass saw the period,
+or four times as long when it saw fewer than two crossings, and the loop gives
+up after four passes, which fails the bench. Every pass steps at a hundredth
+of the period that it expects. The deck measures T_ref between the third and
+fifth rising crossings, and the post script takes td from the last full period.
+
+Each seeded run lasts 43 counted periods of 1.75 T_ref: the settling count and
+the window of the stability rule plus two spare periods. ngspice cannot count
+periods while it runs, so the stop time is set from the measured T_ref. The
+array's period was at most 1.38 T_ref in every mode at the four CI corners
+(mode 3 at sf, -40 C, 1.62 V), so a run holds at least 54 array periods. The
+largest time step is T_ref / 100, about td / 10 (see Simulator settings). A run
+that ends too early fails the bench with the count of periods it holds.
 
 Stability
 ---------
 
 The post script reads the crossings of every node at the trip point with the
 phase counter (``urban_lattice.phases``, see Phase counter) and gives the
-rising phases of every node in each period of node (0, 0). The distance between
-the two runs of a mode is the largest circular distance in tq between their
-patterns, node by node.
+rising phase of every node in each period of node (0, 0), in tq. The change of
+a period is the largest circular shift of any node's phase from the period
+before. A stable mode relaxes towards its pattern, so its change shrinks. An
+unstable one leaves it, so its change grows until the run reads another mode.
+
+The window holds periods 6 to 40. The change at the start of the window is its
+largest value over periods 6 to 12, and the change at the end its largest value
+over periods 34 to 40. Mode 6 beats with a period of 6 to 7 periods, and a
+single period can fall in a dip, which the span of seven periods covers.
 
 .. list-table::
    :header-rows: 1
    :widths: 20 80
 
    * - Verdict
-     - Rule, over the window of periods 4 to 27
+     - Rule, tried in this order
    * - unstable
-     - either run reads another mode (or none) in any period of the window, or
-       the distance at the end of the window is at least twice the distance
-       at its start
+     - the run reads another mode (or none) in any period of the window
    * - stable
-     - both runs read the seeded mode throughout, and the distance at the end
-       is at most half the distance at the start, or at most 0.01 tq
+     - the change at the end is at most 0.01 tq (the floor)
+   * - unstable
+     - the change at the end is at least 1.5 times the change at the start
+   * - stable
+     - the change at the end is at most the change at the start over 1.5
    * - undecided
      - anything else; the mode enters the figures as if stable, and the bench
        prints ``undecided_modes``
 
-The settling count of 4 periods, the window of 24 periods and the factor of 2
-come from the mode-rate runs, which ran each seed for 105 reference periods (75
-to 150 array periods) at the four CI corners and recorded the distance and the
-mode read in every period (``doc/runs/mode_rates_*.txt``, each with the command
-that wrote it). In those runs modes 1 and 2 had left their mode by period 3 at
-every corner. Modes 3 and 4 converged to a floor of 0.001 to 0.007 tq within
-15 periods, and mode 5, the slowest to converge, shrank by 18 times over the
-window at ff, -40 C, 1.98 V. Mode 6 is the slowest to leave. Its distance
-doubles every 7 to 14 periods under a beat of 6 to 7 periods, and both runs still read
-mode 6 until period 23 at ff and sf, 33 at tt and 48 at ss, 125 C, 1.62 V. Over
-the window its distance grew by 4.3 times at ss and by 8 to 17 times at the
-other corners, so a factor of 2 leaves margin on both sides. A window of 20
-periods gave only 2.5 times at ss, which is why 24 was chosen. The same counts
-hold when the settling count moves by one period either way.
+The floor is the 0.01 tq by which a simulator setting may move a figure, so a
+smaller change is noise. It is applied before the growth test, so a change
+that grows from 0.002 to 0.008 tq is not unstable.
 
-.. list-table:: Distance at the end of the window over the distance at its start
-   :header-rows: 1
-   :widths: 28 12 12 12 12 12 12
+The settling count, the window and the factor come from the mode-rate runs,
+which seeded every mode ahead and behind for 80 counted periods at the four CI
+corners and at fs, 125 C, 1.98 V (``doc/runs/mode_rates_*.txt``, each with the
+command that wrote it). Each file holds, for every mode and period, the change
+of both runs, their distance and the mode that each reads. Its first table
+gives, for every window from 14 to 60 periods after a settling count of 6, each
+mode's verdict and the ratio of its end change to its start change under the
+one-run rule, or the period in which it strayed. The rule of the plan keeps the
+one-run verdict only where a run of at most 45 counted periods lets every
+unstable mode grow by at least 1.5 times the factor and every stable mode shrink
+by as much, at all five corners.
 
-   * - Corner
-     - Mode 1
-     - Mode 2
-     - Mode 3
-     - Mode 4
-     - Mode 5
-     - Mode 6
-   * - tt, 27 C, 1.80 V
-     - left
-     - left
-     - 0.023
-     - 0.023
-     - 0.041
-     - 8.2
-   * - ss, 125 C, 1.62 V
-     - left
-     - left
-     - 0.014
-     - 0.016
-     - 0.025
-     - 4.3
-   * - ff, -40 C, 1.98 V
-     - left
-     - left
-     - 0.054
-     - 0.063
-     - 0.054
-     - 8.8
-   * - sf, -40 C, 1.62 V
-     - left
-     - left
-     - 0.13
-     - 0.051
-     - 0.030
-     - 16.5
+* Modes 1 and 2 read another mode before period 6 at every corner.
+* Modes 3 and 4 reach the floor inside the window at every corner. Mode 5
+  ends at the floor at tt, ss and sf, and shrinks to 0.039 (ff) and 0.063
+  (fs, 125 C, 1.98 V) of its start change elsewhere.
+* Mode 6 strays in period 23 (ff), 24 (sf) and 34 (tt). At ss, 125 C, 1.62 V
+  its change grows 6.6 times over the window. At fs, 125 C, 1.98 V it leaves
+  slowest, growing 1.20 times over a window of 14 periods and 2.25 times over
+  the window of 35. No settling count and window with the factor of 2 reach a
+  growth of 3 there in less than 54 counted periods, and the two-run distance,
+  compared the same way, needs 54 as well, so the factor is 1.5 and the
+  growth it needs is 2.25.
+
+The shortest run that meets the rule at every corner with the factor of 1.5 is
+a settling count of 6 and a window of 35 periods, 43 counted periods with the
+spare. Mode 6 at fs, 125 C, 1.98 V meets it with 2.25 and no margin to spare,
+so it is the case to watch when the array or its sizing changes. The two-run
+rule needs 54 counted periods for twice the seeds, so the bench keeps one run
+per mode.
+
+Simulator settings
+------------------
+
+The bench keeps a setting only where no figure moves by more than 0.01 tq and
+no frequency by more than 0.1 % against today's setting, on modes 3, 4 and 5 at
+tt and at sf, -40 C, 1.62 V, the CI corner with the widest falling offset.
+``python -m urban_lattice.benches.modes settings`` runs every candidate and
+writes ``doc/runs/modes_settings_*.txt``.
+
+SETTINGS_RESULTS
 
 Figures
 -------
 
 A mode that is not unstable enters the figures, whatever its offset error and
-however many of its phases merge. Each run's figures come from the last period
-of the window (period 27), and a mode's figure is the worse of its two runs.
+however many of its phases merge. Its figures come from the last period of the
+window (period 40).
 
 .. list-table::
    :header-rows: 1
@@ -184,7 +190,7 @@ of the window (period 27), and a mode's figure is the worse of its two runs.
    * - ``power_mw_max``
      - largest mean power from ``VARRAY`` over the measured period
    * - ``td_ref_ps``
-     - reference ring period over 2N, from its last full period in a 12 ns run
+     - reference ring period over 2N, from the last full period of its run
    * - ``modeI_verdict``
      - 0 stable, 1 undecided, 2 unstable, for each mode I; the reason is
        printed on a comment line above the figures
@@ -194,11 +200,11 @@ of the window (period 27), and a mode's figure is the worse of its two runs.
      - the figures of each mode that enters them; the offset error is in mode
        steps, and the falling offset is the signed mean over the nodes of the
        falling crossing against the midpoint of the rising crossings around
-       it, from the run whose mean lies further from zero
+       it
 
 The post script also writes ``histogram.txt`` into the run folder, the count of
-steps in bins of 0.1 tq over both runs of every mode that enters the figures,
-for the datasheet.
+steps in bins of 0.1 tq over every mode that enters the figures, for the
+datasheet.
 
 Running it
 ----------

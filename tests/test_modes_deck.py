@@ -161,7 +161,8 @@ def test_only_restricts_the_modes():
 
 
 def test_options_add_one_line():
-    plain = deck_lines()
+    # The bench's own solver settings sit on one .options line, and other options replace it
+    plain = modes.deck_text(DESIGN, options=()).splitlines()
     lines = modes.deck_text(DESIGN, options=("reltol=2e-3", "method=gear")).splitlines()
     found = [line for line in lines if line.startswith(".options")]
     print(f"options line: {found}")
@@ -170,6 +171,9 @@ def test_options_add_one_line():
     assert lines.index(found[0]) < lines.index(".control")
     assert [line for line in lines if line not in found and line] == [line for line in plain
                                                                       if line]
+    bench = [line for line in deck_lines() if line.startswith(".options")]
+    print(f"bench options: {bench}")
+    assert bench == [".options " + " ".join(modes.OPTIONS)]
 
 
 def block(lines, opening):

@@ -34,8 +34,10 @@ FACTOR = 1.5
 SPARE = 2
 PERIOD_RATIO = 1.75
 
-# Largest time step, as a fraction of the reference ring's period (about td / 10)
-STEPS_PER_REF_PERIOD = 100
+# Largest time step, as a fraction of the reference ring's period (about td / 8.5), and the
+# solver settings, both kept by the settings comparison against T_ref / 100 and the defaults
+STEPS_PER_REF_PERIOD = 85
+OPTIONS = ("reltol=2e-3",)
 
 # Reference ring: periods of its own in its run, settling periods before its measured one,
 # the first guess of its run length and the most passes it may take to reach the count
@@ -50,6 +52,7 @@ SETTLED_V = 1e-3
 DECK = "modes.sp"
 REF_FILE = "modes_ref.txt"
 HISTOGRAM = "histogram.txt"
+WALL_FILE = "ngspice_seconds.txt"
 
 VERDICTS = ("stable", "undecided", "unstable")
 
@@ -234,7 +237,7 @@ def ref_lines(design, steps):
 
 
 def deck_text(design=DESIGN, header=(), periods=SETTLE + WINDOW + SPARE, ratio=PERIOD_RATIO,
-              steps=STEPS_PER_REF_PERIOD, directions=BENCH_DIRECTIONS, only=None, options=()):
+              steps=STEPS_PER_REF_PERIOD, directions=BENCH_DIRECTIONS, only=None, options=OPTIONS):
     """The modes deck: reference ring, then every seed, all in one ngspice process.
 
     Each seeded run lasts periods times ratio reference periods, so that it holds at
@@ -605,7 +608,20 @@ def run_local(folder, design, corner, temp, vdd, netlists="build/netlists", **le
     if process.returncode != 0:
         raise BenchError(f"ngspice failed with exit code {process.returncode}, see "
                          f"{folder / 'ngspice.log'}")
-    return clock.monotonic() - begun
+    wall = clock.monotonic() - begun
+    (folder / WALL_FILE).write_text(f"{wall:.1f}\n")
+    return wall
+
+
+def finished_wall(folder, deck):
+    """Wall time of a finished local run of exactly this deck, or None."""
+    folder = Path(folder)
+    try:
+        if (folder / DECK).read_text() != deck:
+            return None
+        return float((folder / WALL_FILE).read_text())
+    except (OSError, ValueError):
+        return None
 
 
 def rate_lines(folder, design, title):
@@ -686,6 +702,10 @@ SETTINGS = {
     "reltol2e-3": (100, ("reltol=2e-3",)),
     "gear": (100, ("method=gear",)),
     "steps50_reltol2e-3": (50, ("reltol=2e-3",)),
+    "steps90": (90, ()),
+    "steps85": (85, ()),
+    "steps90_reltol2e-3": (90, ("reltol=2e-3",)),
+    "steps85_reltol2e-3": (85, ("reltol=2e-3",)),
 }
 BASE_SETTING = "steps100"
 SETTING_MODES = (3, 4, 5)
@@ -753,8 +773,9 @@ def setting_moves(base, other, design):
 def setting_lines(results, walls, design):
     """Figures of every setting, and each one's moves against the base setting."""
     lines = ["# setting steps options ngspice_s td_ref_ps | per mode: mode verdict MHz "
-             "step_dev falling_offset_tq offset_error unique mW",
-             ]
+             "step_dev falling_offset_tq offset_error unique mW; ngspice_s is the run's wall "
+             "time, which grows with the runs that shared the machine, so compare it only "
+             "between runs made side by side"]
     for name, result in results.items():
         steps, options = SETTINGS[name]
         words = [name, str(steps), ",".join(options) or "-", f"{walls[name]:.1f}",
@@ -801,10 +822,17 @@ def settings_command(args, design, argv):
     if BASE_SETTING not in folders:
         raise BenchError(f"the settings must include {BASE_SETTING}, the base of the comparison")
 
+    # A folder that already holds a finished run of the same deck is measured again, not rerun
     def one(name):
         steps, options = SETTINGS[name]
+        header = local_header(design, args.corner, args.temp, args.vdd, args.netlists)
+        wall = finished_wall(folders[name], deck_text(design, header, steps=steps,
+                                                      only=SETTING_MODES, options=options))
+        if wall is not None:
+            print(f"modes: {folders[name]} holds a finished run of this deck", flush=True)
+            return wall
         if args.measure_only:
-            return float("nan")
+            raise BenchError(f"{folders[name]} holds no finished run of the {name} deck")
         return run_local(folders[name], design, args.corner, args.temp, args.vdd,
                          args.netlists, steps=steps, only=SETTING_MODES, options=options)
 
@@ -858,6 +886,8 @@ def main(argv=None):
             local.add_argument("--ratio", type=float, default=PERIOD_RATIO)
             local.add_argument("--windows", type=int, nargs="+", default=list(range(14, 62, 2)),
                                help="window lengths for the one-run table")
+            local.add_argument("--runs", help="with --measure-only, the command that made the "
+                                              "run folder, for the header")
         if name in ("study", "settings"):
             local.add_argument("--out", required=True, type=Path)
             local.add_argument("--measure-only", action="store_true")
@@ -904,7 +934,8 @@ def main(argv=None):
                           directions=tuple(DIRECTIONS))
             command = "python -m urban_lattice.benches.modes " + " ".join(
                 argv if argv is not None else sys.argv[1:])
-            title = (f"written by {command}\n# schematic {design.stages}x{design.rings} array, "
+            made = f"\n# run folder made by {args.runs}" if args.runs else ""
+            title = (f"written by {command}{made}\n# schematic {design.stages}x{design.rings} array, "
                      f"{args.corner}, {args.temp:g} C, {args.vdd:g} V, seeds {SKEW_STEPS:g} mode "
                      f"step ahead and behind on ring {skew_ring(design)}, "
                      f"{args.periods} counted periods of {args.ratio:g} T_ref a seed, "

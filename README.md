@@ -43,7 +43,7 @@ You need a machine with Magic, netgen, ngspice, the sky130A kit under `$PDK_ROOT
 |---|---|
 | `urban_lattice.theory` | crossing phases, in-phase and antiphase pairs and undesired modes of any N by M (`python -m urban_lattice.theory 5 7`) |
 | `urban_lattice.checks.layout` | guard ring and supply strap check of a built GDS in KLayout Python (`doc/layout_check.rst`) |
-| `urban_lattice.benches.modes` | the modes bench: writes the deck that seeds every mode ahead and behind and runs the reference ring, and its post script prints each mode's verdict and figures (`doc/modes.rst`) |
+| `urban_lattice.benches.modes` | the modes bench: writes the deck that runs the reference ring and seeds every mode once, its post script prints each mode's verdict and figures, and its `study` and `settings` commands write the mode-rate and simulator-setting runs (`doc/modes.rst`) |
 | `urban_lattice.phases` | crossings from waveforms, and from a crossing list the period, tq, steps, unique phases, pair terms, mode, stability of a seeded mode and start-up lock (`python -m urban_lattice.phases FILE --stages 5 --rings 7`) |
 
 `doc/theory.rst` is the theory guide with its table of undesired modes, written by `make theory`, and `doc/phases.rst` defines every figure of the phase counter. The counter's hand-placed crossing lists in `tests/cases/` are written by `make cases`.

@@ -75,7 +75,7 @@ the window of the stability rule plus two spare periods. ngspice cannot count
 periods while it runs, so the stop time is set from the measured T_ref. The
 array's period was at most 1.38 T_ref in every mode at the four CI corners
 (mode 3 at sf, -40 C, 1.62 V), so a run holds at least 54 array periods. The
-largest time step is T_ref / 100, about td / 10 (see Simulator settings). A run
+largest time step is T_ref / 85, about td / 8.5 (see Simulator settings). A run
 that ends too early fails the bench with the count of periods it holds.
 
 Stability
@@ -155,7 +155,56 @@ tt and at sf, -40 C, 1.62 V, the CI corner with the widest falling offset.
 ``python -m urban_lattice.benches.modes settings`` runs every candidate and
 writes ``doc/runs/modes_settings_*.txt``.
 
-SETTINGS_RESULTS
+Every candidate ran with the bench's own seeds and counts, one ngspice process
+each. The table gives the largest move of a time figure (step deviation,
+falling offset, offset error at 10 tq a mode step) and of a frequency (a mode's
+or the reference ring's) against T_ref / 100 with the default tolerances, over
+both corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 20 30
+
+   * - Setting
+     - Largest move (tq)
+     - Largest frequency move
+     - Kept
+   * - T_ref / 75
+     - 0.0104 (sf, mode 5 offset error)
+     - 0.078 %
+     - no
+   * - T_ref / 50
+     - 0.0227
+     - 0.33 %, and mode 4 undecided at tt
+     - no
+   * - ``method=gear``
+     - 0.0141
+     - 0.24 %
+     - no
+   * - ``reltol=2e-3``
+     - 0.0008
+     - 0.003 %
+     - yes
+   * - T_ref / 90
+     - 0.0019
+     - 0.023 %
+     - yes
+   * - T_ref / 85
+     - 0.0031
+     - 0.035 %
+     - yes
+   * - T_ref / 85 and ``reltol=2e-3``
+     - 0.0031
+     - 0.032 %
+     - yes
+
+The bench therefore runs at T_ref / 85 with ``reltol=2e-3``, which it writes on
+one ``.options`` line of the deck. At T_ref / 50 the change of a stable mode no
+longer falls below the 0.01 tq floor, which is why mode 4 turned undecided
+there. The wall times in the files compare only runs made side by side, because
+the first six candidates ran twelve to a machine and the last four eight to a
+machine. Alone on one core, one corner of the bench at tt took 231 s with these
+settings, against 492 s for the two-run deck at T_ref / 100 (see Results).
 
 Figures
 -------
@@ -479,7 +528,7 @@ patched copy, which gave the figures below.
      - step deviation 1.22 tq (modes 3, 4 and 5 stable)
 
 The deck is written from the design table, so the M = 9 and M = 6 copies are
-seeded in their own modes (16 and 10 runs) and probe their own nodes.
+seeded in their own modes (8 and 5 runs) and probe their own nodes.
 
 Limits
 ------
@@ -487,11 +536,15 @@ Limits
 * The run length rests on the array's period being at most 1.75 reference
   periods. A design that breaks this fails the bench with the count of periods
   that a run holds, and the ratio must then be raised.
-* The verdict compares single periods at both ends of the window. Mode 6 shows
-  a beat of 6 to 7 periods in its distance, which the window of 24 periods
-  covers more than three times over, but a design with a slower beat could
-  land one end on a dip.
-* The reference ring runs for a fixed 12 ns, which holds at least nine of its
-  periods at every CI corner. A corner with a reference period above 2.4 ns
-  would fail the bench.
-* Both runs of every mode enter the histogram, so each mode adds 140 steps.
+* Mode 6 at fs, 125 C, 1.98 V grows by 2.25 times over the window, exactly the
+  1.5 times the factor that the choice of counts asks for. A sizing or an
+  extraction that slows its departure will turn it undecided there first, so
+  measure the rates again (``modes study``) whenever either changes.
+* The counts were chosen from the run ahead alone at five corners. The run
+  behind, which the bench no longer makes, gives the same verdicts at those
+  corners, but its mode 6 at fs, 125 C, 1.98 V grows only 2.18 times over the
+  window, so the margin depends on the side of the seed (the mode-rate files
+  hold both runs).
+* A corner whose reference ring needs more than four passes to hold seven
+  rising crossings fails the bench, which takes a reference period above about
+  16 ns.

@@ -297,7 +297,8 @@ in the plan found five more faults.
        cost per period.
      - The mode-rate runs at the four CI corners and at fs, 125 C, 1.98 V
        (Modes bench, section Stability) set the settling count to 6, the
-       window to 35 periods and the factor to 1.5. The check on the first
+       window to 35 periods, and the bench's runs at all 35 corners set the
+       factor to 1.4. The check on the first
        extracted array and the timed ``signoff run -j 2`` of the full layout
        are not built yet (full layout and extraction).
    * - 16
@@ -426,8 +427,9 @@ faults, none of which relaxed a requirement or a limit.
        more than 45 counted periods for a growth of 1.5 times the factor.
      - The mode-rate runs (``doc/runs/mode_rates_*.txt``) and the choice they
        gave (Modes bench, section Stability). Mode 6 grows 6.6 times over the
-       window at ss, 125 C, 1.62 V, and 2.25 times at fs, 125 C, 1.98 V, which
-       sets the factor of 1.5. The span and floor rules are tested on small
+       window at ss, 125 C, 1.62 V, and 2.25 times at fs, 125 C, 1.98 V, and
+       no less than 2.11 times at any of the 35 corners, which sets the factor
+       of 1.4. The span and floor rules are tested on small
        waveform files (``tests/test_modes.py``) and crossing lists
        (``tests/test_phases.py``).
    * - 24

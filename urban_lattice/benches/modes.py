@@ -27,7 +27,7 @@ BENCH_DIRECTIONS = ("ahead",)
 SETTLE = 6
 WINDOW = 35
 SPAN = 7
-FACTOR = 1.5
+FACTOR = 1.4
 
 # Run length: periods after the window, and the array period allowed per reference period
 # (1.38 at most in the mode-rate runs)

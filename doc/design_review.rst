@@ -59,8 +59,9 @@ Findings of the design review
        crossings within 0.25 tq, and an antiphase pair is two rising crossings
        half a period apart within 0.25 tq.
      - Phase counter test with an M = 6 crossing list offset by 0.5 tq in duty
-       cycle, which reads 45 antiphase pairs (``tests/test_phases.py``). The
-       ``m6_antiphase`` fault is not built yet (sign-off fault entries).
+       cycle, which reads 45 antiphase pairs (``tests/test_phases.py``), and
+       the ``m6_antiphase`` fault, which ``signoff run`` catches with 45
+       antiphase pairs (Modes bench, section Planted faults).
    * - 3
      - If the folded placement lists are read as a left-to-right order, the
        coupling wires span 6, 5, 4, 3, 2, 1 and 3 pitches. At 0.12 fF/um this
@@ -131,7 +132,8 @@ Findings of the design review
      - medium
      - A second M = 9 fault entry must fail the in-phase term of the
        unique-phase row.
-     - The ``m9_inphase_term`` fault. Not built yet (sign-off fault entries).
+     - The ``m9_inphase_term`` fault, which ``signoff run`` catches with 45
+       in-phase pairs (Modes bench, section Planted faults).
    * - 9
      - Slowing the ring does not cut its power, and the worst stable mode sets
        the power row. The starting point at tt draws 4.06, 4.12 and 4.98 mW in
@@ -151,7 +153,8 @@ Findings of the design review
      - low
      - The fault is named ``min_size_column``, and its patch states that it sets
        the minimum size rather than weakening the column.
-     - The ``min_size_column`` fault. Not built yet (sign-off fault entries).
+     - The ``min_size_column`` fault, which ``signoff run`` catches with a
+       step deviation of 1.55 tq at tt (Modes bench, section Planted faults).
    * - 11
      - The strength ratio of the starting point is not the r = 6 that the
        sweep starts from. Its pull-down ratio is 4.3 and its pull-up ratio 6.2

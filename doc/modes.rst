@@ -491,7 +491,8 @@ took 209 s. Eight corners side by side each take about 2.7 times as long,
 because the machine's throughput does not grow with the number of runs: the 35
 corners took 1,427 s at ``-j 8``.
 
-In ``signoff run`` the same bench gives other figures at tt (SIGNOFF_RUN_TT).
+In ``signoff run`` the same bench gives other figures at tt (step deviation
+0.373 tq, offset errors near 0.02 mode steps, 3.27 mW).
 signoff hands the deck the extracted ``ccro_inv_main`` for the trip-point gate
 ahead of the schematics of ``ccro`` and ``ccro_ref``, and ngspice keeps the
 first definition of a subcircuit. The ordinary nodes then run with extracted
@@ -535,7 +536,13 @@ patched copy, which gave the figures below.
      - step deviation 1.22 tq (modes 3, 4 and 5 stable)
 
 The deck is written from the design table, so the M = 9 and M = 6 copies are
-seeded in their own modes (8 and 5 runs) and probe their own nodes.
+seeded in their own modes (8 and 5 runs) and probe their own nodes. In the
+clean-clone ``.ci/run`` of the one-run bench every copy was caught:
+``min_size_column`` with 1.55 tq at tt, ``m6_antiphase`` and ``m9_inphase_term``
+with 45 pairs and ``m9_merges_phases`` with 30 phases. Those figures come from
+``signoff run``, whose tt figures differ from the pure schematic (see
+Results). Each M = 9 copy ran its four corners one after another in about 22
+minutes.
 
 Limits
 ------

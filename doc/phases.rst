@@ -145,8 +145,8 @@ alone, so a pattern that settles with one ring 2.1 tq late (offset error 0.21,
 60 phases) is stable, and its figures count against the rows. A run that leaves
 its mode for a single period is unstable even if it returns and holds still.
 
-The settling count, window, span and factor are counts of periods chosen by the
-``modes`` bench from the mode-rate runs, never times. The call refuses a
+The settling count, window and span are counts of periods, never times, and
+the ``modes`` bench chooses them and the factor from its mode-rate runs. The call refuses a
 settling count below 1, because the first period of the window is compared with
 the one before it, a span below 1, a window shorter than two spans, a factor
 that is not a real number above 1, and a floor that is negative or not finite.

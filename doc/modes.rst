@@ -489,7 +489,10 @@ deck of 12 seeds of 30 counted periods at T_ref / 100 on the same machine, so
 the bench costs 0.47 of what it did. Through ``signoff sim`` the same corner
 took 209 s. Eight corners side by side each take about 2.7 times as long,
 because the machine's throughput does not grow with the number of runs: the 35
-corners took 1,427 s at ``-j 8``.
+corners took 1,427 s at ``-j 8``. A clean-clone ``.ci/run`` at ``-j 8`` took
+1,794 s, of which ``signoff run`` took 1,617 s (spec 223 s, faults 1,393 s),
+and ``signoff run -j 2`` on the same built tree took 3,024 s (spec 451 s,
+faults 2,557 s).
 
 In ``signoff run`` the same bench gives other figures at tt (step deviation
 0.373 tq, offset errors near 0.02 mode steps, 3.27 mW).

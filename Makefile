@@ -8,8 +8,8 @@ CELLS := ccro_inv_main ccro_inv_couple ccro_node ccro_enable ccro_enable_node cc
 	ccro_tile_demo ccro_guard_demo ccro_strap_demo
 ARRAYS := ccro ccro_ref
 
-.PHONY: all venv build netlists benches layout test signoff corners check-layout strength theory \
-	cases cases-simulate clean
+.PHONY: all venv build netlists benches layout test signoff corners sweep mismatch check-layout \
+	strength theory cases cases-simulate clean
 
 all: build
 
@@ -45,6 +45,18 @@ signoff: build
 # Every corner of the specification, outside CI
 corners: build
 	signoff run signoff/ccro_corners.toml
+
+# Sizing study: both coupling topologies at r = 3, 4, 6, 8 and 12 over nine corners, outside CI
+SWEEP_JOBS ?= 8
+sweep: venv
+	$(PY) -m urban_lattice.benches.sweep run --jobs $(SWEEP_JOBS) --out doc/runs/sizing_sweep.txt
+
+# Fixed-seed mismatch samples of one sweep candidate at tt, outside CI
+CANDIDATE ?= stack_r6
+SAMPLES ?= 10
+mismatch: venv
+	$(PY) -m urban_lattice.benches.sweep mismatch --candidate $(CANDIDATE) --samples $(SAMPLES) \
+		--jobs $(SWEEP_JOBS) --out doc/runs/sizing_mismatch_$(CANDIDATE).txt
 
 # Guard ring and supply straps of the built demonstrations
 check-layout: venv

@@ -74,28 +74,51 @@ def test_minimum_device_accepted_outside_coupling(name):
 
 # Coupling devices
 
-@pytest.mark.parametrize("name", ["couple_n", "couple_p"])
-def test_coupling_at_minimum_refused(name):
-    with pytest.raises(DesignError, match=name):
-        Design(**resized(name, w=MIN_WIDTH, l=MIN_LENGTH))
+# A single signal device a side needs the long channel of the first cells
+LONG = {"couple_n": Device("nfet", 0.52, 0.50), "couple_p": Device("pfet", 2.31, 0.50),
+        "couple_signals": 1}
+
+
+def long_with(name, w, l):
+    return {**LONG, name: Device(LONG[name].kind, w, l)}
 
 
 @pytest.mark.parametrize("name", ["couple_n", "couple_p"])
-def test_coupling_channel_equal_to_main_refused(name):
+def test_single_coupling_device_at_main_length_refused(name):
     with pytest.raises(DesignError, match=f"{name} channel 0.15 um must be longer"):
-        Design(**resized(name, l=DESIGN.main_n.l))
+        Design(**long_with(name, MIN_WIDTH, MIN_LENGTH))
 
 
 @pytest.mark.parametrize("name", ["couple_n", "couple_p"])
-def test_coupling_just_above_minimum_accepted(name):
+def test_single_coupling_device_just_longer_accepted(name):
     length = DESIGN.main_n.l + 0.005
-    design = Design(**resized(name, w=MIN_WIDTH, l=length))
+    design = Design(**long_with(name, MIN_WIDTH, length))
     assert getattr(design, name).l == length
 
 
-def test_coupling_channel_shorter_than_main_pfet_refused():
+def test_single_coupling_device_shorter_than_main_pfet_refused():
     with pytest.raises(DesignError):
-        Design(main_p=Device("pfet", 2.0, 0.6))
+        Design(main_p=Device("pfet", 2.0, 0.6), **LONG)
+
+
+@pytest.mark.parametrize("signals", [2, 3])
+@pytest.mark.parametrize("name", ["couple_n", "couple_p"])
+def test_stacked_coupling_at_minimum_accepted(name, signals):
+    design = Design(**resized(name, w=MIN_WIDTH, l=MIN_LENGTH), couple_signals=signals)
+    assert getattr(design, name).l == MIN_LENGTH
+
+
+@pytest.mark.parametrize("signals", [0, 4, 2.0, True, "2", None])
+def test_signal_count_outside_one_to_three_refused(signals):
+    with pytest.raises(DesignError, match="couple_signals"):
+        Design(couple_signals=signals)
+
+
+def test_design_table_holds_the_chosen_stack():
+    print(f"coupling gate: {DESIGN.couple_signals} signal devices a side, "
+          f"{DESIGN.couple_n.w}/{DESIGN.couple_n.l} and {DESIGN.couple_p.w}/{DESIGN.couple_p.l}")
+    assert DESIGN.couple_signals == 2
+    assert DESIGN.couple_n.l == DESIGN.couple_p.l == MIN_LENGTH
 
 
 # Garbled values

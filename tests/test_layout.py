@@ -1,5 +1,6 @@
 # Layout generator tests
 
+import hashlib
 import os
 import pathlib
 import re
@@ -22,12 +23,30 @@ PORTS = {
     "ccro_enable_node": ["IN", "CIN", "OUT", "EN", "EN", "ENB", "VDD", "VSS"],
     "ccro_enable_buffer": ["EN", "ENB", "VDD", "VSS"],
 }
-DEVICES = {"ccro_inv_main": 4, "ccro_inv_couple": 4, "ccro_node": 8, "ccro_enable": 10,
-           "ccro_enable_node": 8, "ccro_enable_buffer": 2}
+# The coupling gate has an enable device and couple_signals signal devices on each side
+COUPLE = 2 * (DESIGN.couple_signals + 1)
+DEVICES = {"ccro_inv_main": 4, "ccro_inv_couple": COUPLE, "ccro_node": 4 + COUPLE,
+           "ccro_enable": 6 + COUPLE, "ccro_enable_node": 4 + COUPLE, "ccro_enable_buffer": 2}
 
-# GDS layers: met1 drawing, met1 label
+# GDS layers: diffusion, poly, met1 drawing, met1 label
+DIFF = (65, 20)
+POLY = (66, 20)
 MET1 = (68, 20)
 MET1_LABEL = (68, 5)
+
+# Coupling gates of the stacked tests: signals, nFET and pFET
+STACKED = {
+    "three_equal": (3, Device("nfet", 0.42, 0.15), Device("pfet", 1.00, 0.15)),
+    "two_odd_sizes": (2, Device("nfet", 0.42, 0.195), Device("pfet", 1.035, 0.15)),
+    "two_longer_p": (2, Device("nfet", 0.42, 0.15), Device("pfet", 1.00, 0.335)),
+}
+
+# Digest of the coupling gate and node scripts of the first design table, with one signal
+# device a side, as drawn before the gate was stacked; a change means existing layouts move
+ONE_SIGNAL = (1, Device("nfet", 0.52, 0.50), Device("pfet", 2.31, 0.50))
+FIRST_TABLE = {"main_n": Device("nfet", 1.30, 0.15), "main_p": Device("pfet", 2.00, 0.15),
+               "buffer_n": Device("nfet", 1.00, 0.15), "buffer_p": Device("pfet", 2.00, 0.15)}
+ONE_SIGNAL_DIGEST = "78c1b9cb411f157849b5dea765e4f4c67e36e317fcd0e71719b11fe88626b254"
 
 
 @pytest.fixture(scope="module")
@@ -147,9 +166,21 @@ def test_enable_node_shares_the_node_footprint():
 
 
 def test_wider_pfet_gives_taller_cell():
-    wide = DESIGN.with_(couple_p=Device("pfet", DESIGN.couple_p.w + 0.50, DESIGN.couple_p.l))
-    assert layout_cells.draw("ccro_node", wide).rows.height == pytest.approx(
-        layout_cells.draw("ccro_node").rows.height + 0.50)
+    # Make the coupling pFET the widest pFET, then widen it further
+    widest = max(d.w for d in DESIGN.devices().values() if d.kind == "pfet")
+    wide = DESIGN.with_(couple_p=Device("pfet", widest + 0.50, DESIGN.couple_p.l))
+    wider = DESIGN.with_(couple_p=Device("pfet", widest + 1.00, DESIGN.couple_p.l))
+    assert layout_cells.draw("ccro_node", wider).rows.height == pytest.approx(
+        layout_cells.draw("ccro_node", wide).rows.height + 0.50)
+
+
+def test_narrow_pfets_keep_room_for_the_routing():
+    narrow = DESIGN.with_(main_p=Device("pfet", 1.00, DESIGN.main_p.l),
+                          couple_p=Device("pfet", 1.00, DESIGN.couple_p.l),
+                          buffer_p=Device("pfet", 1.00, DESIGN.buffer_p.l))
+    height = layout_cells.draw("ccro_node", narrow).rows.height
+    print(f"narrow pFETs: cell height {height:.3f} um")
+    assert height == pytest.approx(layout_cells.ROUTED_HEIGHT)
 
 
 def test_unknown_cell_fails():
@@ -160,9 +191,65 @@ def test_unknown_cell_fails():
 
 
 def test_unequal_gate_lengths_refused():
-    longer = DESIGN.with_(couple_p=Device("pfet", DESIGN.couple_p.w, DESIGN.couple_p.l + 0.10))
-    with pytest.raises(ValueError, match="couple gate"):
+    longer = DESIGN.with_(main_p=Device("pfet", DESIGN.main_p.w, DESIGN.main_p.l + 0.10))
+    with pytest.raises(ValueError, match="main gate"):
         layout_cells.draw("ccro_node", longer)
+
+
+# Stacked coupling gate
+def coupling(signals, n, p):
+    return DESIGN.with_(couple_signals=signals, couple_n=n, couple_p=p)
+
+
+def test_one_signal_device_draws_as_before():
+    design = coupling(*ONE_SIGNAL).with_(**FIRST_TABLE)
+    text = "".join(layout_cells.draw(name, design).script.text(pathlib.Path("/gds") / f"{name}.gds")
+                   for name in ("ccro_inv_couple", "ccro_node"))
+    digest = hashlib.sha256(text.encode()).hexdigest()
+    print(f"one signal device: {digest}")
+    assert digest == ONE_SIGNAL_DIGEST
+
+
+@pytest.mark.parametrize("gate", [ONE_SIGNAL, STACKED["two_odd_sizes"], STACKED["three_equal"]])
+def test_devices_per_side_follow_couple_signals(gate):
+    signals = gate[0]
+    lines = layout_cells.draw("ccro_inv_couple", coupling(*gate)).script.paint_lines
+    for kind in ("nfet", "pfet"):
+        count = sum(line.startswith(f"getcell ccro_{kind}_") for line in lines)
+        print(f"{signals} signal devices: {count} {kind}s")
+        assert count == signals + 1
+
+
+def gates_under(layout, rect):
+    """Gates (poly over diffusion) on the poly that reaches a pad."""
+    top = layout.top_cell()
+    poly = db.Region(top.begin_shapes_rec(layout.find_layer(*POLY))).merged()
+    diff = db.Region(top.begin_shapes_rec(layout.find_layer(*DIFF))).merged()
+    x, y = (round(v / layout.dbu) for v in rect.centre)
+    net = poly.interacting(db.Region(db.Box(x - 1, y - 1, x + 1, y + 1)))
+    return (net & diff).count()
+
+
+@pytest.mark.parametrize("key", sorted(STACKED))
+def test_signal_gates_share_the_in_pad(tmp_path, key):
+    design = coupling(*STACKED[key])
+    gds, errors, cell = build("ccro_inv_couple", tmp_path / "gds", tmp_path / "work", design)
+    layout = read(gds)
+    pins = {name: cell.script.pins[name][0][1] for name in ("IN", "EN", "ENB")}
+    found = {name: gates_under(layout, rect) for name, rect in pins.items()}
+    print(f"{key}: {cell.width:.3f} um wide, Magic DRC {errors}, gates per pad {found}")
+    assert errors == 0
+    assert found == {"IN": 2 * design.couple_signals, "EN": 1, "ENB": 1}
+
+
+@pytest.mark.parametrize("key", sorted(STACKED))
+def test_stacked_gate_cells_draw_clean(tmp_path, key):
+    design = coupling(*STACKED[key])
+    for name in ("ccro_node", "ccro_enable", "ccro_dummy_right"):
+        gds, errors, cell = build(name, tmp_path / "gds", tmp_path / "work", design)
+        print(f"{key} {name}: {cell.width:.3f} um wide, Magic DRC {errors}")
+        assert errors == 0
+    assert layout_cells.draw("ccro_enable_node", design).width == layout_cells.draw("ccro_node", design).width
 
 
 def test_off_grid_size_refused():
@@ -201,3 +288,19 @@ def test_failing_magic_run_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", f"{fake}{os.pathsep}{os.environ['PATH']}")
     with pytest.raises(SystemExit, match="Magic failed"):
         build("ccro_inv_main", tmp_path / "gds", tmp_path / "work")
+
+
+def test_odd_sizes_drawn_exactly(tmp_path):
+    # The kit generator would round 0.195 um and 1.035 um to 0.20 um and 1.04 um
+    design = coupling(*STACKED["two_odd_sizes"])
+    gds, errors, _ = build("ccro_inv_couple", tmp_path / "gds", tmp_path / "work", design)
+    layout = read(gds)
+    top = layout.top_cell()
+    poly = db.Region(top.begin_shapes_rec(layout.find_layer(*POLY))).merged()
+    diff = db.Region(top.begin_shapes_rec(layout.find_layer(*DIFF))).merged()
+    boxes = [gate.bbox() for gate in (poly & diff).each()]
+    gates = sorted((round(box.width() * layout.dbu, 3), round(box.height() * layout.dbu, 3))
+                   for box in boxes)
+    print(f"gates (L, W): {gates}")
+    assert errors == 0
+    assert gates == [(0.15, 1.035)] * 3 + [(0.195, 0.42)] * 3

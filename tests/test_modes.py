@@ -579,7 +579,8 @@ def test_corner_summary_of_a_corner_without_a_counted_mode():
     result = modes.Result((judge(case_run("diverge_3x3_m1.txt")),), 50e-12)
     words = modes.summary_line("ss", result).split()
     print(f"summary with every mode unstable: {' '.join(words)}")
-    assert words == ["ss", "x"] + ["-"] * 10 + ["50.00"]
+    assert words == ["ss", "x"] + ["-"] * 9 + ["50.00"]
+    assert len(words) == len(modes.SUMMARY_COLUMNS.split())
     lines = values(modes.figure_lines(result))
     assert lines == {"stable_modes": "0", "undecided_modes": "0", "td_ref_ps": "50.000",
                      "mode1_verdict": "2"}

@@ -114,6 +114,21 @@ def flatten(subckts, name, nets=None, path=""):
 
 # Expected circuits, internal nets written as ~name
 
+def couple_stack(design):
+    """Signal devices in series from the output, then the enable device at each rail."""
+    table = {}
+    for side, device, rail, enable in (("p", design.couple_p, "VDD", "ENB"),
+                                       ("n", design.couple_n, "VSS", "EN")):
+        above = "OUT"
+        for index in range(design.couple_signals):
+            below = f"~{side}{index}"
+            name = f"xm{side}s" + (str(index + 1) if index else "")
+            table[name] = (device, (above, "IN", below, rail))
+            above = below
+        table[f"xm{side}e"] = (device, (above, enable, rail, rail))
+    return table
+
+
 def gate(cell, design, prefix="", nets=None):
     nets = nets or {}
     second = "EN" if cell == "ccro_main_enable" else "VDD"
@@ -124,12 +139,7 @@ def gate(cell, design, prefix="", nets=None):
             "xmpa": (design.main_p, ("OUT", "IN", "VDD", "VDD")),
             "xmpb": (design.main_p, ("OUT", second, "VDD", "VDD")),
         },
-        "ccro_inv_couple": {
-            "xmpe": (design.couple_p, ("~p", "ENB", "VDD", "VDD")),
-            "xmps": (design.couple_p, ("OUT", "IN", "~p", "VDD")),
-            "xmns": (design.couple_n, ("OUT", "IN", "~n", "VSS")),
-            "xmne": (design.couple_n, ("~n", "EN", "VSS", "VSS")),
-        },
+        "ccro_inv_couple": couple_stack(design),
         "ccro_enable_buffer": {
             "xmn": (design.buffer_n, ("ENB", "EN", "VSS", "VSS")),
             "xmp": (design.buffer_p, ("ENB", "EN", "VDD", "VDD")),

@@ -319,23 +319,28 @@ def single_devices(folder, vdd, width, short, long):
     return float(values["short_ua"]), float(values["long_ua"])
 
 
+# Listed miss: with the stacked coupling gate the hand model gives 3.07 against 4.01 simulated;
+# it leaves out the body effect of the two upper devices of the three-high stack and the
+# narrow-width effect of the 0.545 um nFETs
+@pytest.mark.xfail(strict=True, reason="hand model without body effect is 23 % below the bench "
+                                       "for the three-high coupling stack (listed miss)")
 def test_pulldown_ratio_against_hand_calculation(bench_tt, tmp_path):
     # Current model: gradual channel with the mobility limited by the lateral field,
     #   I = k' (W / L) (Vov VD - VD^2 / 2) / (1 + VD / (Ec L)),
-    # for VD below saturation. Two equal nFETs in series with both gates at VDD act as one
-    # nFET of twice the length in this model (the body effect of the upper one is neglected).
+    # for VD below saturation. Equal nFETs in series with every gate at VDD act as one nFET
+    # of their summed length in this model (the body effect of the upper ones is neglected).
     # Both stacks see the same VGS = 1.8 V and VD = 0.9 V, so k' and the bracket cancel:
-    #   r = (Wm / Wc) (Lc2 / Lm2) (1 + VD / (Ec Lc2)) / (1 + VD / (Ec Lm2)),
-    # with Lm2 = 2 x 0.15 = 0.30 um and Lc2 = 2 x 0.50 = 1.00 um.
+    #   r = (Wm / Wc) (Lc / Lm) (1 + VD / (Ec Lc)) / (1 + VD / (Ec Lm)),
+    # with Lm = 2 x 0.15 = 0.30 um (the main gate's two nFETs) and Lc = 3 x 0.15 = 0.45 um
+    # (the coupling gate's enable device and its two signal devices).
     vd = DESIGN.vdd / 2
     w_main, w_couple = DESIGN.main_n.w, DESIGN.couple_n.w
-    l_main, l_couple = 2 * DESIGN.main_n.l, 2 * DESIGN.couple_n.l
+    l_main = 2 * DESIGN.main_n.l
+    l_couple = (DESIGN.couple_signals + 1) * DESIGN.couple_n.l
 
-    # Ec from a one-point fit: the current ratio q of single nFETs 1.30/0.30 and 1.30/1.00
-    # (the main width at the two stack lengths) at VGS 1.8 V, VDS 0.9 V. With a = Lc2 / Lm2
-    # the model gives q = a (1 + VD / (Ec Lc2)) / (1 + VD / (Ec Lm2)), so
-    # Ec = VD (q - 1) / (Lm2 (a - q)). At tt q is near 2.42, which gives Ec near 4.6 V/um,
-    # a usual figure for electrons in a short channel.
+    # Ec from a one-point fit: the current ratio q of single nFETs of the main width at the
+    # two stack lengths, at VGS 1.8 V and VDS 0.9 V. With a = Lc / Lm the model gives
+    # q = a (1 + VD / (Ec Lc)) / (1 + VD / (Ec Lm)), so Ec = VD (q - 1) / (Lm (a - q)).
     short_ua, long_ua = single_devices(tmp_path / "fit", DESIGN.vdd, w_main, l_main, l_couple)
     q = short_ua / long_ua
     a = l_couple / l_main
@@ -345,8 +350,7 @@ def test_pulldown_ratio_against_hand_calculation(bench_tt, tmp_path):
           flush=True)
     assert 1.0 < field < 20.0
 
-    # With W 1.30 and 0.52 um and Ec 4.64 V/um this is
-    # 2.50 x 3.333 x (1 + 0.9 / 4.64) / (1 + 0.9 / 1.393) = 8.333 x 1.194 / 1.646 = 6.04
+    # Widths 1.30 and 0.545 um give 2.385 x 1.5 = 3.58 before the field terms
     hand = (w_main / w_couple) * (l_couple / l_main) \
         * (1 + vd / (field * l_couple)) / (1 + vd / (field * l_main))
     simulated = bench_tt["ratio_pulldown"]

@@ -77,7 +77,7 @@ def test_block_columns_and_rows_follow_folded_order():
     nodes = block.nodes()
     for stage in range(5):
         xs = {nodes[(stage, ring)].x for ring in range(7)}
-        assert xs == {block.x_array + block.tiling.column(stage) * block.pitch}
+        assert xs == {array.grid(block.x_array + block.tiling.column(stage) * block.pitch)}
     for ring in range(7):
         ys = {nodes[(stage, ring)].y for stage in range(5)}
         assert len(ys) == 1
@@ -119,7 +119,7 @@ def test_ring_wire_length_by_hand():
     pad_y = node.script.pins["IN"][0][1].centre[1]
     wire = next(w for w in block.inside if w.kind == "ring" and w.source == (3, 0))
     piece = next(p for p in block.plan[0] if p.net == ("ring", wire))
-    by_hand = 2 * 3.94 + (x_out - x_in) + abs(piece.track - pad_y)
+    by_hand = 2 * block.pitch + (x_out - x_in) + abs(piece.track - pad_y)
     print(f"by hand {by_hand:.3f} um, tiler {block.lengths[wire]:.3f} um")
     assert block.lengths[wire] == pytest.approx(by_hand, abs=0.006)
 

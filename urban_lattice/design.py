@@ -10,6 +10,9 @@ KITS = ("sky130",)
 MIN_WIDTH = 0.42
 MIN_LENGTH = 0.15
 
+# Most signal devices in series on one side of the coupling gate
+MAX_SIGNALS = 3
+
 # Layout grid in um; every drawn size is a whole number of these
 GRID = 0.005
 
@@ -44,9 +47,11 @@ class Design:
     main_n: Device = field(default_factory=lambda: Device("nfet", 1.30, 0.15))
     main_p: Device = field(default_factory=lambda: Device("pfet", 2.00, 0.15))
 
-    # Coupling gate: tri-state inverter, enable devices at the rails
-    couple_n: Device = field(default_factory=lambda: Device("nfet", 0.52, 0.50))
-    couple_p: Device = field(default_factory=lambda: Device("pfet", 2.31, 0.50))
+    # Coupling gate: tri-state inverter, enable devices at the rails and couple_signals
+    # signal devices in series at the output on each side, every one of the side's size
+    couple_n: Device = field(default_factory=lambda: Device("nfet", 0.545, 0.15))
+    couple_p: Device = field(default_factory=lambda: Device("pfet", 1.535, 0.15))
+    couple_signals: int = 2
 
     # Enable buffer: EN to ENB
     buffer_n: Device = field(default_factory=lambda: Device("nfet", 1.00, 0.15))
@@ -57,7 +62,7 @@ class Design:
 
     # Supply and the strength ratio the sizing aims at
     vdd: float = 1.8
-    ratio_target: float = 6.0
+    ratio_target: float = 4.0
 
     def __post_init__(self):
         check(self)
@@ -154,13 +159,19 @@ def check(design):
             raise DesignError(f"{name} {device.w}/{device.l} is below the minimum device "
                               f"{MIN_WIDTH}/{MIN_LENGTH}")
 
-    # Coupling devices: longer channel than every main device, so never the minimum device
-    main_length = max(design.main_n.l, design.main_p.l)
-    for name in ("couple_n", "couple_p"):
-        device = getattr(design, name)
-        if device.l <= main_length:
-            raise DesignError(f"{name} channel {device.l} um must be longer than the main gate's "
-                              f"{main_length} um")
+    # Coupling gate weaker per width than the main gate: a longer channel than every main
+    # device, or a stack of at least two signal devices on each side
+    if not is_whole(design.couple_signals) or not 1 <= design.couple_signals <= MAX_SIGNALS:
+        raise DesignError(f"couple_signals must be a whole number from 1 to {MAX_SIGNALS}, "
+                          f"not {design.couple_signals!r}")
+    if design.couple_signals == 1:
+        main_length = max(design.main_n.l, design.main_p.l)
+        for name in ("couple_n", "couple_p"):
+            device = getattr(design, name)
+            if device.l <= main_length:
+                raise DesignError(f"{name} channel {device.l} um must be longer than the main "
+                                  f"gate's {main_length} um when the coupling gate has one "
+                                  "signal device a side")
 
 
 DESIGN = Design()

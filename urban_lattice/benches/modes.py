@@ -572,7 +572,7 @@ def summary_line(corner, result):
                       for mode in result.modes)
     counted = result.counted
     if not counted:
-        return f"{corner} {letters} " + " ".join(["-"] * 10) + f" {result.td_ref * 1e12:.2f}"
+        return f"{corner} {letters} " + " ".join(["-"] * 9) + f" {result.td_ref * 1e12:.2f}"
     falls = [mode.falling_offset for mode in counted]
     return (f"{corner} {letters} {min(mode.unique for mode in counted)} "
             f"{max(mode.inphase for mode in counted)} {max(mode.antiphase for mode in counted)} "

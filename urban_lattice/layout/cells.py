@@ -3,7 +3,7 @@
 from dataclasses import dataclass
 
 from ..design import DESIGN
-from .tcl import Rect, Script
+from .tcl import Rect, Script, core
 
 # Device generator geometry (nf 1, no gate contacts), um
 DIFF_EXT = 0.29      # diffusion beyond the gate edge
@@ -21,6 +21,11 @@ BLOCK_GAP = 0.40     # diffusion to diffusion between gates
 RAIL = 0.48          # supply rail width
 STRAP = 0.20         # metal 1 strap width
 WELL_TAP = 0.18      # n-well around the n tap
+
+# Least cell height. Narrow pFETs would leave the tiler fewer than eight metal 3 tracks over
+# a row (EN, ENB, two coupling jogs and four ring tracks at 0.64 um pitch), so the pFET row is
+# stretched to reach it.
+ROUTED_HEIGHT = 6.28
 
 CELLS = ("ccro_inv_main", "ccro_inv_couple", "ccro_node", "ccro_enable", "ccro_enable_node",
          "ccro_enable_buffer")
@@ -56,7 +61,7 @@ def rows(design):
     pad_low = n_top + PAD_N
     pad_high = pad_low + ROW_STEP
     p_bottom = pad_high + PAD_P
-    p_top = p_bottom + p_width
+    p_top = max(p_bottom + p_width, ROUTED_HEIGHT - RAIL / 2 - 0.17 - TAP_GAP)
     vdd_tap = p_top + TAP_GAP + 0.17
     height = vdd_tap + RAIL / 2
     well_bottom = round(((n_top + 0.34) + (p_bottom - 0.18)) / 2 / 0.005) * 0.005
@@ -65,14 +70,25 @@ def rows(design):
                 well_bottom, well_top)
 
 
+def half_length(device):
+    """Gate centre to the diffusion's inner edge on either side of the gate."""
+    return core(device.l) / 2
+
+
+def gate_edges(x, length):
+    """Left and right edge of a gate centred at x; an odd length's last grid step lies right."""
+    left = x - core(length) / 2
+    return left, left + length
+
+
 def contact_x(device, gate_x, side):
     """Centre of a source or drain contact column, side -1 left or +1 right."""
-    return gate_x + side * (device.l / 2 + CONT_OFF)
+    return gate_x + side * (half_length(device) + CONT_OFF)
 
 
 def gate_pitch(left, right):
     """Gate to gate distance of two devices that share one contact column."""
-    return (left.l + right.l) / 2 + 2 * CONT_OFF
+    return half_length(left) + half_length(right) + 2 * CONT_OFF
 
 
 class Cell:
@@ -91,10 +107,10 @@ class Cell:
 
     # Devices
     def n_centre(self, device):
-        return self.rows.n_bottom + device.w / 2
+        return self.rows.n_bottom + core(device.w) / 2
 
     def p_centre(self, device):
-        return self.rows.p_top - device.w / 2
+        return self.rows.p_top - device.w + core(device.w) / 2
 
     def nfet(self, device, x):
         self.count += 1
@@ -108,7 +124,7 @@ class Cell:
         """Rectangle of a drawn contact column."""
         x = contact_x(device, gate_x, side)
         centre = self.n_centre(device) if row == "n" else self.p_centre(device)
-        half = device.w / 2 - CONT_INSET
+        half = core(device.w) / 2 - CONT_INSET
         return Rect(x - CONT_W / 2, centre - half, x + CONT_W / 2, centre + half)
 
     # Connections
@@ -141,7 +157,8 @@ class Cell:
         return pad
 
     def poly(self, x, length, y0, y1):
-        self.script.paint("poly", Rect(x - length / 2, y0, x + length / 2, y1))
+        x0, x1 = gate_edges(x, length)
+        self.script.paint("poly", Rect(x0, y0, x1, y1))
 
     def metal(self, rect):
         self.script.paint("metal1", rect)
@@ -183,14 +200,14 @@ def columns(cell, n, p, xs):
     for x in xs:
         cell.nfet(n, x)
         cell.pfet(p, x)
-    return cell.n_centre(n) + n.w / 2, cell.p_centre(p) - p.w / 2
+    return cell.rows.n_bottom + n.w, cell.rows.p_top - p.w
 
 
 def main_gate(cell, left, second="VDD", via=True):
     """NAND2 main gate; second input tied to VDD or brought to a pad."""
     design = cell.design
     n, p = design.main_n, design.main_p
-    x_b = left + n.l / 2 + DIFF_EXT
+    x_b = left + half_length(n) + DIFF_EXT
     x_a = x_b + gate_pitch(n, n)
     rows = cell.rows
 
@@ -221,40 +238,62 @@ def main_gate(cell, left, second="VDD", via=True):
         cell.script.paint("li", Rect(column.x0, rows.pad_high - 0.165, column.x1, column.y0))
     else:
         pads[second] = cell.gate_pad(x_b, rows.pad_high, via=via)
-    right = x_a + n.l / 2 + DIFF_EXT
+    right = x_a + half_length(n) + DIFF_EXT
     return Spot(right, out_n, out_p, pads)
 
 
 def couple_gate(cell, left, en_via=False):
-    """Tri-state coupling gate with the enable devices at the rails."""
+    """Tri-state coupling gate: signal devices in series at the output, enable devices at the rails."""
     design = cell.design
     n, p = design.couple_n, design.couple_p
-    x_s = left + n.l / 2 + DIFF_EXT
-    x_e = x_s + gate_pitch(n, n)
+    signals = design.couple_signals
     rows = cell.rows
 
-    # Devices: signal pair at the output, enable pair at the rails
-    n_top, p_bottom = columns(cell, n, p, (x_s, x_e))
+    # Gate columns from the output: signal devices, then the enable device
+    xs_n = [left + half_length(n) + DIFF_EXT + index * gate_pitch(n, n) for index in range(signals + 1)]
+    xs_p = [left + half_length(p) + DIFF_EXT + index * gate_pitch(p, p) for index in range(signals + 1)]
+    for x_n, x_p in zip(xs_n, xs_p):
+        cell.nfet(n, x_n)
+        cell.pfet(p, x_p)
+    n_top = rows.n_bottom + n.w
+    p_bottom = rows.p_top - p.w
 
-    # Signal gate runs through; enable gates stop at their own pads
-    cell.poly(x_s, n.l, n_top, p_bottom)
-    cell.poly(x_e, n.l, n_top, rows.pad_low)
-    cell.poly(x_e, p.l, rows.pad_high, p_bottom)
+    # Signal gates run through when both rows share a length
+    if abs(n.l - p.l) < 1e-9:
+        for x in xs_n[:-1]:
+            cell.poly(x, n.l, n_top, p_bottom)
+        join = rows.pad_low
+    else:
+        # Rows of unequal length put their gates at different x, so join them on the pad row
+        # of the longer row, whose columns reach farther right than the other row's
+        join = rows.pad_low if p.l < n.l else rows.pad_high
+        for x_n, x_p in zip(xs_n[:-1], xs_p[:-1]):
+            cell.poly(x_n, n.l, n_top, join)
+            cell.poly(x_p, p.l, join, p_bottom)
+    if signals > 1 or abs(n.l - p.l) > 1e-9:
+        edges = [gate_edges(x, n.l) for x in xs_n[:-1]] + [gate_edges(x, p.l) for x in xs_p[:-1]]
+        cell.script.paint("poly", Rect(min(e[0] for e in edges), join - 0.165,
+                                       max(e[1] for e in edges), join + 0.165))
+
+    # Enable gates stop at their own pads
+    x_en, x_enb = xs_n[-1], xs_p[-1]
+    cell.poly(x_en, n.l, n_top, rows.pad_low)
+    cell.poly(x_enb, p.l, rows.pad_high, p_bottom)
 
     # Supplies
-    cell.to_rail(n, x_e, +1, "n")
-    cell.to_rail(p, x_e, +1, "p")
+    cell.to_rail(n, x_en, +1, "n")
+    cell.to_rail(p, x_enb, +1, "p")
 
     # Output contacts up to metal 1
-    out_n = cell.via_up(cell.contact(n, x_s, -1, "n"))
-    out_p = cell.via_up(cell.contact(p, x_s, -1, "p"))
+    out_n = cell.via_up(cell.contact(n, xs_n[0], -1, "n"))
+    out_p = cell.via_up(cell.contact(p, xs_p[0], -1, "p"))
 
     pads = {
-        "IN": cell.gate_pad(x_s, rows.pad_low),
-        "EN": cell.gate_pad(x_e, rows.pad_low, via=en_via),
-        "ENB": cell.gate_pad(x_e, rows.pad_high),
+        "IN": cell.gate_pad(xs_n[0], rows.pad_low),
+        "EN": cell.gate_pad(x_en, rows.pad_low, via=en_via),
+        "ENB": cell.gate_pad(x_enb, rows.pad_high),
     }
-    right = x_e + n.l / 2 + DIFF_EXT
+    right = max(x_en + half_length(n), x_enb + half_length(p)) + DIFF_EXT
     return Spot(right, out_n, out_p, pads)
 
 
@@ -262,7 +301,7 @@ def enable_buffer(cell, left):
     """EN to ENB inverter; returns the output strap."""
     design = cell.design
     n, p = design.buffer_n, design.buffer_p
-    x_g = left + n.l / 2 + DIFF_EXT
+    x_g = left + half_length(n) + DIFF_EXT
     rows = cell.rows
 
     n_top, p_bottom = columns(cell, n, p, (x_g,))
@@ -284,15 +323,15 @@ def enable_buffer(cell, left):
 
 def dummy_finger(cell, device, left, row):
     """One shorted finger: gate, source and drain all on the row's own rail."""
-    x = left + device.l / 2 + DIFF_EXT
+    x = left + half_length(device) + DIFF_EXT
     rows = cell.rows
     if row == "n":
         cell.nfet(device, x)
-        edge, pad_y = cell.n_centre(device) + device.w / 2, rows.pad_low
+        edge, pad_y = rows.n_bottom + device.w, rows.pad_low
         cell.poly(x, device.l, edge, pad_y)
     else:
         cell.pfet(device, x)
-        edge, pad_y = cell.p_centre(device) - device.w / 2, rows.pad_high
+        edge, pad_y = rows.p_top - device.w, rows.pad_high
         cell.poly(x, device.l, pad_y, edge)
 
     # Source and drain to the rail
@@ -308,12 +347,12 @@ def dummy_finger(cell, device, left, row):
         cell.script.paint("li", Rect(column.x0, column.y1, column.x1, pad_y + 0.165))
     else:
         cell.script.paint("li", Rect(column.x0, pad_y - 0.165, column.x1, column.y0))
-    return x + device.l / 2 + DIFF_EXT
+    return x + half_length(device) + DIFF_EXT
 
 
 def side_width(device):
     """Width of a side dummy cell with one finger of this device."""
-    return 2 * EDGE + device.l + 2 * DIFF_EXT
+    return 2 * EDGE + core(device.l) + 2 * DIFF_EXT
 
 
 def node_width(design=DESIGN):
@@ -339,8 +378,8 @@ def draw(name, design=DESIGN):
     if name not in CELLS + EDGE_CELLS:
         raise ValueError(f"unknown cell '{name}'; known cells are {', '.join(CELLS + EDGE_CELLS)}")
 
-    # Each gate column is one poly line, so its nFET and pFET share a length
-    for gate in ("main", "couple", "buffer"):
+    # Each main and buffer gate column is one poly line, so its nFET and pFET share a length
+    for gate in ("main", "buffer"):
         n, p = getattr(design, f"{gate}_n"), getattr(design, f"{gate}_p")
         if abs(n.l - p.l) > 1e-9:
             raise ValueError(f"{gate} gate: nFET length {n.l} um and pFET length {p.l} um differ, "
@@ -418,18 +457,18 @@ def draw_edge(cell):
         cell.frame(right + EDGE)
     elif name == "ccro_dummy_right":
         # Faces the coupling gate's enable devices at the right of a node cell
-        right = dummy_finger(cell, design.couple_n, EDGE, "n")
-        dummy_finger(cell, design.couple_p, EDGE, "p")
-        cell.frame(right + EDGE)
+        right_n = dummy_finger(cell, design.couple_n, EDGE, "n")
+        right_p = dummy_finger(cell, design.couple_p, EDGE, "p")
+        cell.frame(max(right_n, right_p) + EDGE)
     elif name in ("ccro_dummy_p", "ccro_dummy_n"):
         # One finger under the middle of a node cell's facing row
         width = node_width(design)
         device = design.main_p if name == "ccro_dummy_p" else design.main_n
-        dummy_finger(cell, device, width / 2 - device.l / 2 - DIFF_EXT, name[-1])
+        dummy_finger(cell, device, width / 2 - half_length(device) - DIFF_EXT, name[-1])
         cell.frame(width)
     else:
         widths = {"ccro_fill_left": side_width(design.main_n),
-                  "ccro_fill_right": side_width(design.couple_n),
+                  "ccro_fill_right": max(side_width(design.couple_n), side_width(design.couple_p)),
                   "ccro_fill_buffer": draw("ccro_enable_buffer", design).width}
         cell.frame(widths[name])
     return cell

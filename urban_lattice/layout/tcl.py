@@ -18,6 +18,42 @@ def snap(value):
     return int(nearest)
 
 
+def core(value):
+    """Part of a device size that the kit generator draws centred on the grid.
+
+    The generator grows a device by half its size on each side of its origin, so an odd
+    number of grid steps would be rounded; such a size is drawn one step short and the
+    last step is painted on by hand."""
+    steps = round(value / UNIT)
+    return value if steps % 2 == 0 else round((steps - 1) * UNIT, 6)
+
+
+def odd_steps(device):
+    """Paint that gives a device drawn at its core sizes its last grid step of width and length."""
+    diffusion = {"nfet": "ndiff", "pfet": "pdiff"}[device.kind]
+    half_l, half_w = snap(core(device.l)) // 2, snap(core(device.w)) // 2
+    reach, endcap, well = snap(0.29), snap(0.13), snap(0.18)
+    lines = []
+
+    # Width: one step more diffusion, gate end cap and n-well at the top
+    top = half_w
+    if snap(device.w) % 2:
+        lines += [f"box values {-half_l - reach} {half_w} {half_l + reach} {half_w + 1}",
+                  f"paint {diffusion}",
+                  f"box values {-half_l} {half_w + endcap} {half_l} {half_w + endcap + 1}",
+                  "paint poly"]
+        if device.kind == "pfet":
+            lines += [f"box values {-half_l - reach - well} {half_w + well} "
+                      f"{half_l + reach + well} {half_w + well + 1}", "paint nwell"]
+        top = half_w + 1
+
+    # Length: one step more gate on the right, across the diffusion and both end caps
+    if snap(device.l) % 2:
+        lines += [f"box values {half_l} {-half_w - endcap} {half_l + 1} {top + endcap}",
+                  "paint poly"]
+    return lines
+
+
 def ceil_grid(value):
     """Round a length in um up to the grid."""
     return math.ceil(value / UNIT - 1e-9) * UNIT
@@ -150,13 +186,14 @@ class Script:
             devices.update(script.devices)
         for name, device in devices.items():
             generator = f"sky130::sky130_fd_pr__{device.kind}_01v8"
-            params = (f"w {device.w:.3f} l {device.l:.3f} nf 1 guard 0 topc 0 botc 0 "
+            params = (f"w {core(device.w):.3f} l {core(device.l):.3f} nf 1 guard 0 topc 0 botc 0 "
                       "full_metal 0 viasrc 0 viadrn 0 viagate 0")
             out += [
                 f"load {name} -silent",
                 "box values 0 0 0 0",
                 f"{generator}_draw [dict merge [{generator}_defaults] {{{params}}}]",
                 "snap internal",
+            ] + odd_steps(device) + [
                 f"save {name}",
             ]
 

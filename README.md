@@ -35,7 +35,7 @@ You need a machine with Magic, netgen, ngspice, the sky130A kit under `$PDK_ROOT
 | `ccro` | the 5 by 7 array, with its ports P_k_j, EN, VDD and VSS (netlist only so far) |
 | `ccro_ref` | the reference ring, one ring of five node cells whose coupling inputs are tied to their main inputs (netlist only so far) |
 
-`doc/array.rst` describes the tiler, its routing, the dummy edge cells, the strap grid and the guard ring. `doc/cells.rst` gives the device sizes, the layouts and the measured strength ratios, `doc/design_review.rst` the known faults of the plan with the test or run that covers each, and `doc/studies/port_load.rst` what a load on the ports does to the phases of the schematic array. `doc/modes.rst` is the guide to the modes bench, with its stability rule, its figures and the results at the CI corners.
+`doc/array.rst` describes the tiler, its routing, the dummy edge cells, the strap grid and the guard ring. `doc/cells.rst` gives the device sizes, the layouts and the measured strength ratios, `doc/design_review.rst` the known faults of the plan with the test or run that covers each, `doc/studies/sizing.rst` how the coupling gate and the main gate's balance were chosen, and `doc/studies/port_load.rst` what a load on the ports does to the phases of the schematic array. `doc/modes.rst` is the guide to the modes bench, with its stability rule, its figures and the results at the CI corners.
 
 ## Measurement code
 
@@ -44,6 +44,7 @@ You need a machine with Magic, netgen, ngspice, the sky130A kit under `$PDK_ROOT
 | `urban_lattice.theory` | crossing phases, in-phase and antiphase pairs and undesired modes of any N by M (`python -m urban_lattice.theory 5 7`) |
 | `urban_lattice.checks.layout` | guard ring and supply strap check of a built GDS in KLayout Python (`doc/layout_check.rst`) |
 | `urban_lattice.benches.modes` | the modes bench: writes the deck that runs the reference ring and seeds every mode once, its post script prints each mode's verdict and figures, and its `study` and `settings` commands write the mode-rate and simulator-setting runs (`doc/modes.rst`) |
+| `urban_lattice.benches.sweep` | the sizing study: sizes coupling-gate candidates to a strength ratio, runs the modes deck at nine corners, counts the periods an unstable seed takes to lock in a stable mode, runs mismatch samples through `signoff sim`, and writes the falling-offset table and plot (`doc/studies/sizing.rst`) |
 | `urban_lattice.phases` | crossings from waveforms, and from a crossing list the period, tq, steps, unique phases, pair terms, mode, stability of a seeded mode and start-up lock (`python -m urban_lattice.phases FILE --stages 5 --rings 7`) |
 
 `doc/theory.rst` is the theory guide with its table of undesired modes, written by `make theory`, and `doc/phases.rst` defines every figure of the phase counter. The counter's hand-placed crossing lists in `tests/cases/` are written by `make cases`.
@@ -56,6 +57,8 @@ You need a machine with Magic, netgen, ngspice, the sky130A kit under `$PDK_ROOT
 | `make test` | unit tests of the design table, the generators, the tiler, the layout check, the benches, the mode theory and the phase counter |
 | `make signoff` | `signoff run signoff/ccro.toml` on the built tree |
 | `make corners` | `signoff run signoff/ccro_corners.toml`, the modes bench at every corner of the specification (outside CI) |
+| `make sweep` | the sizing study's sweep: both coupling topologies at r = 3, 4, 6, 8 and 12 over nine corners, into `doc/runs/sizing_sweep.txt` (outside CI, about two hours on 8 cores) |
+| `make mismatch CANDIDATE=stack_r6` | ten fixed-seed mismatch samples of one swept candidate at tt through `signoff sim signoff/sizing.toml` (outside CI) |
 | `make check-layout` | the layout check on the built guard-ring and strap demonstrations |
 | `make strength` | DC strength-ratio bench of the main and coupling gates at tt |
 | `make theory` | rewrites the theory guide `doc/theory.rst` |

@@ -6,8 +6,10 @@ the previous stage of its own ring. The coupling gate is weak and takes the same
 stage of the previous ring. The main gate is drawn as a NAND2 with its second
 input tied to VDD, so that the enable cell, whose second input is EN, has the
 same enabled delay device for device. The coupling gate is a tri-state inverter
-with its enable devices at the rails and its signal devices at the output, and it
-is made weak by a longer channel rather than a narrower one.
+with its enable devices at the rails and two signal devices in series at the
+output on each side. Every coupling device has the minimum channel length, so
+the gate tracks the main gate over process and temperature, and it is made weak
+by its three-high stack and its narrow widths rather than by a longer channel.
 
 Every size comes from the design table (``urban_lattice/design.py``), which the
 netlist generator, the layout generator and the benches all read. Only
@@ -97,17 +99,17 @@ cell, including those inside its subcircuits.
      - 0.15
      - 2
    * - ``ccro_inv_couple``
-     - couple_n (mns at OUT, mne at VSS)
+     - couple_n (mns at OUT, mns2, mne at VSS)
      - nfet
-     - 0.52
-     - 0.50
-     - 2
+     - 0.545
+     - 0.15
+     - 3
    * - ``ccro_inv_couple``
-     - couple_p (mps at OUT, mpe at VDD)
+     - couple_p (mps at OUT, mps2, mpe at VDD)
      - pfet
-     - 2.31
-     - 0.50
-     - 2
+     - 1.535
+     - 0.15
+     - 3
    * - ``ccro_node``
      - main_n (main.mna, main.mnb)
      - nfet
@@ -121,17 +123,17 @@ cell, including those inside its subcircuits.
      - 0.15
      - 2
    * - ``ccro_node``
-     - couple_n (couple.mns, couple.mne)
+     - couple_n (couple.mns, couple.mns2, couple.mne)
      - nfet
-     - 0.52
-     - 0.50
-     - 2
+     - 0.545
+     - 0.15
+     - 3
    * - ``ccro_node``
-     - couple_p (couple.mps, couple.mpe)
+     - couple_p (couple.mps, couple.mps2, couple.mpe)
      - pfet
-     - 2.31
-     - 0.50
-     - 2
+     - 1.535
+     - 0.15
+     - 3
    * - ``ccro_enable``
      - main_n (main.mna, main.mnb)
      - nfet
@@ -145,17 +147,17 @@ cell, including those inside its subcircuits.
      - 0.15
      - 2
    * - ``ccro_enable``
-     - couple_n (couple.mns, couple.mne)
+     - couple_n (couple.mns, couple.mns2, couple.mne)
      - nfet
-     - 0.52
-     - 0.50
-     - 2
+     - 0.545
+     - 0.15
+     - 3
    * - ``ccro_enable``
-     - couple_p (couple.mps, couple.mpe)
+     - couple_p (couple.mps, couple.mps2, couple.mpe)
      - pfet
-     - 2.31
-     - 0.50
-     - 2
+     - 1.535
+     - 0.15
+     - 3
    * - ``ccro_enable``
      - buffer_n (buffer.mn)
      - nfet
@@ -193,9 +195,12 @@ EN reaches the main gate's second input on metal 2, and the buffer output
 drives ENB on metal 1. Every port is a labelled metal 1 shape in the cell
 itself.
 
-The layout needs the nFET and the pFET of one gate to share a channel length,
-because each gate column is one poly line, and it refuses a design table that
-breaks this.
+The layout needs the nFET and the pFET of the main gate and of the enable
+buffer to share a channel length, because each gate column is one poly line, and
+it refuses a design table that breaks this. The coupling gate may have different
+lengths in its two rows, whose gates are then joined on a poly bar. A size that
+is an odd number of 0.005 um steps, which the kit's device generator rounds, is
+drawn one step short and the last step is painted on.
 
 The sizes and the extracted wiring capacitance below come from
 ``signoff run signoff/ccro.toml`` (``build/signoff/ccro/report.json``, figures
@@ -212,40 +217,41 @@ cell passed DRC, LVS and extraction.
      - Wiring capacitance (fF)
    * - ``ccro_inv_main``
      - 1.97
-     - 6.37
-     - 13.15
+     - 6.28
+     - 12.97
      - 3.27
    * - ``ccro_inv_couple``
-     - 2.57
-     - 6.37
-     - 17.15
+     - 2.31
+     - 6.28
+     - 15.21
      - 3.95
    * - ``ccro_node``
-     - 3.94
-     - 6.37
-     - 26.30
+     - 3.68
+     - 6.28
+     - 24.23
      - 6.25
    * - ``ccro_enable``
-     - 5.44
-     - 6.37
-     - 36.31
+     - 5.18
+     - 6.28
+     - 34.11
      - 8.99
    * - ``ccro_enable_node``
-     - 3.94
-     - 6.37
-     - 26.30
+     - 3.68
+     - 6.28
+     - 24.23
      - 6.39
    * - ``ccro_enable_buffer``
      - 1.60
-     - 6.37
-     - 10.68
+     - 6.28
+     - 10.54
      - 2.42
 
 The widths and the rail-to-rail height are printed by the layout command. The
 area is the layout's bounding box, which also holds the n-well beyond the VDD
 rail, so it is slightly more than width times height. Note that the cell
 is taller than the 5.5 um that the plan's area estimate allows for, because the
-pFETs are drawn as single fingers (2.31 um for the coupling pFET).
+pFETs are drawn as single fingers. The array's routing needs eight metal 3
+tracks in every row, so no cell is drawn shorter than 6.28 um.
 
 Strength ratio
 --------------
@@ -254,13 +260,25 @@ The strength ratio r is the main gate's current divided by the coupling gate's
 current, with the output held at VDD/2 and the input at the rail, at tt, 27 C and
 1.8 V, with the coupling gate enabled (EN at VDD, ENB at 0 V). The pull-down
 ratio takes the input at VDD and the pull-up ratio the input at 0 V. The two must
-agree so that one number describes the cell, and the design table sets the
-target to 6.
+agree so that one number describes the cell. The design table sets the target to
+4, the ratio that the sizing study chose (Sizing study, section Chosen sizing).
 
 The sizing rule is that each ratio lies within 5 % of the target and that the
-pull-up ratio lies within 5 % of the pull-down ratio. The main gate and the
-coupling channel length (0.50 um) are fixed, and the coupling widths were chosen
-on a 0.01 um grid as the values that bring each ratio closest to 6.
+pull-up ratio lies within 5 % of the pull-down ratio. The main gate is fixed,
+and the coupling widths were found by the sizing sweep's solver on the 0.005 um
+grid, within 3 % of the target.
+
+Design rule of the coupling gate
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The design table refuses a coupling gate that is not weaker per width than the
+main gate. With one signal device a side (``couple_signals = 1``), every
+coupling channel must be longer than the main gate's, as in the first cells
+(0.52/0.50 and 2.31/0.50). With two or three signal devices a side, the stack
+itself gives the weakness, so minimum-length devices are allowed. The rule
+changed with the sizing study, because the long channel neither tracks the main
+gate over the corners (its phases merged to 35 at ss and fs, -40 C, 1.62 V with
+r = 4) nor gives a ratio that removes mode 6 without letting mode 2 live.
 
 The strength bench writes an operating-point deck with the four gates, each
 output held by its own voltage source, runs ngspice in its own folder under
@@ -269,11 +287,8 @@ netlist, a netlist with other ports, a failed ngspice run, a missing or garbled
 value, or a current that is zero or negative stops it with a message and a
 non-zero exit. With ``--check`` it also fails when the sizing rule is broken.
 
-The figures below were made by these commands, and the second one wrote
-``doc/runs/strength_tt.txt``::
-
-   python -m urban_lattice.netlist --out build/netlists ccro_inv_main ccro_inv_couple
-   python -m urban_lattice.benches.strength --corner tt --out doc/runs/strength_tt.txt --check
+The figures below were made by ``make strength``, which wrote
+``doc/runs/strength_tt.txt``.
 
 .. list-table:: Currents and ratios at tt, 27 C, 1.8 V
    :header-rows: 1
@@ -284,35 +299,26 @@ The figures below were made by these commands, and the second one wrote
      - Ratio
    * - Pull-down current (uA)
      - 322.966
-     - 53.9328
-     - 5.9883
+     - 80.5082
+     - 4.0116
    * - Pull-up current (uA)
      - 267.715
-     - 44.5804
-     - 6.0052
-
-Both ratios lie within 0.2 % of 6, and the pull-up ratio is 0.3 % above the
-pull-down ratio.
+     - 67.4196
+     - 3.9709
 
 Hand calculation
 ~~~~~~~~~~~~~~~~
 
 The pull-down ratio is compared with a hand calculation in
 ``tests/test_strength.py`` (``test_pulldown_ratio_against_hand_calculation``).
-Two equal nFETs in series with both gates at VDD are taken as one nFET of twice
-the length, with a current of
-k' (W/L) (Vov VD - VD^2/2) / (1 + VD/(Ec L)). Both stacks see the same VGS and
-VD, so only the widths, the lengths and the critical field Ec remain:
-
-   r = (1.30/0.52) (1.00/0.30) (1 + 0.9/(1.00 Ec)) / (1 + 0.9/(0.30 Ec))
-
-Ec is fitted at one point, from the current ratio of single nFETs 1.30/0.30 and
-1.30/1.00 at VGS 1.8 V and VDS 0.9 V, which the test simulates (375.32 uA and
-155.25 uA, so Ec = 4.64 V/um). The hand calculation then gives r = 6.04 against
-5.99 from the bench, and the test allows 10 %. The square law alone
-(Ec infinite) would give 8.33. The test prints its figures when you run::
-
-   python -m pytest tests/test_strength.py -k hand_calculation -s
+Equal nFETs in series with every gate at VDD are taken as one nFET of their
+summed length, with a current of k' (W/L) (Vov VD - VD^2/2) / (1 + VD/(Ec L)),
+and Ec is fitted from two single nFETs at the two stack lengths (0.30 and
+0.45 um). For the first cells' long-channel gate this gave 6.04 against 5.99
+from the bench. For the stacked gate it gives 3.07 against 4.01, 23 % low,
+because the upper devices of the three-high stack lose current to the body
+effect, which the model leaves out. The test is kept as a listed miss (strict
+xfail) until the model takes the body effect into account.
 
 Other corners
 ~~~~~~~~~~~~~
@@ -333,21 +339,22 @@ netlists by these commands, each writing the file named in its ``--out``::
      - Pull-up ratio
      - Pull-up over pull-down
    * - ss, 125 C, 1.62 V
-     - 6.7796
-     - 6.2691
-     - 0.925
+     - 4.1821
+     - 4.0473
+     - 0.968
    * - ff, -40 C, 1.98 V
-     - 5.2791
-     - 5.0557
-     - 0.958
+     - 3.8756
+     - 3.7552
+     - 0.969
    * - sf, -40 C, 1.62 V
-     - 5.4931
-     - 7.3358
-     - 1.335
+     - 3.7550
+     - 4.4801
+     - 1.193
 
-Note that the ratio follows the corner, because the short main devices and the
-long coupling devices do not move together. At sf, -40 C, 1.62 V the pull-up
-ratio is 34 % above the pull-down ratio, so the two edges of a node are coupled
+The ratio follows the corner less than the first cells' did (pull-up over
+pull-down 0.925 to 1.335 with the long channel), because the coupling devices
+now have the main gate's length. At sf, -40 C, 1.62 V the pull-up ratio is still
+19 % above the pull-down ratio, so the two edges of a node are coupled
 unequally there. This is the corner that gave the worst edge balance in the
 design review (Design review, finding 13), and the edge-balance study must read
 its figures there rather than rely on the tt balance.

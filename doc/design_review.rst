@@ -45,9 +45,10 @@ Findings of the design review
        -0.28 tq at the five corners run. The pull-up to pull-down balance is
        centred on the signed offsets of every stable mode at every corner.
      - Phase counter test with every falling crossing 0.5 tq late
-       (``tests/test_phases.py``, list ``duty_5x6_mode3``). The edge-balance
-       study over the 35 corners and every stable mode is not built yet
-       (edge-balance study).
+       (``tests/test_phases.py``, list ``duty_5x6_mode3``). The sizing study
+       ran the main gate's balance at three corners and kept the first cells'
+       main gate; the balance over the 35 corners is still open (edge-balance
+       study).
    * - 2
      - Taking the 180-degree term from a rising crossing near a falling one
        misses true antiphase pairs once the duty cycle is off. A 5x6 array in
@@ -163,8 +164,8 @@ Findings of the design review
      - The ratio r is defined on pull-down currents, and the pull-up ratio must
        match it.
      - The DC strength-ratio bench (``urban_lattice.benches.strength``), with
-       its results in CCRO cells, section Strength ratio. The ratio sweep
-       itself is not built yet (strength-ratio sweep).
+       its results in CCRO cells, section Strength ratio, and ``make sweep``
+       over r = 3 to 12 in both topologies (Sizing study, section Sweep).
    * - 12
      - With d = 1 the array starts in mode 3, not in mode 4 as the plan
        suggested. From the stopped state the starting-point array locked in
@@ -331,7 +332,9 @@ in the plan found five more faults.
        list grows and no limit changes.
      - One run of the modes bench at fs, -40 C, 1.62 V from
        ``signoff/ccro_corners.toml`` (Modes bench, section Results). The
-       corner choice is not made yet (sizing study).
+       sizing study proposes ff, -40 C, 1.62 V, sf, 125 C, 1.98 V and
+       sf, 27 C, 1.98 V for the locked list (Sizing study, section Corners
+       proposed for CI); they are not in the locked list yet.
    * - 18
      - The trip-point gate and the reference ring shared the supply on which
        power and disabled current are read. The gate alone draws 27 uA at tt
@@ -387,8 +390,10 @@ faults, none of which relaxed a requirement or a limit.
        M-1. The sizing study reports, for each unstable mode, how many periods
        a seeded run takes to lock into a stable mode.
      - The mode-rate runs record the mode read in every period of 80 counted
-       periods (Modes bench, section Stability). The start-up bench and the
-       escape counts are not built yet (start-up bench, sizing study).
+       periods (Modes bench, section Stability), and the sizing sweep's escape
+       counts (Sizing study, section Sweep): at most 39.4 periods on the pure
+       schematic and 44.3 periods at 35 corners for the chosen sizing. The
+       start-up bench is not built yet.
    * - 21
      - The budget priced an average array period, while every run is set in
        counted periods of 1.75 T_ref, and it took wall time for CPU time over

@@ -280,8 +280,12 @@ Results
 -------
 
 The table below gives every mode that enters the figures at the four CI
-corners and at fs, -40 C, 1.62 V, on the pure schematic with the current design
-table. It comes from the bench's run at all 35 corners,
+corners and at fs, -40 C, 1.62 V, on the pure schematic with the first cells'
+design table (long-channel coupling gate, r = 6). The sizing study replaced that
+gate by the stacked one at r = 4, whose figures at every corner are in the
+Sizing study, section Chosen sizing, and in
+``doc/runs/modes_corners_schematic.txt``, which now holds the new table's
+``make corners`` run. The first cells' table came from the bench's run at all 35 corners,
 ``signoff sim signoff/ccro_corners.toml modes -j 8 --schematic --out
 build/sim_corners``. Modes 1, 2 and 6 are unstable at these corners, and the
 offset error is in mode steps.

@@ -645,6 +645,25 @@ def test_statistics_by_hand():
     assert (figures["unique_phases_min"], figures["samples_70"]) == (68, 2)
 
 
+def test_void_sample_is_listed_and_left_out(monkeypatch, tmp_path):
+    # Sample 2's run did not finish; the other two enter the statistics
+    folders = [tmp_path / f"tt_27C_1v80_sample_{index}" for index in (1, 2, 3)]
+    worst = {"tt_27C_1v80_sample_1": 0.4, "tt_27C_1v80_sample_3": 0.2}
+
+    def evaluate(folder, design, only=None):
+        name = Path(folder).name
+        if name not in worst:
+            raise modes.BenchError(f"waveform file {folder}/modes_m3_ahead.txt is missing")
+        return modes.Result((counted(3, step_dev=worst[name]),), 5 * PS)
+
+    monkeypatch.setattr(modes, "evaluate", evaluate)
+    lines, figures = sweep.mismatch_lines("stack_r4", DESIGN, folders, [3])
+    print("\n".join(lines))
+    assert any(line.startswith("tt_27C_1v80_sample_2 void:") for line in lines)
+    assert figures["samples"] == 2
+    assert figures["step_dev_mean"] == pytest.approx(0.3)
+
+
 def test_statistics_need_two_samples():
     with pytest.raises(SweepError, match="1 mismatch samples"):
         sweep.statistics([sweep.Sample("sample_0", 0.1, 70, (3,), "3s")])

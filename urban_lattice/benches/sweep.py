@@ -423,9 +423,13 @@ def mismatch_lines(candidate, design, folders, only):
     samples = []
     lines = [f"# sample verdicts step_dev_max unique_phases_min"]
     for folder in folders:
+        # A sample whose run did not finish is listed and left out of the statistics
         try:
             result = modes.evaluate(folder, design, only=only)
-        except (modes.BenchError, OSError) as error:
+        except modes.BenchError as error:
+            lines.append(f"{Path(folder).name} void: {error}")
+            continue
+        except OSError as error:
             raise SweepError(f"{folder}: {error}") from None
         sample = sample_figures(Path(folder).name, result)
         samples.append(sample)
@@ -535,7 +539,7 @@ def offset_svg(rows, title):
                                  f'fill="{fill}" stroke="{colour}"/>')
     for place, mode in enumerate(shown):
         colour = MARKS[(mode - 1) % len(MARKS)]
-        parts.append(f'<text x="{left + 300 + 60 * place}" y="20" fill="{colour}">'
+        parts.append(f'<text x="{left + 60 * place}" y="34" fill="{colour}">'
                      f'&#9679; mode {mode}</text>')
     parts.append("</svg>")
     return "\n".join(parts) + "\n"

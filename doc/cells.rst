@@ -247,6 +247,9 @@ cell passed DRC, LVS and extraction.
      - 2.42
 
 The widths and the rail-to-rail height are printed by the layout command. The
+widths, heights and areas are of the stacked coupling gate, read from the built
+GDS. The wiring-capacitance column still holds the first cells' figures, because
+it was not read again after the change. The
 area is the layout's bounding box, which also holds the n-well beyond the VDD
 rail, so it is slightly more than width times height. Note that the cell
 is taller than the 5.5 um that the plan's area estimate allows for, because the

@@ -457,9 +457,9 @@ sample gives its largest step deviation and fewest phases over the three modes.
      - 0
 
 Two samples of the r = 6 candidate were voided by signoff's 30-minute run limit
-while the machine was shared, and the statistics leave them out. The mean of the
-chosen candidate's ten values was checked by hand from
-``doc/runs/sizing_mismatch_stack_r4.txt`` (11.444 / 10 = 1.144). Stronger
+while the machine was shared, and the statistics leave them out. The ten values of
+the chosen candidate in ``doc/runs/sizing_mismatch_stack_r4.txt`` sum to 11.444,
+which gives the reported mean of 1.144. Stronger
 coupling stiffens the ring phases by about 15 % here, far short of the factor of
 about three that the 0.5 tq stretch row at 3 sigma needs. Only the stack
 candidates that held the nine corners at full count were sampled. The long

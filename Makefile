@@ -9,7 +9,7 @@ CELLS := ccro_inv_main ccro_inv_couple ccro_node ccro_enable ccro_enable_node cc
 ARRAYS := ccro ccro_ref
 
 .PHONY: all venv build netlists benches layout test signoff corners sweep mismatch check-layout \
-	strength theory cases cases-simulate clean
+	strength theory cases cases-simulate extracted node-caps clean
 
 all: build
 
@@ -32,7 +32,7 @@ benches: venv
 
 # Layouts from the Magic Tcl writers
 layout: venv
-	$(PY) -m urban_lattice.layout --out build/gds $(CELLS)
+	$(PY) -m urban_lattice.layout --out build/gds $(CELLS) $(ARRAYS)
 
 build: netlists benches layout
 
@@ -63,6 +63,22 @@ check-layout: venv
 	$(PY) -m urban_lattice.checks.layout build/gds/ccro_guard_demo.gds --guard
 	$(PY) -m urban_lattice.checks.layout build/gds/ccro_strap_demo.gds --straps \
 		--pitch $$($(PY) -m urban_lattice.layout.array --strap-pitch)
+	for cell in $(ARRAYS); do \
+		$(PY) -m urban_lattice.checks.layout build/gds/$$cell.gds --guard --straps \
+			--pitch $$($(PY) -m urban_lattice.layout.array --strap-pitch) || exit 1; \
+	done
+
+# Wiring capacitance of every node of the extracted array and reference ring, and its spread
+node-caps: build
+	signoff extract signoff/ccro_extracted.toml $(ARRAYS)
+	$(PY) -m urban_lattice.benches.node_caps build/extracted/ccro.spice --cell ccro \
+		--lengths doc/runs/array_lengths.txt --out doc/runs/node_caps_ccro.txt
+	$(PY) -m urban_lattice.benches.node_caps build/extracted/ccro_ref.spice --cell ccro_ref \
+		--lengths doc/runs/array_lengths.txt --out doc/runs/node_caps_ccro_ref.txt
+
+# The laid-out array and reference ring after RC extraction, at the four CI corners, outside CI
+extracted: build
+	signoff run signoff/ccro_extracted.toml
 
 # DC strength ratios of the main and coupling gates at tt
 strength: netlists

@@ -22,6 +22,21 @@ other cell:
      - one ``ccro_node`` inside the guard ring, the ring tied to the cell's
        VSS rail
 
+The same generator draws the two cells that the benches simulate:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - Cell
+     - Contents
+   * - ``ccro``
+     - the whole 5x7 array with its dummy edge cells and enable buffer, under
+       the strap grid, inside the guard ring
+   * - ``ccro_ref``
+     - the reference ring: the array's top row (ring 0, with its enable cell
+       at the same stage) under its own strap grid and guard ring
+
 Placement
 ---------
 
@@ -91,23 +106,39 @@ Every node carries the same length of wire. A wire of one pitch gets a stub of
 about one pitch, run beyond its outer end toward the array's edge, over the
 dummy cells, and the rest of a stub that does not fit there goes beyond the
 other end. The OUT strips are lengthened to one common length as well. For the
-5x7 design table each node drives 10.315 um of ring wire, 17.100 um of coupling
+5x7 design table each node drives 9.795 um of ring wire, 16.745 um of coupling
 wire and a 3.840 um OUT strip, the same for all 35 nodes within 0.01 um
 (``doc/runs/array_lengths.txt``, written by
 ``python -m urban_lattice.layout.array --lengths``). The lengths are taken along
 the wire centre lines, so equal lengths do not mean equal capacitance where the
-layers differ. The spread of the extracted node capacitance is measured on the
-full layout.
+layers differ, nor where the neighbouring wires differ: the extracted wiring
+capacitance of the 35 nodes spreads over 1.718 fF (extracted array guide,
+section Node capacitance).
 
 A window such as the tile demo is cut from the full array's routing: it has the
 same tracks and stubs, it draws only the wires whose ends both lie inside, and
 each input from outside ends on a labelled metal 2 pad named after its source
 node (for example ``P_3_0`` at the IN pin of node (4, 0)).
 
+Reference ring
+--------------
+
+``ccro_ref`` is the array's top row cut out as a window, so its ring wires are
+the array's own, with the same tracks and stubs. Each node's coupling input is
+joined to its own main input on the free coupling-jog track (metal 3, with a
+metal 2 strip down to each pad). In place of the coupling wire, each OUT strip
+feeds a spur: the array's OUT jog and a metal 4 run in the node's column, long
+enough that the spur and the CIN link together have the drawn length of the
+array's coupling wire. Each node therefore carries the array node's drawn
+length of wire and the same gate load. Its extracted capacitance is still
+1.65 fF lower on average, because the spur has no neighbouring wires
+(extracted array guide).
+
 Ports
 -----
 
-Every node is labelled ``P_k_j`` on metal 2 over its OUT pin in the top cell.
+Every node is labelled ``P_k_j`` (``P_k`` in ``ccro_ref``) on metal 2 over its
+OUT pin in the top cell.
 EN is labelled on its metal 4 trunk. With straps, VDD and VSS are labelled on
 the straps. Without them each rail is labelled, and sign-off takes the pieces of
 one supply as joined by the level above.
@@ -125,7 +156,9 @@ for the layout check.
 The guard ring is a closed p+ tap ring, 0.34 um wide, with contacts, local
 interconnect and metal 1 along its whole length, 0.60 um outside the box that
 it guards. In ``ccro_guard_demo`` the cell's VSS rail runs out to the ring on
-metal 1 at both sides.
+metal 1 at both sides. In ``ccro`` and ``ccro_ref`` the ring encloses the block
+and the n-well that reaches past its outer rows, and every VSS rail runs out to
+it on metal 1 at both sides.
 
 Layout check
 ------------
@@ -133,7 +166,8 @@ Layout check
 ``make check-layout`` runs the project's layout check (see the layout check
 guide) on the built demonstrations: the guard ring check on
 ``ccro_guard_demo``, and the strap check on ``ccro_strap_demo`` with the strap
-pitch above. CI runs it after the build.
+pitch above. It runs both checks on ``ccro`` and ``ccro_ref``. CI runs it after
+the build.
 
 Sign-off plants three faults of these generators, each a patch in
 ``tests/faults/``:
@@ -152,38 +186,46 @@ Sign-off plants three faults of these generators, each a patch in
      - the strap grid leaves out its first strap
      - ``make check-layout``
    * - ``cut_coupling_wire``
-     - the tiler leaves out the first coupling wire
-     - LVS of ``ccro_tile_demo``
+     - the tiler leaves out the via from the first coupling wire's OUT jog to
+       its metal 4 run
+     - LVS of ``ccro_tile_demo`` (``signoff/ccro.toml``) and of ``ccro``
+       (``signoff/ccro_extracted.toml``)
+
+The ``min_size_column`` fault of the modes bench also patches this generator:
+every node of stage 2 in ``ccro`` is drawn with six minimum coupling devices,
+matching the patched netlist, while ``ccro_ref`` keeps its own.
 
 Sizes
 -----
 
 The areas and wiring capacitances below are ``CELL.area_um2`` and
-``CELL.wiring_fF`` of ``signoff run signoff/ccro.toml`` on the design table.
-Every cell passed DRC, LVS and extraction in that run. The bounding box
-includes the n-well beyond the outer VDD rail.
+``CELL.wiring_fF``: the demonstrations from
+``signoff run signoff/ccro.toml --only drc,lvs,pex`` and the array and the
+reference ring from ``make extracted``, both on the design table of the sizing
+study. Every cell passed DRC, LVS and extraction in those runs. The area is
+that of the bounding box, which includes the n-well beyond the outer VDD rail.
 
 .. list-table::
    :header-rows: 1
 
    * - Cell
-     - Width x height (um)
      - Area (um2)
      - Wiring capacitance (fF)
    * - ``ccro_tile_demo``
-     - 12.29 x 25.48
-     - 317.57
-     - 54.82
+     - 290.98
+     - 54.27
    * - ``ccro_strap_demo``
-     - 12.29 x 25.48
-     - 317.57
-     - 59.92
+     - 290.98
+     - 59.24
    * - ``ccro_guard_demo``
-     - 5.82 x 8.43
-     - 52.69
-     - 6.54
+     - 49.91
+     - 6.49
+   * - ``ccro``
+     - 1451.06
+     - 453.56
+   * - ``ccro_ref``
+     - 524.50
+     - 84.40
 
-The full 5x7 block measures 24.11 um by 57.33 um before the guard ring, which
-adds 0.94 um on each side. That comes to about 1540 um2 against the 2500 um2
-stretch row, a figure from the generator alone until the array is laid out and
-signed off.
+Magic draws ``ccro`` at 24.34 um by 58.76 um to the guard ring's outer edge,
+against the 2500 um2 stretch row.

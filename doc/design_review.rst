@@ -102,9 +102,11 @@ Findings of the design review
        now about 90 CPU minutes at four CI corners, to be measured on the first
        extracted array.
      - The dummy edge cells carry one finger for each facing device row
-       (``tests/test_layout.py`` and ``tests/test_array_layout.py``). The timed
-       ``signoff run -j 2`` on the first full layout is not built yet (first
-       full layout and sign-off run).
+       (``tests/test_layout.py`` and ``tests/test_array_layout.py``); the 38
+       dummy devices of ``ccro`` cost nothing measurable (extracted array
+       guide, section Cost). The timed ``signoff run -j 2`` with the extracted
+       array in the bench is not made yet, since CI still simulates the
+       schematic.
    * - 6
      - The lock rule accepts mode 0, so a start-up study would favour a stagger
        that restarts every ring in phase. With d = 0 every offset reads 0.000
@@ -302,9 +304,11 @@ in the plan found five more faults.
      - The mode-rate runs at the four CI corners and at fs, 125 C, 1.98 V
        (Modes bench, section Stability) set the settling count to 6, the
        window to 35 periods, and the bench's runs at all 35 corners set the
-       factor to 1.4. The check on the first
-       extracted array and the timed ``signoff run -j 2`` of the full layout
-       are not built yet (full layout and extraction).
+       factor to 1.4. On the extracted array (``make extracted``) every mode
+       got a clear verdict at tt, ss and ff, with the stable modes' change at
+       or below the floor; at sf, -40 C, 1.62 V the mode-2 run was too short
+       for a verdict (extracted array guide). The timed ``signoff run -j 2``
+       with the extracted array in the bench is not made yet.
    * - 16
      - The stability test still measured the distance from the ideal offsets.
        Two runs that both converge with one ring 2.1 tq late read offsets of
@@ -410,8 +414,10 @@ faults, none of which relaxed a requirement or a limit.
      - The modes bench now runs 6 seeds of 43 counted periods a corner in
        place of 12 of 30, and its settings were compared on modes 3 to 5
        (Modes bench, sections Stability, Simulator settings and Results). The
-       start-up split and the timed runs of the extracted array are not built
-       yet (start-up bench, full layout).
+       start-up split is not built yet (start-up bench). The extracted array
+       costs 6.8 s a counted period at tt against 0.62 s for the schematic,
+       side by side with KLU, so an M = 9 copy would run about 3.4 hours
+       (extracted array guide, section Cost).
    * - 22
      - A start-up run sized from the slowest lock seen fails starts that meet
        the row. A run of 25 counted periods holds 31.7 periods of mode 3 at
@@ -449,5 +455,10 @@ faults, none of which relaxed a requirement or a limit.
      - medium
      - Every spec fault changes the layout as well as the netlist and
        rebuilds both, and the M = 9 and M = 6 copies rebuild their layouts.
-     - Holds today only because ``ccro`` is judged on its schematic. The
-       layout side of each patch is not built yet (full layout).
+     - The ``min_size_column`` patch now shrinks the stage-2 coupling devices
+       in the layout generator too, and every spec fault rebuilds
+       ``make netlists benches layout``; the patched copy's ``ccro`` passes LVS
+       with 42 devices of 0.42/0.15 (``signoff extract``, run while the patch
+       was made). CI still simulates the schematic of ``ccro``, so no fault
+       copy has been simulated extracted yet (extracted array guide, section
+       Cost).

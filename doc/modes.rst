@@ -211,6 +211,13 @@ the first six candidates ran twelve to a machine and the last four eight to a
 machine. Alone on one core, one corner of the bench at tt took 231 s with these
 settings, against 492 s for the two-run deck at T_ref / 100 (see Results).
 
+The same ``.options`` line also selects ngspice's KLU solver. On the schematic
+it moved no figure at all against the default solver
+(``doc/runs/modes_settings_klu_schematic.txt``), and on the RC-extracted array
+it factors about seven times faster; there, T_ref / 85 with ``reltol=2e-3``
+moved no figure by more than 0.003 tq against T_ref / 100
+(``doc/runs/modes_settings_extracted.txt``, extracted array guide).
+
 Figures
 -------
 

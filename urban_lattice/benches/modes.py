@@ -35,9 +35,11 @@ SPARE = 2
 PERIOD_RATIO = 1.75
 
 # Largest time step, as a fraction of the reference ring's period (about td / 8.5), and the
-# solver settings, both kept by the settings comparison against T_ref / 100 and the defaults
+# solver settings, both kept by the settings comparison against T_ref / 100 and the defaults.
+# KLU is ngspice's other direct solver: it gives the same solution and factors the
+# extracted array's RC network about seven times faster than the default Sparse 1.3
 STEPS_PER_REF_PERIOD = 85
-OPTIONS = ("reltol=2e-3",)
+OPTIONS = ("reltol=2e-3", "klu")
 
 # Reference ring: periods of its own in its run, settling periods before its measured one,
 # the first guess of its run length and the most passes it may take to reach the count
@@ -706,6 +708,8 @@ SETTINGS = {
     "steps85": (85, ()),
     "steps90_reltol2e-3": (90, ("reltol=2e-3",)),
     "steps85_reltol2e-3": (85, ("reltol=2e-3",)),
+    "steps100_klu": (100, ("klu",)),
+    "steps85_reltol2e-3_klu": (85, ("reltol=2e-3", "klu")),
 }
 BASE_SETTING = "steps100"
 SETTING_MODES = (3, 4, 5)
@@ -770,7 +774,7 @@ def setting_moves(base, other, design):
                  tuple(changed))
 
 
-def setting_lines(results, walls, design):
+def setting_lines(results, walls, design, base_name=BASE_SETTING):
     """Figures of every setting, and each one's moves against the base setting."""
     lines = ["# setting steps options ngspice_s td_ref_ps | per mode: mode verdict MHz "
              "step_dev falling_offset_tq offset_error unique mW; ngspice_s is the run's wall "
@@ -790,7 +794,7 @@ def setting_lines(results, walls, design):
         lines.append(" ".join(words))
     lines += ["# setting largest_move_tq figure largest_frequency_move_percent figure "
               "power_move_percent changes kept"]
-    base = results[BASE_SETTING]
+    base = results[base_name]
     for name, result in results.items():
         moves = setting_moves(base, result, design)
         lines.append(f"{name} {moves.time_tq:.4f} {moves.time_figure.replace(' ', '_')} "
@@ -819,8 +823,8 @@ def settings_command(args, design, argv):
     from concurrent.futures import ThreadPoolExecutor
 
     folders = {name: Path(args.folder) / name for name in args.only}
-    if BASE_SETTING not in folders:
-        raise BenchError(f"the settings must include {BASE_SETTING}, the base of the comparison")
+    if args.base not in folders:
+        raise BenchError(f"the settings must include {args.base}, the base of the comparison")
 
     # A folder that already holds a finished run of the same deck is measured again, not rerun
     def one(name):
@@ -843,12 +847,13 @@ def settings_command(args, design, argv):
     command = "python -m urban_lattice.benches.modes " + " ".join(
         argv if argv is not None else sys.argv[1:])
     lines = [f"# written by {command}",
-             f"# schematic {design.stages}x{design.rings} array, {args.corner}, {args.temp:g} C, "
+             f"# {design.stages}x{design.rings} array from the netlists in {args.netlists}, "
+             f"{args.corner}, {args.temp:g} C, "
              f"{args.vdd:g} V, modes {', '.join(str(mode) for mode in SETTING_MODES)} seeded "
              f"once, settle {SETTLE}, window {WINDOW}, span {SPAN}, factor {FACTOR:g}; base "
-             f"{BASE_SETTING}; kept when no figure moves by more than {MOVE_TQ:g} tq and no "
+             f"{args.base}; kept when no figure moves by more than {MOVE_TQ:g} tq and no "
              f"frequency by more than {MOVE_FREQUENCY * 100:g} %"]
-    lines += setting_lines(results, walls, design)
+    lines += setting_lines(results, walls, design, args.base)
     args.out.parent.mkdir(parents=True, exist_ok=True)
     args.out.write_text("\n".join(lines) + "\n")
     print("\n".join(lines))
@@ -896,6 +901,8 @@ def main(argv=None):
                                default=list(SETTINGS))
             local.add_argument("--jobs", type=int, default=1,
                                help="settings run side by side, one ngspice process each")
+            local.add_argument("--base", choices=list(SETTINGS), default=BASE_SETTING,
+                               help="the setting that the others are compared with")
     args = parser.parse_args(argv)
     design = DESIGN
 

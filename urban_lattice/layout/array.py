@@ -5,7 +5,11 @@ from dataclasses import dataclass, field
 from ..design import DESIGN, GRID, DesignError
 from . import cells as leaf
 from .tcl import Rect, Script
+from ..cells.ports import ring_port
 from .tiler import DEMO_COLUMNS, DEMO_ROWS, Tiling, port_name
+
+# The reference ring is the array's top row
+REF_ROW = 0
 
 # Routing layers: metal 2 pin strips, metal 3 tracks along rows, metal 4 along columns
 M2_STRIP = 0.28       # vertical metal 2 from a pin to its track
@@ -24,6 +28,8 @@ EDGE_ROOM = 0.30      # block edge to the end of a wire stub
 # Guard ring
 RING_TAP = 0.34       # p+ tap width
 RING_GAP = 0.60       # block outline to the ring's inner edge
+GROUND_NET = "VSS"    # the ring's net
+RAIL_HALF = 0.48      # a row rail reaches this far either side of a row edge
 
 
 def grid(value):
@@ -198,6 +204,7 @@ class Block:
             full = Block(f"{self.name}_full", self.design)
             self.couple_track, plan, stubs = full.couple_track, full.plan, full.stubs
             self.plan, self.stubs, self.lengths = plan, stubs, full.lengths
+            self.full_lengths = full.route.lengths
             self.draw_routes(route, wires, plan, stubs)
             return route
 
@@ -397,6 +404,7 @@ class Block:
                     continue
                 local = pieces[("ring", wire)].track if wire.kind == "ring" else self.jog_tracks()[0]
                 ys.append(placed.map_y(local))
+            ys += [placed.map_y(local) for local in self.spur_tracks(node)]
             y = self.out_via(route, placed, ys)
             spans[node] = (y, ys, min(ys + [y]), max(ys + [y]))
         longest = max((high - low for _, _, low, high in spans.values()), default=0.0)
@@ -460,6 +468,13 @@ class Block:
         self.draw_enable(route)
         if self.straps:
             self.draw_straps(route)
+
+    def spur_tracks(self, node):
+        """Row-local tracks that a node's OUT strip feeds besides its wires' (none in the array)."""
+        return []
+
+    def port_label(self, node):
+        return port_name(node)
 
     def draw_enable(self, route):
         """EN and ENB lines along every row, trunks in the buffer column, and the buffer taps."""
@@ -566,7 +581,7 @@ class Block:
         # Ports: nodes, inputs from outside the window, EN and the supplies
         for node, placed in sorted(self.nodes().items()):
             script.paint("metal2", placed.port_rect)
-            script.port(port_name(node), "metal2", placed.port_rect)
+            script.port(self.port_label(node), "metal2", placed.port_rect)
         for name, rect in self.inputs:
             script.paint("metal2", rect)
             script.port(name, "metal2", rect)
@@ -632,6 +647,107 @@ def guard_demo(design=DESIGN):
     return script, outer
 
 
+def enclose(block, script):
+    """Guard ring around a strapped block, tied to every VSS rail on both sides; returns its box."""
+    rows = block.leaf("ccro_node").rows
+
+    # Ring around the block and the n-well that may reach past its top or bottom row
+    reach = grid(rows.well_top - rows.height)
+    inner = Rect(0.0, -reach, block.width, grid(block.total_height + reach))
+    outer = guard_ring(script, inner)
+
+    # Every VSS rail to the ring on metal 1
+    left, right = grid(outer.x0 + RING_TAP / 2), grid(outer.x1 - RING_TAP / 2)
+    for y, net in block.rails():
+        if net != GROUND_NET:
+            continue
+        low, high = grid(max(y - RAIL_HALF, 0.0)), grid(min(y + RAIL_HALF, block.total_height))
+        script.paint("metal1", Rect(left, low, 0.0, high))
+        script.paint("metal1", Rect(block.width, low, right, high))
+    return outer
+
+
+def full_array(name="ccro", design=DESIGN):
+    """The whole array under its strap grid, inside the guard ring."""
+    block = Block(name, design, straps=True)
+    script = block.script()
+    outer = enclose(block, script)
+    return Drawn(name, script, outer.width, outer.height, block)
+
+
+class RefBlock(Block):
+    """The reference ring: the array's top row with its own wires, each CIN joined to its IN.
+
+    Each node's output net carries the array's ring wire as drawn there, and in place of the
+    coupling wire a spur of the same drawn length (the OUT jog and a metal 4 run in the
+    node's column) plus the CIN to IN link, so that its wire and gate load match an array
+    node's.
+    """
+
+    def __init__(self, name="ccro_ref", design=DESIGN):
+        super().__init__(name, design, rows=[REF_ROW], straps=True)
+
+    def spur_tracks(self, node):
+        return [self.jog_tracks()[0]]
+
+    def port_label(self, node):
+        return ring_port(node[0])
+
+    def draw_routes(self, route, wires, plan, stubs):
+        # No inputs from outside: every coupling input is fed by its own node's main input
+        self.incoming = []
+        super().draw_routes(route, wires, plan, stubs)
+        couples = {w.source: w for w in self.tiling.wires() if w.kind == "couple"}
+        _, cin_local = self.jog_tracks()
+        for node, placed in self.nodes().items():
+            # CIN to IN on the free coupling-jog track
+            y = placed.map_y(cin_local)
+            cin, pad = placed.pin("CIN"), placed.pin("IN")
+            self.strip(route, cin.centre[0], cin.centre[1], y)
+            self.strip(route, pad.centre[0], pad.centre[1], y)
+            x0, x1 = min(cin.centre[0], pad.centre[0]), max(cin.centre[0], pad.centre[0])
+            self.box(route, "metal3", Rect(grid(x0 - VIA_REACH), grid(y - M3_WIDTH / 2),
+                                           grid(x1 + VIA_REACH), grid(y + M3_WIDTH / 2)))
+            link = grid(x1 - x0 + abs(y - cin.centre[1]) + abs(y - pad.centre[1]))
+
+            # Spur: the OUT jog of the array's coupling wire, then metal 4 to its length
+            source = couples[node]
+            (jx0, jx1, y_out), _ = self.jogs_of(source, placed)
+            x_track = grid(placed.x + self.couple_track[source])
+            self.box(route, "metal3", Rect(grid(jx0 - VIA_REACH), grid(y_out - M3_WIDTH / 2),
+                                           grid(jx1 + VIA_REACH), grid(y_out + M3_WIDTH / 2)))
+            route.vias.append(("via3", x_track, y_out))
+            run = grid(self.full_lengths[node]["couple"] - (jx1 - jx0) - link)
+            if run < 0:
+                raise DesignError(f"node {node}: the CIN link is longer than the coupling wire")
+            low = min(max(grid(y_out - run / 2), EDGE_ROOM), grid(self.total_height - EDGE_ROOM - run))
+            if low < EDGE_ROOM - 1e-9:
+                raise DesignError(f"node {node}: a {run:.2f} um spur does not fit the block's height")
+            self.box(route, "metal4", Rect(grid(x_track - M4_WIDTH / 2), grid(low - VIA_REACH),
+                                           grid(x_track + M4_WIDTH / 2), grid(low + run + VIA_REACH)))
+            lengths = route.lengths.setdefault(node, {})
+            lengths["couple"] = grid(jx1 - jx0 + run + link)
+
+    def jogs_of(self, wire, placed):
+        """The OUT jog of an array coupling wire, drawn at this block's copy of its source."""
+        out, _ = self.jog_tracks()
+        x_track = grid(placed.x + self.couple_track[wire])
+        x_pin = placed.pin("OUT").centre[0]
+        x0, x1 = min(x_pin, x_track), max(x_pin, x_track)
+        if x1 - x0 + 2 * VIA_REACH < M3_MIN:
+            grow = (M3_MIN - (x1 - x0 + 2 * VIA_REACH)) / 2
+            x0, x1 = grid(x0 - grow), grid(x1 + grow)
+        return (x0, x1, placed.map_y(out)), None
+
+
+def reference_ring(name="ccro_ref", design=DESIGN):
+    """The reference ring under its strap grid, inside the guard ring."""
+    block = RefBlock(name, design)
+    script = block.script()
+    outer = enclose(block, script)
+    return Drawn(name, script, outer.width, outer.height, block)
+
+
 def tile_demo(name, design=DESIGN, straps=False):
     """Two by two window of the array (top left corner) with its dummy edge cells."""
     return Block(name, design, columns=DEMO_COLUMNS, rows=DEMO_ROWS, straps=straps)
@@ -653,13 +769,17 @@ def compose(name, design=DESIGN):
     if name == "ccro_guard_demo":
         script, outer = guard_demo(design)
         return Drawn(name, script, outer.width, outer.height)
+    if name == "ccro":
+        return full_array(name, design)
+    if name == "ccro_ref":
+        return reference_ring(name, design)
     if name in ("ccro_tile_demo", "ccro_strap_demo"):
         block = tile_demo(name, design, straps=(name == "ccro_strap_demo"))
         return Drawn(name, block.script(), block.width, block.total_height, block)
     raise ValueError(f"unknown composed cell '{name}'; known cells are {', '.join(COMPOSED)}")
 
 
-COMPOSED = ("ccro_tile_demo", "ccro_guard_demo", "ccro_strap_demo")
+COMPOSED = ("ccro_tile_demo", "ccro_guard_demo", "ccro_strap_demo", "ccro", "ccro_ref")
 
 
 def strap_pitch(design=DESIGN):

@@ -13,11 +13,11 @@ You need a machine with Magic, netgen, ngspice, the sky130A kit under `$PDK_ROOT
 | `make signoff` | makes the Python environment `.venv`, builds every netlist and layout into `build/`, and runs `signoff run signoff/ccro.toml` |
 | `make test` | makes `.venv` and runs the tests |
 
-`.ci/run` is the CI job. It installs what it needs, runs `make test`, rebuilds `build/`, runs `signoff run signoff/ccro.toml`, prints `signoff/pending`, and fails when sign-off fails.
+`.ci/run` is the CI job. It installs what it needs, runs `make test`, rebuilds `build/`, runs the layout check, checks the laid-out array and reference ring with `signoff run signoff/ccro_extracted.toml --only drc,lvs,pex,faults`, runs `signoff run signoff/ccro.toml`, prints `signoff/pending`, and fails when either sign-off fails.
 
 ## Sign-off
 
-`signoff` is a tool that this project needs but does not contain. Only `SIGNOFF PASS` on the last line of `signoff run signoff/ccro.toml` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which also lists every cell, bench, view and fault of the specification that is not built yet. The locked limits `signoff/ccro.limits.toml` and `signoff/ccro_corners.limits.toml` are copies of the specification's files and are never edited here.
+`signoff` is a tool that this project needs but does not contain. Only `SIGNOFF PASS` on the last line of `signoff run signoff/ccro.toml` is signed off. That run still simulates the schematics of `ccro` and `ccro_ref`: their layouts pass drc, lvs and RC extraction in `signoff/ccro_extracted.toml`, whose modes bench on the extracted netlists runs outside CI (`make extracted`), because it costs about 11 times the schematic's time (`doc/extracted.rst`). `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which also lists every cell, bench, view and fault of the specification that is not built yet. The locked limits `signoff/ccro.limits.toml` and `signoff/ccro_corners.limits.toml` are copies of the specification's files and are never edited here.
 
 ## Cells
 
@@ -32,10 +32,10 @@ You need a machine with Magic, netgen, ngspice, the sky130A kit under `$PDK_ROOT
 | `ccro_tile_demo` | the top left 2 by 2 window of the tiled array with its dummy edge cells |
 | `ccro_strap_demo` | the same window under the supply strap grid |
 | `ccro_guard_demo` | one node cell inside the guard ring |
-| `ccro` | the 5 by 7 array, with its ports P_k_j, EN, VDD and VSS (netlist only so far) |
-| `ccro_ref` | the reference ring, one ring of five node cells whose coupling inputs are tied to their main inputs (netlist only so far) |
+| `ccro` | the 5 by 7 array with its dummy edge cells, strap grid, guard ring and enable buffer, and its ports P_k_j, EN, VDD and VSS |
+| `ccro_ref` | the reference ring, the array's top row with each coupling input tied to its own main input and each node carrying an array node's wire length |
 
-`doc/array.rst` describes the tiler, its routing, the dummy edge cells, the strap grid and the guard ring. `doc/cells.rst` gives the device sizes, the layouts and the measured strength ratios, `doc/design_review.rst` the known faults of the plan with the test or run that covers each, `doc/studies/sizing.rst` how the coupling gate and the main gate's balance were chosen, and `doc/studies/port_load.rst` what a load on the ports does to the phases of the schematic array. `doc/modes.rst` is the guide to the modes bench, with its stability rule, its figures and the results at the CI corners.
+`doc/array.rst` describes the tiler, its routing, the dummy edge cells, the strap grid and the guard ring. `doc/cells.rst` gives the device sizes, the layouts and the measured strength ratios, `doc/design_review.rst` the known faults of the plan with the test or run that covers each, `doc/studies/sizing.rst` how the coupling gate and the main gate's balance were chosen, and `doc/studies/port_load.rst` what a load on the ports does to the phases of the schematic array. `doc/extracted.rst` gives the extracted array's figures against the schematic's, its node loads and its cost. `doc/modes.rst` is the guide to the modes bench, with its stability rule, its figures and the results at the CI corners.
 
 ## Measurement code
 
@@ -45,6 +45,7 @@ You need a machine with Magic, netgen, ngspice, the sky130A kit under `$PDK_ROOT
 | `urban_lattice.checks.layout` | guard ring and supply strap check of a built GDS in KLayout Python (`doc/layout_check.rst`) |
 | `urban_lattice.benches.modes` | the modes bench: writes the deck that runs the reference ring and seeds every mode once, its post script prints each mode's verdict and figures, and its `study` and `settings` commands write the mode-rate and simulator-setting runs (`doc/modes.rst`) |
 | `urban_lattice.benches.sweep` | the sizing study: sizes coupling-gate candidates to a strength ratio, runs the modes deck at nine corners, counts the periods an unstable seed takes to lock in a stable mode, runs mismatch samples through `signoff sim`, and writes the falling-offset table and plot (`doc/studies/sizing.rst`) |
+| `urban_lattice.benches.node_caps` | wiring capacitance of every node of an extracted netlist and its spread between nodes, with a hand estimate from the drawn wire lengths (`make node-caps`) |
 | `urban_lattice.phases` | crossings from waveforms, and from a crossing list the period, tq, steps, unique phases, pair terms, mode, stability of a seeded mode and start-up lock (`python -m urban_lattice.phases FILE --stages 5 --rings 7`) |
 
 `doc/theory.rst` is the theory guide with its table of undesired modes, written by `make theory`, and `doc/phases.rst` defines every figure of the phase counter. The counter's hand-placed crossing lists in `tests/cases/` are written by `make cases`.
@@ -57,9 +58,11 @@ You need a machine with Magic, netgen, ngspice, the sky130A kit under `$PDK_ROOT
 | `make test` | unit tests of the design table, the generators, the tiler, the layout check, the benches, the mode theory and the phase counter |
 | `make signoff` | `signoff run signoff/ccro.toml` on the built tree |
 | `make corners` | `signoff run signoff/ccro_corners.toml`, the modes bench at every corner of the specification (outside CI) |
+| `make extracted` | `signoff run signoff/ccro_extracted.toml`, the modes bench on the RC-extracted `ccro` and `ccro_ref` at the four CI corners (outside CI, about 40 minutes on 8 cores) |
+| `make node-caps` | extracts `ccro` and `ccro_ref` and writes their node capacitances into `doc/runs/node_caps_*.txt` |
 | `make sweep` | the sizing study's sweep: both coupling topologies at r = 3, 4, 6, 8 and 12 over nine corners, into `doc/runs/sizing_sweep.txt` (outside CI, about two hours on 8 cores) |
 | `make mismatch CANDIDATE=stack_r6` | ten fixed-seed mismatch samples of one swept candidate at tt through `signoff sim signoff/sizing.toml` (outside CI) |
-| `make check-layout` | the layout check on the built guard-ring and strap demonstrations |
+| `make check-layout` | the layout check on the built guard-ring and strap demonstrations, and on `ccro` and `ccro_ref` |
 | `make strength` | DC strength-ratio bench of the main and coupling gates at tt |
 | `make theory` | rewrites the theory guide `doc/theory.rst` |
 | `make cases` | rewrites the phase counter's crossing lists and the modes bench's small waveform files in `tests/cases/` (the ngspice excerpts need `make cases-simulate`) |

@@ -150,8 +150,10 @@ the ``modes`` bench chooses them and the factor from its mode-rate runs. The cal
 settling count below 1, because the first period of the window is compared with
 the one before it, a span below 1, a window shorter than two spans, a factor
 that is not a real number above 1, and a floor that is negative or not finite.
-A run with fewer periods than the settling count and the window together fails
-with a message such as ``the run covers 9 periods, the verdict needs 2 + 10``.
+A run with fewer periods than the settling count and the window together is
+unstable if the part of the window that it covers reads another mode (or none)
+in any period, since no later period can undo that. Otherwise it fails with a
+message such as ``the run covers 9 periods, the verdict needs 2 + 10``.
 
 Start-up lock
 -------------

@@ -715,10 +715,12 @@ def test_window_table_uses_its_own_factor(tmp_path):
 
 
 def test_window_table_names_a_run_too_short(tmp_path):
-    with pytest.raises(BenchError, match=r"mode 1, window 8: the run covers 9 periods, the "
+    # Mode 1 strays in period 7, inside what its run covers, so it is judged unstable;
+    # mode 2 holds its mode throughout and cannot be judged over a window past its end
+    with pytest.raises(BenchError, match=r"mode 2, window 8: the run covers 9 periods, the "
                                          r"verdict needs 2 \+ 8"):
         modes.window_lines(window_folder(tmp_path, HALVES), SMALL, [6, 8], settle=2, span=2)
-    print("a window longer than the runs fails and names the mode and the window")
+    print("a window longer than a run in its mode fails and names the mode and the window")
 
 
 def in_picoseconds(text):

@@ -229,7 +229,8 @@ def test_no_transient_uses_uic():
     # With rc extraction .ic reaches the other pieces of a node only without uic
     transients = [line.strip() for line in deck_lines() if line.strip().startswith("tran")]
     print(f"{len(transients)} transients")
-    assert len(transients) == 1 + len(modes.seeds(DESIGN))
+    # One for the reference ring, and each seed's run with its possible second run
+    assert len(transients) == 1 + 2 * len(modes.seeds(DESIGN))
     assert not any("uic" in line.lower() for line in transients)
 
 
@@ -262,3 +263,25 @@ def test_deck_command_writes_the_deck(tmp_path, capsys):
     assert modes.main(["deck", "--out", str(out)]) == 0
     print(capsys.readouterr().out.strip())
     assert out.read_text() == modes.deck_text(DESIGN)
+
+
+def test_short_seeded_run_runs_once_more():
+    # After each seeded run the deck counts the rises of P_0_0 and, below the bench's
+    # periods, runs the seed again for the stretched stop before it writes the waveforms
+    lines = modes.deck_text(DESIGN, only=(3,)).splitlines()
+    first = lines.index("tran $run_step $run_stop")
+    again = lines.index("  tran $run_step $seed_stop_text")
+    write = next(index for index, line in enumerate(lines) if line.startswith("wrdata modes_m3"))
+    print("\n".join(lines[first:write + 1]))
+    assert first < again < write
+    need = modes.SETTLE + modes.WINDOW + modes.SPARE
+    assert f"if seed_rises < {need}" in lines[first:again]
+    assert f"    let seed_stop = $run_stop * {need + modes.SPARE} / seed_rises" in lines[first:again]
+    assert "let seed_above = v(P_0_0) gt seed_level" in lines[first:again]
+
+
+def test_rerun_follows_the_run_length():
+    # A deck of 20 periods reruns below 20 rises and stretches to 22 over what it saw
+    lines = modes.deck_text(DESIGN, only=(3,), periods=20).splitlines()
+    assert "if seed_rises < 20" in lines
+    assert f"    let seed_stop = $run_stop * {20 + modes.SPARE} / seed_rises" in lines

@@ -419,6 +419,29 @@ def test_middle_of_the_window_is_not_compared():
     assert verdict.reason == "change shrank from 0.500 to 0.200 tq"
 
 
+@pytest.mark.parametrize("settle,window,reason", [
+    (2, 20, "reads mode none in period 4, in a run of 16 periods, short of the window's 22"),
+    (9, 10, "reads mode 5 in period 9, in a run of 16 periods, short of the window's 19"),
+])
+def test_short_run_that_strays_is_unstable(settle, window, reason):
+    # The slip run holds 16 periods: a window past its end is still judged where the part
+    # that the run covers reads another mode
+    verdict = stability(case("slip_5x7_mode6"), 5, 7, 6, settle, window, 2.0, 2)
+    print(f"short slip run, settle {settle}, window {window}: {verdict.reason}")
+    assert verdict.verdict == "unstable"
+    assert verdict.reason == reason
+    assert len(verdict.modes) == 16 - settle
+    assert len(verdict.changes) == 16 - settle
+
+
+def test_short_run_in_its_mode_throughout_is_refused():
+    # The slip run reads mode 6 in its first 4 periods alone, so a window of 20 from
+    # period 2 has nothing to go on, whichever mode it holds later
+    run = case("slip_5x7_mode6")
+    with pytest.raises(PhaseError, match="the run covers 16 periods, the verdict needs 9 \\+ 20"):
+        stability(run, 5, 7, 5, 9, 20, 2.0, 2)
+
+
 @pytest.mark.parametrize("changes,message", [
     ({"mode": 0}, "mode must be a whole number from 1 to 6"),
     ({"mode": 7}, "mode must be a whole number from 1 to 6"),

@@ -479,7 +479,8 @@ def stability(crossings, stages, rings, mode, settle, window, factor, span,
 
     The window holds the periods settle to settle + window - 1 of node (0, 0). The change
     is compared as its largest value over the first span and over the last span periods
-    of the window. Another mode (or none) in any period of the window is unstable. With
+    of the window. Another mode (or none) in any period of the window is unstable, also
+    in a run that ends before the window does; such a run is otherwise refused. With
     the seeded mode throughout, a last change at or below the floor is stable, a change
     grown by the factor is unstable, one shrunk by the factor is stable, and anything else
     is undecided.
@@ -499,8 +500,18 @@ def stability(crossings, stages, rings, mode, settle, window, factor, span,
     need = settle + window
     found = patterns(crossings, stages, rings)
     if len(found) < need:
-        raise PhaseError(f"the run covers {len(found)} periods, the verdict needs "
-                         f"{settle} + {window}")
+        # A run short of the window is still unstable where the part of the window that it
+        # covers reads another mode; anything else cannot be judged
+        covered = tuple(pattern_mode(pattern, stages, rings)[0] for pattern in found[settle:])
+        strayed = [p for p, read in enumerate(covered) if read != mode]
+        if not strayed:
+            raise PhaseError(f"the run covers {len(found)} periods, the verdict needs "
+                             f"{settle} + {window}")
+        moves = tuple(changes(found[settle - 1:], stages, rings))
+        return Stability("unstable", mode, max(moves[:span]), max(moves[-span:]), covered, moves,
+                         f"reads mode {covered[strayed[0]] or 'none'} in period "
+                         f"{settle + strayed[0]}, in a run of {len(found)} periods, short of "
+                         f"the window's {need}")
     moves = tuple(changes(found[settle - 1:need], stages, rings))
     modes = tuple(pattern_mode(pattern, stages, rings)[0] for pattern in found[settle:need])
     first, last = max(moves[:span]), max(moves[-span:])

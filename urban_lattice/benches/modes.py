@@ -30,7 +30,8 @@ SPAN = 7
 FACTOR = 1.4
 
 # Run length: periods after the window, and the array period allowed per reference period
-# (1.38 at most in the mode-rate runs)
+# (1.38 at most in the mode-rate runs). A seeded run whose node (0, 0) rises fewer than
+# SETTLE + WINDOW + SPARE times runs once more, stretched by the rate that it saw
 SPARE = 2
 PERIOD_RATIO = 1.75
 
@@ -238,6 +239,33 @@ def ref_lines(design, steps):
     ]
 
 
+def rerun_lines(design, periods):
+    """Run a seed once more when node (0, 0) rose fewer than periods times in its run.
+
+    The second run lasts the first one's stop times (periods + SPARE) over the rises it
+    saw, or four times the stop when it saw fewer than two, at the same time step, so a
+    mode slower than the counted period still gets the periods that its verdict needs.
+    """
+    node = f"v({array_net((0, 0))})"
+    return [
+        "let seed_level = v(trip)[length(v(trip)) - 1]",
+        f"let seed_above = {node} gt seed_level",
+        "let seed_samples = length(seed_above)",
+        "let seed_edges = seed_above[1, seed_samples - 1] - seed_above[0, seed_samples - 2]",
+        "let seed_rises = mean(seed_edges gt 0.5) * (seed_samples - 1)",
+        f"if seed_rises < {periods}",
+        "  let seed_stop = $run_stop * 4",
+        "  if seed_rises > 1",
+        f"    let seed_stop = $run_stop * {periods + SPARE} / seed_rises",
+        "  end",
+        "  set seed_stop_text = \"$&seed_stop\"",
+        f"  echo seed run again: $&seed_rises rises of {array_net((0, 0))}, now to $&seed_stop s",
+        "  reset",
+        "  tran $run_step $seed_stop_text",
+        "end",
+    ]
+
+
 def deck_text(design=DESIGN, header=(), periods=SETTLE + WINDOW + SPARE, ratio=PERIOD_RATIO,
               steps=STEPS_PER_REF_PERIOD, directions=BENCH_DIRECTIONS, only=None, options=OPTIONS):
     """The modes deck: reference ring, then every seed, all in one ngspice process.
@@ -274,6 +302,7 @@ def deck_text(design=DESIGN, header=(), periods=SETTLE + WINDOW + SPARE, ratio=P
             f"alterparam seed_skew={DIRECTIONS[direction] * SKEW_STEPS:g}",
             "reset",
             "tran $run_step $run_stop",
+            *rerun_lines(design, periods),
             f"wrdata {seed_file(mode, direction)} {probes(design)} v(trip) v(varray) i(varray)",
             "destroy all",
         ]

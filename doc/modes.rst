@@ -75,8 +75,19 @@ the window of the stability rule plus two spare periods. ngspice cannot count
 periods while it runs, so the stop time is set from the measured T_ref. The
 array's period was at most 1.38 T_ref in every mode at the four CI corners
 (mode 3 at sf, -40 C, 1.62 V), so a run holds at least 54 array periods. The
-largest time step is T_ref / 85, about td / 8.5 (see Simulator settings). A run
-that ends too early fails the bench with the count of periods it holds.
+largest time step is T_ref / 85, about td / 8.5 (see Simulator settings).
+
+After each seeded run the deck counts the rises of P_0_0. Below 43 it runs the
+seed once more, at the same time step, for the first stop times 45 over the
+rises it saw, and writes that run. This costs a second run only for a mode
+slower than 1.75 T_ref: in the clean-clone CI run of 6e981c1 the design table's
+seeds rose 43 to 94 times, and only the mode-2 seed of the M = 6 copy and the
+mode-3 seed of the M = 9 copies at sf, -40 C, 1.62 V rose 37 times. In those
+copies the corner gave no figure before; with the second run (``signoff sim``
+of each patched copy at that corner) it reads 43 antiphase pairs and 37
+in-phase pairs. A run that still ends too early fails the bench with the count
+of periods it holds, unless the part of the window that it covers already reads
+another mode, which makes it unstable (phase counter guide).
 
 Stability
 ---------
@@ -562,8 +573,8 @@ Limits
 ------
 
 * The run length rests on the array's period being at most 1.75 reference
-  periods. A design that breaks this fails the bench with the count of periods
-  that a run holds, and the ratio must then be raised.
+  periods; a slower seed costs a second, longer run. A seed that is still short
+  after it fails the bench with the count of periods that its run holds.
 * Mode 6 at ff, 125 C, 1.98 V grows by 2.11 times over the window, 1.51 times
   the factor. A sizing or an extraction that slows its departure will turn it
   undecided there first, so measure the rates again (``modes study``) and run

@@ -305,9 +305,9 @@ in the plan found five more faults.
        (Modes bench, section Stability) set the settling count to 6, the
        window to 35 periods, and the bench's runs at all 35 corners set the
        factor to 1.4. On the extracted array (``make extracted``) every mode
-       got a clear verdict at tt, ss and ff, with the stable modes' change at
-       or below the floor; at sf, -40 C, 1.62 V the mode-2 run was too short
-       for a verdict (extracted array guide). The timed ``signoff run -j 2``
+       got a clear verdict at the four CI corners, each stable mode's change
+       ending at or below the floor, once a seed slower than the counted
+       period runs a second time (extracted array guide). The timed ``signoff run -j 2``
        with the extracted array in the bench is not made yet.
    * - 16
      - The stability test still measured the distance from the ideal offsets.

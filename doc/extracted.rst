@@ -12,7 +12,7 @@ How to run it
 ``make extracted`` runs ``signoff run signoff/ccro_extracted.toml``. That
 configuration includes the locked limits, lists ``ccro`` and ``ccro_ref`` with
 their layouts and ``parasitics = "rc"``, and runs the modes bench on their
-extracted netlists at the four CI corners. It takes about 30 minutes on 8 cores
+extracted netlists at the four CI corners. It takes 30 to 40 minutes on 8 cores
 and runs outside CI. CI runs the same configuration with
 ``--only drc,lvs,pex,faults``, which checks both layouts and the
 ``cut_coupling_wire`` fault (LVS of ``ccro`` must fail) in about 20 seconds.
@@ -24,7 +24,7 @@ wiring capacitance of every node, ``doc/runs/node_caps_ccro.txt`` and
 Results at the CI corners
 -------------------------
 
-The run of ``make extracted`` on the chosen sizing (``doc/runs/modes_extracted.txt``)
+The run of ``make extracted`` on the chosen sizing (``doc/runs/modes_extracted.txt``, spec group 2,227 s)
 passed drc, lvs and pex on all eight cells. The table compares it with the pure
 schematic of the sizing study (``doc/runs/sizing_sweep.txt``, candidate
 ``stack_r4``). Figures are over the stable modes; step deviation is the
@@ -66,20 +66,23 @@ specification's row at tt only, shown here at every corner.
      - 0.2514 (0.2267)
      - 77.4 (44.8)
    * - sf, -40 C, 1.62 V
-     - no figure
-     - no figure (70)
-     - no figure (0)
-     - no figure (0.457)
-     - no figure (780.6)
-     - no figure (0.2412)
-     - no figure (75.9)
+     - 3, 4, 5 (3, 4, 5)
+     - 56 (70)
+     - 6 (0)
+     - 2.334 (0.457)
+     - 397.7 (780.6)
+     - 0.2694 (0.2412)
+     - 133.3 (75.9)
 
-The schematic figure is in brackets. At sf, -40 C, 1.62 V the bench gave no
-figure: the mode-2 seed reads mode 3 from period 6 on, but its run holds only
-37 periods of node (0, 0) where the verdict needs 41. The run length assumes
-that the array's period is at most 1.75 T_ref (1.38 at most on the schematic),
-and the extracted array's mode 3 runs at 1.69 T_ref at tt and slower than
-1.75 T_ref at this corner.
+The schematic figure is in brackets. The run length assumes that the array's
+period is at most 1.75 T_ref (1.38 at most on the schematic). The extracted
+array's mode 3 runs at 1.69 T_ref at tt and slower than 1.75 T_ref at sf,
+-40 C, 1.62 V, where a first run of ``make extracted`` gave no figure: its
+seeded runs held 37 or 38 periods of node (0, 0) where the verdict needs 41.
+The bench now runs such a seed once more, stretched (modes bench guide). In the
+run above five seeds ran twice: three with 42 rises and, at sf, -40 C, 1.62 V,
+the mode-2 and mode-3 seeds with 38 and 39. Its figures at tt, ss and ff are
+the first run's to the last digit.
 
 By mode at tt (``make extracted``, post log of the tt corner):
 
@@ -135,6 +138,9 @@ What the figures say
   ten times the 0.17 fF that a bare port tolerates in the port-load study.
   The part to other nodes spreads most (3.36 to 6.14 fF): each wire has
   different neighbours on its own layer at 0.30 um spacing.
+- **tq ratio.** It passes 0.25 at ff, -40 C, 1.98 V (0.2514) and at sf,
+  -40 C, 1.62 V (0.2694), and reads low everywhere, because td_ref does (next
+  point).
 - **Reference ring.** Its nodes carry 9.013 fF of wiring on average
   (``doc/runs/node_caps_ccro_ref.txt``), 1.65 fF less than the array's, because
   each node's coupling spur has no neighbouring wires. td_ref therefore reads
@@ -191,7 +197,8 @@ than 0.003 tq. On the schematic, KLU moved no figure at all
 (``doc/runs/modes_settings_klu_schematic.txt``).
 
 ``make extracted`` took 1,782 s for its spec group, the four corners side by
-side. An M = 9 fault copy runs its four corners one after another, each with
+side, and 2,227 s with the second seeded runs, on a machine that also ran
+``signoff run -j 2`` for part of that time. An M = 9 fault copy runs its four corners one after another, each with
 eight seeds on 45 nodes: at 6.8 s a counted period, scaled by 45/35 nodes, that is
 about 3.4 hours on a machine loaded as in these runs, and still past an hour if an
 idle machine ran twice as fast (not measured), against signoff's 60 minutes for a
@@ -200,7 +207,6 @@ copy. That is why CI still simulates the schematic.
 Limits of these figures
 -----------------------
 
-- The sf, -40 C, 1.62 V corner gave no figure (section Results).
 - The local settings runs read 67 phases and 0.945 tq in mode 3 at tt, where
   ``make extracted`` read 68 and 0.933 tq; the local runs load the models
   through the kit's library file and the signoff runs through its own header,

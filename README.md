@@ -58,7 +58,7 @@ You need a machine with Magic, netgen, ngspice, the sky130A kit under `$PDK_ROOT
 | `make test` | unit tests of the design table, the generators, the tiler, the layout check, the benches, the mode theory and the phase counter |
 | `make signoff` | `signoff run signoff/ccro.toml` on the built tree |
 | `make corners` | `signoff run signoff/ccro_corners.toml`, the modes bench at every corner of the specification (outside CI) |
-| `make extracted` | `signoff run signoff/ccro_extracted.toml`, the modes bench on the RC-extracted `ccro` and `ccro_ref` at the four CI corners (outside CI, about 40 minutes on 8 cores) |
+| `make extracted` | `signoff run signoff/ccro_extracted.toml`, the modes bench on the RC-extracted `ccro` and `ccro_ref` at the four CI corners (outside CI, 30 to 40 minutes on 8 cores) |
 | `make node-caps` | extracts `ccro` and `ccro_ref` and writes their node capacitances into `doc/runs/node_caps_*.txt` |
 | `make sweep` | the sizing study's sweep: both coupling topologies at r = 3, 4, 6, 8 and 12 over nine corners, into `doc/runs/sizing_sweep.txt` (outside CI, about two hours on 8 cores) |
 | `make mismatch CANDIDATE=stack_r6` | ten fixed-seed mismatch samples of one swept candidate at tt through `signoff sim signoff/sizing.toml` (outside CI) |

@@ -182,6 +182,14 @@ with the bench's own deck for the reference ring and modes 3, 4 and 5 (about
      - 984.3
      - 7.4
 
+The extracted netlists were ``build/extracted/ccro.spice`` and
+``ccro_ref.spice`` from ``signoff extract signoff/ccro_extracted.toml ccro
+ccro_ref`` and ``ccro_inv_main.spice`` from ``signoff extract`` (capacitance
+only, as signoff extracts the trip-point gate), copied into one folder that
+``--netlists`` named. The copy without dummies dropped every device whose
+drain, gate and source all lie on one supply net (38 in ``ccro``, 14 in
+``ccro_ref``); that one-off edit is not committed.
+
 The extracted array costs about 11 times the schematic a counted period. The
 38 dummy devices cost nothing measurable (the run without them was slower, on a
 machine whose load moved), and they moved no figure. The solver matters more:

@@ -190,6 +190,17 @@ def circuit_lines(design=DESIGN, header=()):
     ]
 
 
+def rise_lines(prefix, node, level):
+    """Control lines that count the rising crossings of node through level into PREFIX_rises."""
+    return [
+        f"let {prefix}_above = {node} gt {level}",
+        f"let {prefix}_samples = length({prefix}_above)",
+        f"let {prefix}_edges = {prefix}_above[1, {prefix}_samples - 1] - "
+        f"{prefix}_above[0, {prefix}_samples - 2]",
+        f"let {prefix}_rises = mean({prefix}_edges gt 0.5) * ({prefix}_samples - 1)",
+    ]
+
+
 def ref_lines(design, steps):
     """Reference ring alone, rerun until it holds REF_PERIODS periods of its own.
 
@@ -216,10 +227,7 @@ def ref_lines(design, steps):
         "  set ref_step_text = \"$&ref_step\"",
         "  tran $ref_step_text $ref_stop_text",
         "  let trip_level = v(trip)[length(v(trip)) - 1]",
-        f"  let ref_above = {node} gt trip_level",
-        "  let ref_samples = length(ref_above)",
-        "  let ref_edges = ref_above[1, ref_samples - 1] - ref_above[0, ref_samples - 2]",
-        "  let ref_rises = mean(ref_edges gt 0.5) * (ref_samples - 1)",
+        *("  " + line for line in rise_lines("ref", node, "trip_level")),
         "  echo reference pass $&ref_pass: $&ref_rises rises of R_0 in $&ref_stop s",
         f"  if ref_rises < {need}",
         "    if ref_rises > 1",
@@ -249,10 +257,7 @@ def rerun_lines(design, periods):
     node = f"v({array_net((0, 0))})"
     return [
         "let seed_level = v(trip)[length(v(trip)) - 1]",
-        f"let seed_above = {node} gt seed_level",
-        "let seed_samples = length(seed_above)",
-        "let seed_edges = seed_above[1, seed_samples - 1] - seed_above[0, seed_samples - 2]",
-        "let seed_rises = mean(seed_edges gt 0.5) * (seed_samples - 1)",
+        *rise_lines("seed", node, "seed_level"),
         f"if seed_rises < {periods}",
         "  let seed_stop = $run_stop * 4",
         "  if seed_rises > 1",

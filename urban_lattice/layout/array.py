@@ -330,16 +330,16 @@ class Block:
         source, sink = nodes[wire.source], nodes[wire.sink]
         out, cin = self.jog_tracks()
         x_track = grid(source.x + self.couple_track[wire])
-        found = []
-        for placed, x_pin, local in ((source, source.pin("OUT").centre[0], out),
-                                     (sink, sink.pin("CIN").centre[0], cin)):
-            x0, x1 = min(x_pin, x_track), max(x_pin, x_track)
-            # Pad short pieces to the minimum area
-            if x1 - x0 + 2 * VIA_REACH < M3_MIN:
-                grow = (M3_MIN - (x1 - x0 + 2 * VIA_REACH)) / 2
-                x0, x1 = grid(x0 - grow), grid(x1 + grow)
-            found.append((x0, x1, placed.map_y(local)))
-        return found
+        return [self.jog(source, "OUT", x_track, out), self.jog(sink, "CIN", x_track, cin)]
+
+    def jog(self, placed, pin, x_track, local):
+        """One metal 3 jog from a node's pin to a metal 4 track, padded to the minimum area."""
+        x_pin = placed.pin(pin).centre[0]
+        x0, x1 = min(x_pin, x_track), max(x_pin, x_track)
+        if x1 - x0 + 2 * VIA_REACH < M3_MIN:
+            grow = (M3_MIN - (x1 - x0 + 2 * VIA_REACH)) / 2
+            x0, x1 = grid(x0 - grow), grid(x1 + grow)
+        return x0, x1, placed.map_y(local)
 
     def measure(self, wires, plan):
         """Drawn length of every wire before its stub, and the stub that brings it to the longest."""
@@ -711,9 +711,8 @@ class RefBlock(Block):
             link = grid(x1 - x0 + abs(y - cin.centre[1]) + abs(y - pad.centre[1]))
 
             # Spur: the OUT jog of the array's coupling wire, then metal 4 to its length
-            source = couples[node]
-            (jx0, jx1, y_out), _ = self.jogs_of(source, placed)
-            x_track = grid(placed.x + self.couple_track[source])
+            x_track = grid(placed.x + self.couple_track[couples[node]])
+            jx0, jx1, y_out = self.jog(placed, "OUT", x_track, self.jog_tracks()[0])
             self.box(route, "metal3", Rect(grid(jx0 - VIA_REACH), grid(y_out - M3_WIDTH / 2),
                                            grid(jx1 + VIA_REACH), grid(y_out + M3_WIDTH / 2)))
             route.vias.append(("via3", x_track, y_out))
@@ -727,17 +726,6 @@ class RefBlock(Block):
                                            grid(x_track + M4_WIDTH / 2), grid(low + run + VIA_REACH)))
             lengths = route.lengths.setdefault(node, {})
             lengths["couple"] = grid(jx1 - jx0 + run + link)
-
-    def jogs_of(self, wire, placed):
-        """The OUT jog of an array coupling wire, drawn at this block's copy of its source."""
-        out, _ = self.jog_tracks()
-        x_track = grid(placed.x + self.couple_track[wire])
-        x_pin = placed.pin("OUT").centre[0]
-        x0, x1 = min(x_pin, x_track), max(x_pin, x_track)
-        if x1 - x0 + 2 * VIA_REACH < M3_MIN:
-            grow = (M3_MIN - (x1 - x0 + 2 * VIA_REACH)) / 2
-            x0, x1 = grid(x0 - grow), grid(x1 + grow)
-        return (x0, x1, placed.map_y(out)), None
 
 
 def reference_ring(name="ccro_ref", design=DESIGN):

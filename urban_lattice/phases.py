@@ -499,28 +499,23 @@ def stability(crossings, stages, rings, mode, settle, window, factor, span,
     # Patterns over the window and the period before it
     need = settle + window
     found = patterns(crossings, stages, rings)
-    if len(found) < need:
-        # A run short of the window is still unstable where the part of the window that it
-        # covers reads another mode; anything else cannot be judged
-        covered = tuple(pattern_mode(pattern, stages, rings)[0] for pattern in found[settle:])
-        strayed = [p for p, read in enumerate(covered) if read != mode]
-        if not strayed:
-            raise PhaseError(f"the run covers {len(found)} periods, the verdict needs "
-                             f"{settle} + {window}")
-        moves = tuple(changes(found[settle - 1:], stages, rings))
-        return Stability("unstable", mode, max(moves[:span]), max(moves[-span:]), covered, moves,
-                         f"reads mode {covered[strayed[0]] or 'none'} in period "
-                         f"{settle + strayed[0]}, in a run of {len(found)} periods, short of "
-                         f"the window's {need}")
     moves = tuple(changes(found[settle - 1:need], stages, rings))
     modes = tuple(pattern_mode(pattern, stages, rings)[0] for pattern in found[settle:need])
+    strayed = [p for p, read in enumerate(modes) if read != mode]
+
+    # A run short of the window can still be judged where the part it covers strays
+    short = len(found) < need
+    if short and not strayed:
+        raise PhaseError(f"the run covers {len(found)} periods, the verdict needs "
+                         f"{settle} + {window}")
     first, last = max(moves[:span]), max(moves[-span:])
 
     # Any period in another mode is unstable, then the floor, then the factor
-    strayed = [p for p, read in enumerate(modes) if read != mode]
     if strayed:
         verdict = "unstable"
         reason = f"reads mode {modes[strayed[0]] or 'none'} in period {settle + strayed[0]}"
+        if short:
+            reason += f", in a run of {len(found)} periods, short of the window's {need}"
     elif last <= floor + EPS:
         verdict = "stable"
         reason = f"change ends at {last:.4f} tq, at or below the floor of {floor:g} tq"

@@ -80,6 +80,10 @@ LVS drops them, while an extracted netlist still holds them.
 Routing
 -------
 
+The routing gives every node the same load and keeps each node's wires between
+static ones, so that a node's capacitance goes to VDD and VSS and does not
+depend on another node's phase.
+
 .. list-table::
    :header-rows: 1
    :widths: 15 85
@@ -89,50 +93,105 @@ Routing
    * - metal 1
      - the cells' own wiring, pins and rails
    * - metal 2
-     - short vertical strips from each pin to its metal 3 track
+     - vertical strips from each pin to its metal 3 track, and a static plane
+       under the ring tracks of every node cell
    * - metal 3
-     - horizontal tracks in every row: ring wires, the EN and ENB lines, and
-       the jogs of the coupling wires
+     - horizontal tracks in every row, signal and static in turn: ring wires,
+       coupling jogs, the EN and ENB lines and the shields between them
    * - metal 4
-     - vertical coupling wires within each column, the EN and ENB trunks in
-       the buffer column, and the supply straps
+     - vertical coupling wires within each column with a shield between each
+       two, the EN and ENB trunks in the buffer column, and the supply straps
 
-Each row has eight metal 3 tracks at a 0.64 um pitch. Two are the EN line
-(below the lower pad row) and the ENB line (above the upper one), two carry the
-coupling jogs (one from OUT, one to CIN), and four carry the five ring wires.
-Each column has five metal 4 tracks for its coupling wires.
+A row is 7.68 um high and holds thirteen metal 3 track positions at a 0.64 um
+pitch from rail to rail. The even positions are static and the odd ones carry
+signals:
 
-Every node carries the same length of wire. A wire of one pitch gets a stub of
-about one pitch, run beyond its outer end toward the array's edge, over the
-dummy cells, and the rest of a stub that does not fit there goes beyond the
-other end. The OUT strips are lengthened to one common length as well. For the
-5x7 design table each node drives 9.795 um of ring wire, 16.745 um of coupling
-wire and a 3.840 um OUT strip, the same for all 35 nodes within 0.01 um
-(``doc/runs/array_lengths.txt``, written by
-``python -m urban_lattice.layout.array --lengths``). The lengths are taken along
-the wire centre lines, so equal lengths do not mean equal capacitance where the
-layers differ, nor where the neighbouring wires differ: the extracted wiring
-capacitance of the 35 nodes spreads over 1.718 fF (extracted array guide,
-section Node capacitance).
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Row-local height (um)
+     - Track
+   * - 0 and 7.68
+     - the row edges, on the net of the rail below them
+   * - 1.28, 3.84
+     - the EN line and the ENB line
+   * - 2.56
+     - VSS shield
+   * - 5.12, 6.40
+     - VDD shields
+   * - 1.92
+     - the coupling jog into CIN
+   * - 3.20
+     - the coupling jog out of OUT
+   * - 4.48, 5.76, 7.04
+     - ring wires
+   * - 0.64
+     - free
+
+All three ring tracks lie above the pads, so every OUT strip runs up from its
+via and never beside the CIN strip below the pads. Every shield runs over the
+whole block and is tied by a via 3 to every strap and metal 4 shield of its
+net. Between the IN and the OUT strip of every node cell, a metal 2 plane
+covers the ring tracks (row-local 4.20 um to 7.30 um) and is tied by via 2 to
+the VDD shields above it. A ring wire that passes over a cell then faces static
+metal, not that cell's gates and OUT column.
+
+A column is 3.90 um wide. Between its two straps it holds five metal 4
+positions at a 0.64 um pitch: coupling tracks at column-local 0.67, 1.95 and
+3.23 um, a VSS shield at 1.31 um and a VDD shield at 2.59 um. The coupling
+wires take the tracks at 1.95 and 3.23 um first, because jogs to them cross no
+other strip.
+
+The strips have the same shape in every cell. The IN strip leaves the IN pad
+upward for 0.52 um past the upper pad row, turns left to column-local 0.35 um
+and runs on to its ring track, so its first leg beside the OUT column is the
+same length in every cell. The OUT strip starts from a via on the OUT column
+just below the pFET row, bridges to column-local 2.625 um (midway between the
+CIN and EN pads) and runs up to the farthest track that it feeds. IN and OUT
+strips are 0.14 um wide where ring wires cross them.
+
+For each row the tiler tries every assignment of the three ring tracks to the
+row's five ring wires, keeps the one whose wires can best be lengthened toward
+the longest, and then lengthens each wire into the room its track leaves,
+outward first. The coupling wires are drawn to one length. The drawn lengths
+are in ``doc/runs/array_lengths.txt`` (written by
+``python -m urban_lattice.layout.array --lengths``).
+
+Equal lengths do not give equal loads, because the wires that cross a node's
+wire differ from stage to stage. Each coupling wire therefore carries a trim
+stub that brings its node to the load of the heaviest node after extraction.
+The stubs are in ``urban_lattice/layout/trims.txt``, which
+``python -m urban_lattice.layout.trim`` (``make trims``) writes from the
+extracted netlists. You run it, rebuild and run it again until the node load
+check passes. A change to the cells or to the routing needs new trims. The
+committed table was settled in seven passes. Its stubs run from 0.85 to 3.59 um in the
+array (2.20 um on average) and up to 4.45 um in the reference ring.
+
+Two kinds of crossing are left bare. A coupling wire on metal 4 crosses the
+ring wires of the rows it passes on metal 3, and a ring wire crosses the IN and
+OUT strips of the cells it passes where they leave the plane. These crossings
+leave 1.3 to 2.0 fF of each node's load on other ring nodes, and it differs
+from stage to stage. The node load check measures it, and the load study shows
+that the array tolerates it (node load study).
 
 A window such as the tile demo is cut from the full array's routing: it has the
 same tracks and stubs, it draws only the wires whose ends both lie inside, and
 each input from outside ends on a labelled metal 2 pad named after its source
-node (for example ``P_3_0`` at the IN pin of node (4, 0)).
+node (for example ``P_3_0`` at the IN pin of node (4, 0)). A window without
+straps has no shields and no plane.
 
 Reference ring
 --------------
 
-``ccro_ref`` is the array's top row cut out as a window, so its ring wires are
-the array's own, with the same tracks and stubs. Each node's coupling input is
-joined to its own main input on the free coupling-jog track (metal 3, with a
-metal 2 strip down to each pad). In place of the coupling wire, each OUT strip
-feeds a spur: the array's OUT jog and a metal 4 run in the node's column, long
-enough that the spur and the CIN link together have the drawn length of the
-array's coupling wire. Each node therefore carries the array node's drawn
-length of wire and the same gate load. Its extracted capacitance is still
-1.65 fF lower on average, because the spur has no neighbouring wires
-(extracted array guide).
+``ccro_ref`` is the array's top row cut out as a window, so its ring wires,
+shields and plane are the array's own. Each node's coupling input is joined to
+its own main input on the CIN jog track (metal 3, with a metal 2 strip down to
+each pad). In place of the coupling wire, each OUT strip feeds a spur: the
+array's OUT jog and a metal 4 run in the node's column, as long as the array's
+coupling wire before its trim. Each spur then carries a trim stub of its own
+that brings its node to the array's mean load, so that td_ref is measured on
+the array's node load.
 
 Ports
 -----
@@ -169,7 +228,7 @@ guide) on the built demonstrations: the guard ring check on
 pitch above. It runs both checks on ``ccro`` and ``ccro_ref``. CI runs it after
 the build.
 
-Sign-off plants three faults of these generators, each a patch in
+Sign-off plants four faults of these generators, each a patch in
 ``tests/faults/``:
 
 .. list-table::
@@ -190,6 +249,10 @@ Sign-off plants three faults of these generators, each a patch in
        its metal 4 run
      - LVS of ``ccro_tile_demo`` (``signoff/ccro.toml``) and of ``ccro``
        (``signoff/ccro_extracted.toml``)
+   * - ``missing_shield``
+     - the VDD shield line on the static track at 5.12 um of the array's first
+       row is left out, with its ties to the plane
+     - ``make check-loads`` (the array's spread)
 
 The ``min_size_column`` fault of the modes bench also patches this generator:
 every node of stage 2 in ``ccro`` is drawn with six minimum coupling devices,
@@ -202,8 +265,9 @@ The areas and wiring capacitances below are ``CELL.area_um2`` and
 ``CELL.wiring_fF``: the demonstrations from
 ``signoff run signoff/ccro.toml --only drc,lvs,pex`` and the array and the
 reference ring from ``make extracted``, both on the design table of the sizing
-study. Every cell passed DRC, LVS and extraction in those runs. The area is
-that of the bounding box, which includes the n-well beyond the outer VDD rail.
+study and the shielded layout. Every cell passed DRC, LVS and extraction in
+those runs. The area is that of the bounding box, which includes the n-well
+beyond the outer VDD rail.
 
 .. list-table::
    :header-rows: 1
@@ -212,20 +276,24 @@ that of the bounding box, which includes the n-well beyond the outer VDD rail.
      - Area (um2)
      - Wiring capacitance (fF)
    * - ``ccro_tile_demo``
-     - 290.98
-     - 54.27
+     - 376.22
+     - 67.36
    * - ``ccro_strap_demo``
-     - 290.98
-     - 59.24
+     - 376.22
+     - 101.49
    * - ``ccro_guard_demo``
-     - 49.91
-     - 6.49
+     - 60.24
+     - 8.16
    * - ``ccro``
-     - 1451.06
-     - 453.56
+     - 1839.66
+     - 782.94
    * - ``ccro_ref``
-     - 524.50
-     - 84.40
+     - 655.87
+     - 155.72
 
-Magic draws ``ccro`` at 24.34 um by 58.76 um to the guard ring's outer edge,
-against the 2500 um2 stretch row.
+Magic draws ``ccro`` at 25.44 um by 71.36 um to the guard ring's outer edge,
+against the 2500 um2 stretch row. The first layout, without shields, planes
+and trim stubs, was 1451.06 um2 (24.34 um by 58.76 um). The routed cell is now
+7.68 um tall (6.28 um before) and at least 3.90 um wide, so that it holds the
+static tracks between the ring tracks and the column shields between the
+coupling wires.

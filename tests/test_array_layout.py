@@ -215,7 +215,11 @@ def test_reference_nodes_carry_the_array_wire_lengths(rings):
     assert sorted(ref.route.lengths) == [(stage, array.REF_ROW) for stage in range(design.stages)]
     for node, parts in ref.route.lengths.items():
         print(f"M={rings} node {node}: ref {parts}, array {full.route.lengths[node]}")
-        assert parts == full.route.lengths[node]
+        mine = full.route.lengths[node]
+        assert parts["ring"] == mine["ring"] and parts["out_strip"] == mine["out_strip"]
+        # The spur matches the coupling wire before the array's trim and takes its own
+        own = array.trim_table().get(("ccro_ref", f"P_{node[0]}"), 0.0)
+        assert parts["couple"] == pytest.approx(mine["couple"] - full.trim(node) + own, abs=0.006)
 
 
 def test_reference_ring_holds_its_enable_cell_where_ring_0_has_it():
@@ -235,3 +239,33 @@ def test_coupling_wire_shorter_than_the_link_fails(monkeypatch):
     monkeypatch.setattr(array.RefBlock, "draw_routes", draw)
     with pytest.raises(DesignError, match="CIN link is longer"):
         array.RefBlock("ccro_ref", DESIGN)
+
+
+def test_every_ring_and_coupling_track_lies_between_static_ones():
+    block = array.Block("ccro", DESIGN, straps=True)
+    statics = {y for y, _ in block.static_lines()}
+    enables = {placed.map_y(local) for placed in block.nodes().values()
+               for local in block.enable_tracks()}
+    pieces = [(ring, p) for ring, row in block.plan.items() for p in row]
+    rows = {p.node[1]: p for p in block.nodes().values()}
+    for ring, piece in pieces:
+        y = rows[ring].map_y(piece.track)
+        below, above = round(y - array.TRACK_PITCH, 3), round(y + array.TRACK_PITCH, 3)
+        assert {below, above} <= statics | enables, (ring, piece.track)
+    columns = {x for x, _ in block.shield_columns()} | {x for x, _ in block.strap_columns()}
+    for wire, local in block.couple_track.items():
+        x = block.nodes()[wire.source].x + local
+        left, right = round(x - array.COLUMN_PITCH, 3), round(x + array.COLUMN_PITCH, 3)
+        # The outer tracks of a column sit beside a strap, 0.67 um from its centre
+        near = [c for c in columns if abs(c - x) <= array.COLUMN_EDGE + 1e-6]
+        print(f"{wire.source}: track {x:.3f}, static columns {sorted(near)}")
+        assert len(near) == 2 and min(near) < x < max(near)
+    print(f"{len(pieces)} ring pieces and {len(block.couple_track)} coupling wires between static tracks")
+
+
+def test_static_tracks_and_shields_alternate_nets():
+    block = array.Block("ccro", DESIGN, straps=True)
+    assert block.column_shields() == [(1.31, "VSS"), (2.59, "VDD")]
+    assert block.static_tracks() == [0.0, 1.28, 2.56, 3.84, 5.12, 6.4, 7.68]
+    assert block.tracks() == [0.64, 1.92, 3.2, 4.48, 5.76, 7.04]
+    assert block.ring_tracks()[:3] == [4.48, 5.76, 7.04]

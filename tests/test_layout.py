@@ -42,11 +42,12 @@ STACKED = {
 }
 
 # Digest of the coupling gate and node scripts of the first design table, with one signal
-# device a side, as drawn before the gate was stacked; a change means existing layouts move
+# device a side, as drawn before the gate was stacked and on the node template of the shielded
+# routing (7.68 um by 3.90 um); a change means existing layouts move
 ONE_SIGNAL = (1, Device("nfet", 0.52, 0.50), Device("pfet", 2.31, 0.50))
 FIRST_TABLE = {"main_n": Device("nfet", 1.30, 0.15), "main_p": Device("pfet", 2.00, 0.15),
                "buffer_n": Device("nfet", 1.00, 0.15), "buffer_p": Device("pfet", 2.00, 0.15)}
-ONE_SIGNAL_DIGEST = "78c1b9cb411f157849b5dea765e4f4c67e36e317fcd0e71719b11fe88626b254"
+ONE_SIGNAL_DIGEST = "3d6d0706f77dc269f4a0028f3e209c30f9e336b64cd1bf5403584a0d76d823f0"
 
 
 @pytest.fixture(scope="module")
@@ -166,10 +167,11 @@ def test_enable_node_shares_the_node_footprint():
 
 
 def test_wider_pfet_gives_taller_cell():
-    # Make the coupling pFET the widest pFET, then widen it further
+    # Make the coupling pFET wide enough to pass the routed height, then widen it further
     widest = max(d.w for d in DESIGN.devices().values() if d.kind == "pfet")
-    wide = DESIGN.with_(couple_p=Device("pfet", widest + 0.50, DESIGN.couple_p.l))
-    wider = DESIGN.with_(couple_p=Device("pfet", widest + 1.00, DESIGN.couple_p.l))
+    wide = DESIGN.with_(couple_p=Device("pfet", widest + 2.50, DESIGN.couple_p.l))
+    wider = DESIGN.with_(couple_p=Device("pfet", widest + 3.00, DESIGN.couple_p.l))
+    assert layout_cells.draw("ccro_node", wide).rows.height > layout_cells.ROUTED_HEIGHT
     assert layout_cells.draw("ccro_node", wider).rows.height == pytest.approx(
         layout_cells.draw("ccro_node", wide).rows.height + 0.50)
 

@@ -87,39 +87,70 @@ def test_block_columns_and_rows_follow_folded_order():
 
 
 @pytest.mark.parametrize("stages, rings", SHAPES)
-def test_every_node_carries_the_same_wire_length(stages, rings):
+def test_coupling_wires_share_one_length_before_their_trims(stages, rings):
     design = DESIGN.with_(stages=stages, rings=rings)
     block = array.Block("ccro", design)
     lengths = block.route.lengths
     assert len(lengths) == stages * rings
-    for part in ("ring", "couple", "out_strip"):
-        values = sorted(parts[part] for parts in lengths.values())
-        print(f"{stages}x{rings} {part}: {values[0]:.3f} to {values[-1]:.3f} um")
-        assert values[-1] - values[0] < 0.011, part
+    values = sorted(parts["couple"] - block.trim(node) for node, parts in lengths.items())
+    print(f"{stages}x{rings} couple before trim: {values[0]:.3f} to {values[-1]:.3f} um")
+    assert values[-1] - values[0] < 0.011
 
 
-def test_one_pitch_wires_get_the_longest_stubs():
+@pytest.mark.parametrize("stages, rings", SHAPES)
+def test_ring_stubs_fill_their_track_and_never_pass_the_longest(stages, rings):
+    design = DESIGN.with_(stages=stages, rings=rings)
+    block = array.Block("ccro", design)
+    rings_ = [w for w in block.inside if w.kind == "ring"]
+    longest = max(block.lengths[w] for w in rings_)
+    pieces = {p.net[1]: p for row in block.plan.values() for p in row}
+    for wire in rings_:
+        drawn = block.lengths[wire] + block.stubs[wire]
+        x0, x1 = block.ring_ends[wire]
+        piece = pieces[wire]
+        assert drawn <= longest + 0.006
+        assert x1 - x0 == pytest.approx(piece.x1 - piece.x0 + block.stubs[wire], abs=0.006)
+        if drawn < longest - 0.006:
+            # Short of the longest only where its track leaves no more room on either side
+            others = [(a, b) for a, b in block.row_taken[wire.source[1]][piece.track]
+                      if (a, b) != (x0 - array.VIA_REACH, x1 + array.VIA_REACH)]
+            left = max([array.EDGE_ROOM] + [b + array.M3_SPACE + array.VIA_REACH
+                                            for a, b in others if b <= x0])
+            right = min([block.width - array.EDGE_ROOM] + [a - array.M3_SPACE - array.VIA_REACH
+                                                           for a, b in others if a >= x1])
+            print(f"{wire.source}: {drawn:.3f} of {longest:.3f} um, room {x0 - left:.3f} and "
+                  f"{right - x1:.3f} um")
+            assert x0 - left < 0.006 and right - x1 < 0.006
+
+
+def test_one_pitch_coupling_wires_get_the_longest_stubs():
     block = array.Block("ccro", DESIGN)
-    for kind in ("ring", "couple"):
-        short = [block.stubs[w] for w in block.inside if w.kind == kind and w.span == 1]
-        long = [block.stubs[w] for w in block.inside if w.kind == kind and w.span == 2]
-        assert min(short) > max(long)
-        # A one-pitch wire needs at least one pitch more
-        pitch = block.pitch if kind == "ring" else block.height
-        assert min(short) > 0.9 * pitch - max(long)
+    short = [block.stubs[w] - block.trim(w.source) for w in block.inside
+             if w.kind == "couple" and w.span == 1]
+    long = [block.stubs[w] - block.trim(w.source) for w in block.inside
+            if w.kind == "couple" and w.span == 2]
+    assert min(short) > max(long)
+    # A one-pitch wire needs about one row more; rows alternate in flip, so the jog tracks of
+    # two neighbouring rows lie up to twice the jog offset closer than a row apart
+    out, cin = block.jog_tracks()
+    print(f"one-pitch stubs from {min(short):.3f} um, two-pitch stubs up to {max(long):.3f} um")
+    assert min(short) > block.height - 2 * abs(out - cin) - max(long)
 
 
 def test_ring_wire_length_by_hand():
-    # Stage 3 (column 3) back to stage 4 (column 1): two pitches
-    # plus the OUT to IN offset in the cell, plus the IN strip from its pad to its track
+    # Stage 3 (column 3) back to stage 4 (column 1): two pitches, plus the OUT strip to IN
+    # strip offset in the cell, the IN strip from its pad to its track and the OUT strip's
+    # reach from its via to the track
     block = array.Block("ccro", DESIGN)
     node = array.leaf.draw("ccro_node", DESIGN)
-    x_in = node.script.pins["IN"][0][1].centre[0]
-    x_out = node.script.pins["OUT"][0][1].centre[0]
-    pad_y = node.script.pins["IN"][0][1].centre[1]
+    pins = node.script.pins
+    x_out = (pins["CIN"][0][1].x1 + pins["EN"][0][1].x0) / 2
+    x_in = array.IN_STRIP_X
+    pad_y = pins["IN"][0][1].centre[1]
+    via_y = node.rows.p_bottom - 0.35
     wire = next(w for w in block.inside if w.kind == "ring" and w.source == (3, 0))
     piece = next(p for p in block.plan[0] if p.net == ("ring", wire))
-    by_hand = 2 * block.pitch + (x_out - x_in) + abs(piece.track - pad_y)
+    by_hand = 2 * block.pitch + (x_out - x_in) + abs(piece.track - pad_y) + abs(piece.track - via_y)
     print(f"by hand {by_hand:.3f} um, tiler {block.lengths[wire]:.3f} um")
     assert block.lengths[wire] == pytest.approx(by_hand, abs=0.006)
 

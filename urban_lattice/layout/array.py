@@ -1,6 +1,8 @@
 # Tiled array layout: placement, routing, dummies, straps and guard ring
 
+import itertools
 from dataclasses import dataclass, field
+from pathlib import Path
 
 from ..design import DESIGN, GRID, DesignError
 from . import cells as leaf
@@ -8,28 +10,62 @@ from .tcl import Rect, Script
 from ..cells.ports import ring_port
 from .tiler import DEMO_COLUMNS, DEMO_ROWS, Tiling, port_name
 
+# Trim stubs that bring every node to one extracted load, written by urban_lattice.layout.trim
+TRIMS = Path(__file__).with_name("trims.txt")
+
 # The reference ring is the array's top row
 REF_ROW = 0
 
 # Routing layers: metal 2 pin strips, metal 3 tracks along rows, metal 4 along columns
 M2_STRIP = 0.28       # vertical metal 2 from a pin to its track
+M2_NARROW = 0.14      # body of an IN or OUT strip, narrow where ring wires cross it
 M3_WIDTH = 0.34       # metal 3 track
 M3_SPACE = 0.30
 M4_WIDTH = 0.34       # metal 4 coupling track and enable trunk
 M4_SPACE = 0.30
-TRACK_EDGE = 0.90     # lowest metal 3 track centre above a row edge
+TRACK_PITCH = 0.64    # metal 3 tracks along a row, signal and static in turn from the rail up
 COLUMN_EDGE = 0.67    # first metal 4 track centre right of a column edge
+COLUMN_PITCH = 0.64   # metal 4 tracks within a column, signal and shield in turn
 VIA_REACH = 0.19      # metal 3 or 4 beyond a via centre along the wire
 M3_MIN = 0.80         # shortest metal 3 piece, for the minimum-area rule
 STRAP_WIDTH = 0.40    # metal 4 supply strap
-STACK = 0.50          # metal 3 pad of a strap's via stack
+STACK = (0.38, 0.34)  # metal 3 pad of a strap's via stack, no wider than a track
+STACK_EDGE = 0.50     # the same at the block's edge, where no shield meets it, for the minimum area
+FILL_MIN = 0.80       # shortest static fill piece on a free stretch of a signal track
+BRIDGE = 0.40         # width of the piece that ties a fill piece to its static neighbour
 EDGE_ROOM = 0.30      # block edge to the end of a wire stub
+IN_STRIP_X = 0.35     # cell-local x of the IN strip, clear of the enable node's second EN pad
+IN_TURN = 0.52        # the IN strip turns this far above the upper pad row
+M2_SPACE = 0.14
+PLANE_LOW = 4.20      # row-local span of the metal 2 plane under the ring tracks, clear of the
+PLANE_HIGH = 7.30     # ENB strips below and the strap stacks on the rail above
 
 # Guard ring
 RING_TAP = 0.34       # p+ tap width
 RING_GAP = 0.60       # block outline to the ring's inner edge
 GROUND_NET = "VSS"    # the ring's net
 RAIL_HALF = 0.48      # a row rail reaches this far either side of a row edge
+
+
+def trim_table(path=None):
+    """Trim stubs in um by (cell, node), from the table that the trim script writes."""
+    path = Path(path) if path else TRIMS
+    if not path.is_file():
+        raise DesignError(f"no trim table at {path}")
+    found = {}
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        if not line.strip() or line.startswith("#"):
+            continue
+        fields = line.split()
+        try:
+            if len(fields) != 3 or fields[0] not in ("ccro", "ccro_ref"):
+                raise ValueError
+            found[(fields[0], fields[1])] = float(fields[2])
+        except ValueError:
+            raise DesignError(f"{path}:{number}: expected 'cell node um', found {line!r}") from None
+        if found[(fields[0], fields[1])] < 0:
+            raise DesignError(f"{path}:{number}: a trim stub cannot be negative")
+    return found
 
 
 def grid(value):
@@ -164,32 +200,57 @@ class Block:
     def nodes(self):
         return {p.node: p for p in self.placed if p.node is not None}
 
+    def out_x(self, placed):
+        """x of a node's OUT strip: midway between its CIN and EN pads, away from its IN strip."""
+        cin, en = placed.pin("CIN"), placed.pin("EN")
+        return grid((cin.x1 + en.x0) / 2)
+
     # Tracks
+    def track_slots(self):
+        """Row-local centres of every metal 3 track, from the lower rail to the upper one."""
+        count = round(self.height / TRACK_PITCH)
+        if abs(count * TRACK_PITCH - self.height) > 1e-6 or count % 2:
+            raise DesignError(f"row height {self.height} um is not an even number of "
+                              f"{TRACK_PITCH} um track pitches")
+        return [grid(index * TRACK_PITCH) for index in range(count + 1)]
+
     def tracks(self):
-        """Row-local centres of the metal 3 tracks."""
-        found, y = [], TRACK_EDGE
-        while y <= self.height - TRACK_EDGE + 1e-9:
-            found.append(grid(y))
-            y += M3_WIDTH + M3_SPACE
-        return found
+        """Row-local centres of the metal 3 signal tracks, each between two static tracks."""
+        return self.track_slots()[1::2]
+
+    def static_tracks(self):
+        """Row-local centres of the static metal 3 tracks: the rails, EN, ENB and the shields."""
+        return self.track_slots()[0::2]
 
     def enable_tracks(self):
         """Row-local tracks of the EN line (below the lower pad row) and ENB line (above the upper)."""
         rows = self.leaf("ccro_node").rows
-        tracks = self.tracks()
+        tracks = self.static_tracks()[1:-1]
         below = [t for t in tracks if t <= rows.pad_low - 0.18]
         above = [t for t in tracks if t >= rows.pad_high + 0.18]
         if not below or not above:
             raise DesignError("no metal 3 track fits below the lower or above the upper pad row")
         return below[-1], above[0]
 
-    def column_tracks(self):
-        """Column-local centres of the metal 4 tracks."""
+    def column_slots(self):
+        """Column-local centres of every metal 4 track between the two straps of a column."""
         found, x = [], COLUMN_EDGE
         while x <= self.pitch - COLUMN_EDGE + 1e-9:
             found.append(grid(x))
-            x += M4_WIDTH + M4_SPACE
+            x += COLUMN_PITCH
+        if len(found) % 2 == 0:
+            raise DesignError(f"column pitch {self.pitch} um leaves no shield pattern of "
+                              "signal tracks on both sides")
         return found
+
+    def column_tracks(self):
+        """Column-local centres of the metal 4 coupling tracks, each between shields or straps."""
+        return self.column_slots()[0::2]
+
+    def column_shields(self):
+        """Column-local centre and net of every metal 4 shield between two coupling tracks."""
+        return [(x, "VSS" if index % 2 == 0 else "VDD")
+                for index, x in enumerate(self.column_slots()[1::2])]
 
     # Routing
     def wire(self):
@@ -204,14 +265,14 @@ class Block:
             full = Block(f"{self.name}_full", self.design)
             self.couple_track, plan, stubs = full.couple_track, full.plan, full.stubs
             self.plan, self.stubs, self.lengths = plan, stubs, full.lengths
+            self.ring_ends = full.ring_ends
             self.full_lengths = full.route.lengths
             self.draw_routes(route, wires, plan, stubs)
             return route
 
         # Reserve stubs, assign tracks, measure, and lengthen the reserve until it covers every stub
         couples = [w for w in wires if w.kind == "couple"]
-        reserve = {w: (self.pitch if w.kind == "ring" else self.height) if w.span == 1 else 0.0
-                   for w in wires}
+        reserve = {w: self.height if w.kind == "couple" and w.span == 1 else 0.0 for w in wires}
         for _ in range(20):
             self.couple_track = self.assign_columns(couples, reserve)
             plan = self.plan_rows(wires, reserve)
@@ -221,6 +282,7 @@ class Block:
             reserve = {w: max(reserve[w], stubs[w]) for w in wires}
         else:
             raise DesignError("wire stubs did not settle in 20 passes")
+        self.ring_ends = self.lengthen_rings(wires, plan, lengths, stubs)
         self.plan, self.stubs, self.lengths = plan, stubs, lengths
         self.draw_routes(route, wires, plan, stubs)
         return route
@@ -235,7 +297,10 @@ class Block:
 
     def assign_columns(self, couples, reserve):
         """First-fit metal 4 tracks per column over the height each coupling wire may take."""
-        tracks = self.column_tracks()
+        # Prefer tracks between the OUT and CIN strips, where the jogs cross no other strip
+        cell = self.leaf("ccro_node").script.pins
+        middle = ((cell["CIN"][0][1].x1 + cell["EN"][0][1].x0) / 2 + cell["CIN"][0][1].centre[0]) / 2
+        tracks = sorted(self.column_tracks(), key=lambda t: (abs(t - middle), t))
         taken, found = {}, {}
         extents = {w: self.couple_extent(w, reserve[w]) for w in couples}
         for wire in sorted(couples, key=lambda w: extents[w]):
@@ -252,16 +317,22 @@ class Block:
         return found
 
     def jog_tracks(self):
-        """Row-local tracks of the coupling jogs: the OUT jog and the CIN jog."""
+        """Row-local signal tracks of the coupling jogs nearest the pad rows: the OUT jog above,
+        the CIN jog below."""
         rows = self.leaf("ccro_node").rows
-        en, enb = self.enable_tracks()
-        free = [t for t in self.tracks() if t not in (en, enb)]
-        cin = min(free, key=lambda t: (abs(t - rows.pad_low), t))
-        out = min((t for t in free if t != cin), key=lambda t: (abs(t - rows.pad_low), t))
-        return out, cin
+        below = [t for t in self.tracks() if t < rows.pad_low]
+        above = [t for t in self.tracks() if t > rows.pad_high]
+        if not below or not above:
+            raise DesignError("no metal 3 signal track lies below or above the pad rows")
+        return above[0], below[-1]
 
     def ring_tracks(self):
-        return [t for t in self.tracks() if t not in self.enable_tracks() + self.jog_tracks()]
+        """Signal tracks for ring pieces, all above the pad rows so that every OUT strip runs up
+        from its via and never beside a CIN strip: the free ones first, then the OUT jog track."""
+        rows = self.leaf("ccro_node").rows
+        out, _ = self.jog_tracks()
+        free = [t for t in self.tracks() if t > rows.pad_high and t != out]
+        return free + [out]
 
     def split(self, wire, stub, low, high, edge_low, edge_high):
         """Put as much of a stub as fits beyond the outward end, the rest beyond the other end."""
@@ -273,10 +344,46 @@ class Block:
         part = min(stub, room)
         return grid(low - (stub - part)), grid(high + part)
 
+    def extend(self, piece, spans, want, outward):
+        """Lengthen a piece by up to want into the room left on its track, on the outward side
+        first (-1 left, +1 right, 0 the roomier side first); updates spans, returns the ends."""
+        span = (piece.x0 - VIA_REACH, piece.x1 + VIA_REACH)
+        if span not in spans:
+            raise DesignError(f"ring piece at x {piece.x0:.2f} to {piece.x1:.2f} is missing from its track")
+        spans.remove(span)
+        left = max([EDGE_ROOM] + [b + M3_SPACE + VIA_REACH for a, b in spans if b <= piece.x0])
+        right = min([self.width - EDGE_ROOM] + [a - M3_SPACE - VIA_REACH for a, b in spans
+                                                if a >= piece.x1])
+        rooms = (max(0.0, piece.x0 - left), max(0.0, right - piece.x1))
+        first = (0 if outward < 0 else 1) if outward else (0 if rooms[0] >= rooms[1] else 1)
+        take = [0.0, 0.0]
+        take[first] = min(want, rooms[first])
+        take[1 - first] = min(want - take[first], rooms[1 - first])
+        ends = (grid(piece.x0 - take[0]), grid(piece.x1 + take[1]))
+        spans.append((ends[0] - VIA_REACH, ends[1] + VIA_REACH))
+        return ends
+
+    def lengthen_rings(self, wires, plan, bare, stubs):
+        """Ends of every ring piece, lengthened toward the longest ring wire as far as its track
+        leaves room; sets the ring wires' stubs to what was drawn."""
+        rings = [w for w in wires if w.kind == "ring"]
+        longest = max((bare[w] for w in rings), default=0.0)
+        pieces = {p.net[1]: p for row in plan.values() for p in row}
+        ends = {}
+        for ring, row in plan.items():
+            for piece in sorted(row, key=lambda p: (p.x0, p.x1)):
+                wire = piece.net[1]
+                ends[wire] = self.extend(piece, self.row_taken[ring][piece.track],
+                                         longest - bare[wire], 0)
+                stubs[wire] = grid(ends[wire][1] - ends[wire][0] - (piece.x1 - piece.x0))
+        return ends
+
     def ring_extent(self, wire, stub):
+        if getattr(self, "ring_ends", None) and wire in self.ring_ends:
+            return self.ring_ends[wire]
         nodes = self.nodes()
-        x_out = nodes[wire.source].pin("OUT").centre[0]
-        x_in = nodes[wire.sink].pin("IN").centre[0]
+        x_out = self.out_x(nodes[wire.source])
+        x_in = self.in_x(nodes[wire.sink])
         return self.split(wire, stub, min(x_out, x_in), max(x_out, x_in), EDGE_ROOM,
                           self.width - EDGE_ROOM)
 
@@ -295,32 +402,78 @@ class Block:
         return grid(low - part), grid(high + stub - part)
 
     def plan_rows(self, wires, reserve):
-        """Metal 3 ring pieces of every row with their tracks."""
+        """Metal 3 ring pieces of every row with their tracks, clear of the row's jogs."""
         plan = {}
+        self.row_taken = {}
+        nodes = self.nodes()
+        out, cin = self.jog_tracks()
+        ref_ring = self.tiling.ring_order[REF_ROW]
         for ring in (self.tiling.ring_order[r] for r in self.rows):
+            taken = {t: [] for t in self.tracks()}
+            for wire in wires:
+                if wire.kind != "couple":
+                    continue
+                for (x0, x1, _), end, track in zip(self.jogs(wire), (wire.source, wire.sink), (out, cin)):
+                    if end[1] == ring:
+                        taken[track].append((grid(x0 - VIA_REACH), grid(x1 + VIA_REACH)))
+
+            # The reference ring joins CIN to IN on the CIN jog track of its row
+            if ring == ref_ring:
+                for node, placed in nodes.items():
+                    if node[1] == ring:
+                        xs = (placed.pin("IN").centre[0], placed.pin("CIN").centre[0])
+                        taken[cin].append((grid(min(xs) - VIA_REACH), grid(max(xs) + VIA_REACH)))
+
             pieces = []
             for wire in wires:
                 if wire.kind == "ring" and wire.source[1] == ring:
                     x0, x1 = self.ring_extent(wire, reserve[wire])
                     pieces.append(Segment(("ring", wire), x0, x1))
-            plan[ring] = self.assign_tracks(pieces)
+            plan[ring] = self.assign_tracks(pieces, taken)
+            self.row_taken[ring] = taken
         return plan
 
-    def assign_tracks(self, pieces):
-        """First-fit metal 3 ring tracks, longest pieces first."""
+    def assign_tracks(self, pieces, taken):
+        """Ring tracks for the pieces of one row, around what is already taken: of every
+        assignment that fits, the one whose pieces can best be lengthened to one load."""
         rows = self.leaf("ccro_node").rows
-        tracks = self.ring_tracks()
-        taken = {t: [] for t in tracks}
-        for piece in sorted(pieces, key=lambda p: (p.x0 - p.x1, p.x0)):
-            low, high = piece.x0 - VIA_REACH, piece.x1 + VIA_REACH
-            for track in sorted(tracks, key=lambda t: (abs(t - rows.pad_low), t)):
-                if all(high + M3_SPACE <= a or low >= b + M3_SPACE for a, b in taken[track]):
-                    taken[track].append((low, high))
-                    piece.track = track
+        via = rows.p_bottom - 0.35
+        tracks = [t for t in self.ring_tracks() if t != self.jog_tracks()[0]]
+        order = sorted(pieces, key=lambda p: (p.x0, p.x1))
+
+        def drawn(piece, track):
+            # Ring piece, IN strip and the OUT strip's reach to the track
+            return piece.x1 - piece.x0 + abs(track - rows.pad_low) + abs(track - via)
+
+        best = None
+        for choice in itertools.product(tracks, repeat=len(order)):
+            spans = {t: list(taken[t]) for t in tracks}
+            fits = True
+            for piece, track in zip(order, choice):
+                low, high = piece.x0 - VIA_REACH, piece.x1 + VIA_REACH
+                if not all(high + M3_SPACE <= a or low >= b + M3_SPACE for a, b in spans[track]):
+                    fits = False
                     break
-            else:
-                raise DesignError("no metal 3 track left for a ring wire at x "
-                                  f"{piece.x0:.2f} to {piece.x1:.2f}")
+                spans[track].append((low, high))
+            if not fits:
+                continue
+
+            # Lengthen each piece into the room its track leaves, as the drawing will
+            lengths = [drawn(piece, track) for piece, track in zip(order, choice)]
+            longest = max(lengths)
+            short = []
+            for piece, track, length in zip(order, choice, lengths):
+                want = longest - length
+                low, high = self.extend(piece, spans[track], want, 0)
+                short.append(max(0.0, want - (piece.x0 - low) - (high - piece.x1)))
+            score = (round(max(short), 3), round(sum(short), 3))
+            if best is None or score < best[0]:
+                best = (score, choice)
+        if best is None:
+            raise DesignError("no assignment of ring tracks fits the row's ring wires")
+        for piece, track in zip(order, best[1]):
+            piece.track = track
+            taken[track].append((piece.x0 - VIA_REACH, piece.x1 + VIA_REACH))
         return pieces
 
     def jogs(self, wire):
@@ -334,7 +487,7 @@ class Block:
 
     def jog(self, placed, pin, x_track, local):
         """One metal 3 jog from a node's pin to a metal 4 track, padded to the minimum area."""
-        x_pin = placed.pin(pin).centre[0]
+        x_pin = self.out_x(placed) if pin == "OUT" else placed.pin(pin).centre[0]
         x0, x1 = min(x_pin, x_track), max(x_pin, x_track)
         if x1 - x0 + 2 * VIA_REACH < M3_MIN:
             grow = (M3_MIN - (x1 - x0 + 2 * VIA_REACH)) / 2
@@ -351,22 +504,27 @@ class Block:
             source, sink = nodes[wire.source], nodes[wire.sink]
             if wire.kind == "ring":
                 piece = pieces[("ring", wire)]
-                x_out, x_in = source.pin("OUT").centre[0], sink.pin("IN").centre[0]
+                x_out, x_in = self.out_x(source), self.in_x(sink)
                 strip = abs(sink.map_y(piece.track) - sink.pin("IN").centre[1])
-                bare[wire] = abs(x_in - x_out) + strip
+                reach = abs(piece.track - (source.cell.rows.p_bottom - 0.35))
+                bare[wire] = abs(x_in - x_out) + strip + reach
             else:
                 y_out, y_cin = source.map_y(out), sink.map_y(cin)
                 jogs = sum(x1 - x0 for x0, x1, _ in self.jogs(wire))
                 strip = abs(y_cin - sink.pin("CIN").centre[1])
                 bare[wire] = jogs + abs(y_out - y_cin) + strip
-        stubs = {}
-        for kind in ("ring", "couple"):
-            group = [w for w in wires if w.kind == kind]
-            if group:
-                longest = max(bare[w] for w in group)
-                for wire in group:
-                    stubs[wire] = grid(longest - bare[wire])
+        # Coupling wires are drawn to one length, and the trim stubs on them then bring every
+        # node to one extracted load, which equal lengths alone do not, because the neighbours
+        # of each wire differ. Ring wires get no stub, since three tracks cannot hold them.
+        couples = [w for w in wires if w.kind == "couple"]
+        longest = max((bare[w] for w in couples), default=0.0)
+        stubs = {w: grid(longest - bare[w] + self.trim(w.source)) if w.kind == "couple" else 0.0
+                 for w in wires}
         return bare, stubs
+
+    def trim(self, node):
+        """Trim stub of a node's coupling wire, um, from the trim table of the full array."""
+        return trim_table().get(("ccro", port_name(node)), 0.0)
 
     # Drawing of the routes
     def box(self, route, layer, rect):
@@ -380,22 +538,48 @@ class Block:
         route.vias.append(("via1", x, y_from))
         route.vias.append(("via2", x, y_to))
 
-    def out_via(self, route, placed, ys):
-        """Via 1 on a node's OUT column, near the tracks it feeds; returns its height."""
+    def in_x(self, placed):
+        """x of a node's IN strip: left of its IN pad, away from the OUT column."""
+        return grid(placed.x + IN_STRIP_X)
+
+    def in_strip(self, route, placed, y_track):
+        """Metal 2 from the IN pad past the pFET edge of the pad rows, left to the IN strip and
+        on to the track; returns the drawn length."""
+        # The first leg runs beside the OUT column for the same length in every cell, and the
+        # rest keeps its distance, so the IN to OUT coupling does not depend on the track
+        pad = placed.pin("IN")
+        x_pad, y_pad = pad.centre
+        y_turn = placed.map_y(placed.cell.rows.pad_high + IN_TURN)
+        x = self.in_x(placed)
+        half = M2_NARROW / 2
+        self.box(route, "metal2", Rect(grid(x_pad - half), grid(min(y_pad, y_turn) - 0.185),
+                                       grid(x_pad + half), grid(max(y_pad, y_turn) + 0.185)))
+        self.box(route, "metal2", Rect(grid(x - half), grid(y_turn - half), grid(x_pad + half),
+                                       grid(y_turn + half)))
+        up = 1 if y_track > y_turn else -1
+        ends = (grid(y_turn - up * half), grid(y_track + up * 0.185))
+        self.box(route, "metal2", Rect(grid(x - half), min(ends), grid(x + half), max(ends)))
+        route.vias.append(("via1", x_pad, y_pad))
+        route.vias.append(("via2", x, y_track))
+        return grid(abs(y_turn - y_pad) + (x_pad - x) + abs(y_track - y_turn))
+
+    def out_via(self, route, placed):
+        """Via 1 on a node's OUT column just below the pFET row, and the metal 2 bridge to its
+        OUT strip; returns the via's height."""
         # Keep the via between the device rows, clear of the output contact bars
         column = placed.pin("OUT")
-        rows = placed.cell.rows
-        a, b = placed.map_y(rows.n_top + 0.35), placed.map_y(rows.p_bottom - 0.35)
-        target = sum(ys) / len(ys) if ys else column.centre[1]
-        y = grid(min(max(target, min(a, b)), max(a, b)))
+        y = placed.map_y(placed.cell.rows.p_bottom - 0.35)
         self.box(route, "metal1", Rect.centred(column.centre[0], y, 0.26, 0.36))
+        x = self.out_x(placed)
+        self.box(route, "metal2", Rect(grid(column.centre[0] - 0.16), grid(y - 0.16),
+                                       grid(x + M2_STRIP / 2), grid(y + 0.16)))
         return y
 
     def draw_routes(self, route, wires, plan, stubs):
         nodes = self.nodes()
         pieces = {p.net: p for ring in plan.values() for p in ring}
 
-        # Outputs: one strip per node over every track it feeds, all of one length
+        # Outputs: one strip per node up to the farthest track it feeds
         spans = {}
         for node, placed in nodes.items():
             ys = []
@@ -405,26 +589,29 @@ class Block:
                 local = pieces[("ring", wire)].track if wire.kind == "ring" else self.jog_tracks()[0]
                 ys.append(placed.map_y(local))
             ys += [placed.map_y(local) for local in self.spur_tracks(node)]
-            y = self.out_via(route, placed, ys)
-            spans[node] = (y, ys, min(ys + [y]), max(ys + [y]))
-        longest = max((high - low for _, _, low, high in spans.values()), default=0.0)
-        for node, (y, ys, low, high) in spans.items():
+            y = self.out_via(route, placed)
+            reach = max((abs(track - y) for track in ys), default=0.0)
+            spans[node] = (y, ys, reach)
+
+        # Every OUT strip runs from its via away from the pads to its farthest track only, so that
+        # it passes under no other node's wire beyond it
+        for node, (y, ys, reach) in spans.items():
             placed = nodes[node]
-            x = placed.pin("OUT").centre[0]
-            top, bottom = placed.map_y(self.tracks()[-1]), placed.map_y(self.tracks()[0])
-            ceiling, floor = max(top, bottom), min(top, bottom)
-            high = grid(min(ceiling, low + longest))
-            low = grid(high - longest)
-            if low < floor - 1e-9:
-                raise DesignError(f"OUT strip of node {node} cannot reach {longest:.2f} um in its row")
-            self.box(route, "metal2", Rect(grid(x - M2_STRIP / 2), grid(low - 0.185),
-                                           grid(x + M2_STRIP / 2), grid(high + 0.185)))
-            self.box(route, "metal2", Rect.centred(x, y, 0.32, 0.32))
-            route.vias.append(("via1", x, y))
+            x = self.out_x(placed)
+            up = 1 if placed.map_y(self.tracks()[-1]) > y else -1
+            end = grid(y + up * reach)
+            low, high = min(y, end), max(y, end)
+            self.box(route, "metal2", Rect(grid(x - M2_NARROW / 2), grid(low - 0.185),
+                                           grid(x + M2_NARROW / 2), grid(high + 0.185)))
+            column = placed.pin("OUT").centre[0]
+            self.box(route, "metal2", Rect.centred(column, y, 0.32, 0.32))
+            route.vias.append(("via1", column, y))
             for track_y in ys:
+                if (track_y - y) * up <= 0:
+                    raise DesignError(f"node {node} feeds a track on the pad side of its OUT via")
                 route.vias.append(("via2", x, track_y))
-            route.lengths.setdefault(node, {})["out_strip"] = grid(high - low)
-            placed.port_rect = Rect.centred(x, y, 0.32, 0.32)
+            route.lengths.setdefault(node, {})["out_strip"] = grid(high - low + x - column)
+            placed.port_rect = Rect.centred(column, y, 0.32, 0.32)
 
         # Ring wires: metal 3 from the OUT strip to the IN strip, stub outward
         for wire in (w for w in wires if w.kind == "ring"):
@@ -435,8 +622,8 @@ class Block:
             self.box(route, "metal3", Rect(grid(x0 - VIA_REACH), grid(y - M3_WIDTH / 2),
                                            grid(x1 + VIA_REACH), grid(y + M3_WIDTH / 2)))
             pad = sink.pin("IN")
-            self.strip(route, pad.centre[0], pad.centre[1], y)
-            route.lengths.setdefault(wire.source, {})["ring"] = grid(x1 - x0 + abs(y - pad.centre[1]))
+            in_length = self.in_strip(route, sink, y)
+            route.lengths.setdefault(wire.source, {})["ring"] = grid(x1 - x0 + in_length)
 
         # Coupling wires: metal 3 jog, metal 4 along the column, metal 3 jog to the CIN strip
         for wire in (w for w in wires if w.kind == "couple"):
@@ -468,6 +655,7 @@ class Block:
         self.draw_enable(route)
         if self.straps:
             self.draw_straps(route)
+            self.draw_shields(route)
 
     def spur_tracks(self, node):
         """Row-local tracks that a node's OUT strip feeds besides its wires' (none in the array)."""
@@ -554,9 +742,72 @@ class Block:
                     continue
                 y_stack = min(max(y, 0.24), self.total_height - 0.24)
                 self.box(route, "metal2", Rect.centred(x, y_stack, 0.40, 0.40))
-                self.box(route, "metal3", Rect.centred(x, y_stack, STACK, STACK))
+                edge = y_stack != y
+                self.box(route, "metal3", Rect.centred(x, y_stack, *((STACK_EDGE,) * 2 if edge else STACK)))
                 for kind in ("via1", "via2", "via3"):
                     route.vias.append((kind, x, y_stack))
+
+    def static_lines(self):
+        """Block height and net of every metal 3 shield: the row edges inside the block, and the
+        static tracks of every row that EN and ENB leave free."""
+        found = [(y, net) for y, net in self.rails() if 0.0 < y < self.total_height]
+        enable = self.enable_tracks()
+        for position, index in enumerate(self.row_indices):
+            placed = next(p for p in self.placed if p.x == 0.0 and p.y == grid((index - self.base) * self.height))
+            dummy_row = position in (0, len(self.row_indices) - 1)
+            for local in self.static_tracks()[1:-1]:
+                if local in enable and not dummy_row:
+                    continue
+                found.append((placed.map_y(local), "VSS" if local < self.height / 2 else "VDD"))
+        return sorted(found)
+
+    def shield_columns(self):
+        """x and net of every metal 4 shield between the coupling tracks of a column."""
+        return [(grid(self.x_array + slot * self.pitch + x), net)
+                for slot in range(len(self.columns)) for x, net in self.column_shields()]
+
+    def draw_shields(self, route):
+        """Static metal 3 tracks between the signal tracks, static metal 4 between the coupling
+        tracks, and a via 3 wherever a static track crosses a strap or shield of its own net."""
+        left, right = EDGE_ROOM, grid(self.width - EDGE_ROOM)
+        lines = self.static_lines()
+        for y, net in lines:
+            self.box(route, "metal3", Rect(left, grid(y - M3_WIDTH / 2), right, grid(y + M3_WIDTH / 2)))
+        columns = self.shield_columns()
+        for x, net in columns:
+            self.box(route, "metal4", Rect(grid(x - M4_WIDTH / 2), 0.0, grid(x + M4_WIDTH / 2),
+                                           self.total_height))
+
+        self.draw_planes(route)
+
+        # Straps already carry a via stack on every rail of their net
+        stacked = {(x, y) for x, net in self.strap_columns() for y, rail in self.rails() if rail == net}
+        for y, net in lines:
+            for x, column_net in columns + self.strap_columns():
+                if column_net == net and (x, y) not in stacked:
+                    route.vias.append(("via3", x, y))
+
+    def draw_planes(self, route):
+        """Static metal 2 under the ring tracks of every node cell, between its IN and OUT strips,
+        tied by via 2 to the static metal 3 tracks that cross it.
+
+        A ring wire then passes over static metal instead of the gates and OUT column of the
+        cells that it crosses, and only the strips themselves lie bare under it."""
+        pad = 0.28 / 2 + M2_SPACE       # half a via 2 pad of a strip, and the spacing
+        statics = [t for t in self.static_tracks() if PLANE_LOW + 0.2 < t < PLANE_HIGH - 0.2]
+        nets = {t: "VSS" if t < self.height / 2 else "VDD" for t in statics}
+        if not statics or len(set(nets.values())) != 1:
+            raise DesignError("the metal 2 plane needs static tracks of one net over it")
+        for node, placed in self.nodes().items():
+            x_in, x_out = self.in_x(placed), self.out_x(placed)
+            spans = [(grid(x_in + pad), grid(x_out - pad)),
+                     (grid(x_out + pad), grid(placed.x + self.pitch + IN_STRIP_X - pad))]
+            ys = [placed.map_y(PLANE_LOW), placed.map_y(PLANE_HIGH)]
+            for x0, x1 in spans:
+                self.box(route, "metal2", Rect(x0, min(ys), x1, max(ys)))
+                for track in statics:
+                    for x in (grid(x0 + 0.30), grid(x1 - 0.30)):
+                        route.vias.append(("via2", x, placed.map_y(track)))
 
     # Magic script
     def script(self):
@@ -571,6 +822,8 @@ class Block:
         sizes = {"via1": 0.26, "via2": 0.28, "via3": 0.32}
         for kind, x, y in self.route.vias:
             script.paint(kind, Rect.centred(x, y, sizes[kind], sizes[kind]))
+            if kind == "via1":
+                script.paint("metal2", Rect.centred(x, y, 0.26, 0.43))
             if kind == "via2":
                 script.paint("metal2", Rect.centred(x, y, M2_STRIP, 0.37))
                 script.paint("metal3", Rect.centred(x, y, M3_WIDTH, M3_WIDTH))
@@ -716,7 +969,9 @@ class RefBlock(Block):
             self.box(route, "metal3", Rect(grid(jx0 - VIA_REACH), grid(y_out - M3_WIDTH / 2),
                                            grid(jx1 + VIA_REACH), grid(y_out + M3_WIDTH / 2)))
             route.vias.append(("via3", x_track, y_out))
-            run = grid(self.full_lengths[node]["couple"] - (jx1 - jx0) - link)
+            # The spur matches the coupling wire before the array's trim and takes its own
+            run = grid(self.full_lengths[node]["couple"] - self.trim(node) - (jx1 - jx0) - link
+                       + trim_table().get(("ccro_ref", ring_port(node[0])), 0.0))
             if run < 0:
                 raise DesignError(f"node {node}: the CIN link is longer than the coupling wire")
             low = min(max(grid(y_out - run / 2), EDGE_ROOM), grid(self.total_height - EDGE_ROOM - run))

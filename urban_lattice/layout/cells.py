@@ -22,10 +22,12 @@ RAIL = 0.48          # supply rail width
 STRAP = 0.20         # metal 1 strap width
 WELL_TAP = 0.18      # n-well around the n tap
 
-# Least cell height. Narrow pFETs would leave the tiler fewer than eight metal 3 tracks over
-# a row (EN, ENB, two coupling jogs and four ring tracks at 0.64 um pitch), so the pFET row is
-# stretched to reach it.
-ROUTED_HEIGHT = 6.28
+# Least cell height and node cell width. A row holds metal 3 tracks at 0.64 um pitch, signal and
+# static in turn, with three signal tracks above the pads for the ring wires, and a column holds
+# five metal 4 tracks between its straps, so the pFET row is stretched and the node cells are
+# widened to fit them.
+ROUTED_HEIGHT = 7.68
+ROUTED_WIDTH = 3.90
 
 CELLS = ("ccro_inv_main", "ccro_inv_couple", "ccro_node", "ccro_enable", "ccro_enable_node",
          "ccro_enable_buffer")
@@ -441,7 +443,10 @@ def draw(name, design=DESIGN):
         if name == "ccro_enable_node":
             # The level above joins the second input to EN
             cell.script.port("EN", "metal1", main.pads["EN"])
-        cell.frame(right + EDGE)
+        width = right + EDGE
+        if name in ("ccro_node", "ccro_enable_node"):
+            width = max(width, ROUTED_WIDTH)
+        cell.frame(width)
 
     cell.script.port("OUT", "metal1", out)
     return cell

@@ -9,7 +9,7 @@ CELLS := ccro_inv_main ccro_inv_couple ccro_node ccro_enable ccro_enable_node cc
 ARRAYS := ccro ccro_ref
 
 .PHONY: all venv build netlists benches layout test signoff corners sweep mismatch check-layout \
-	strength theory cases cases-simulate extracted node-caps clean
+	strength theory cases cases-simulate extracted check-loads trims clean
 
 all: build
 
@@ -68,15 +68,19 @@ check-layout: venv
 			--pitch $$($(PY) -m urban_lattice.layout.array --strap-pitch) || exit 1; \
 	done
 
-# Wiring capacitance of every node of the extracted array and reference ring, and its spread
-node-caps: build
+# Node loads of the extracted array and reference ring against their limits
+check-loads: build
 	signoff extract signoff/ccro_extracted.toml $(ARRAYS)
-	$(PY) -m urban_lattice.benches.node_caps build/extracted/ccro.spice --cell ccro \
-		--lengths doc/runs/array_lengths.txt --out doc/runs/node_caps_ccro.txt
-	$(PY) -m urban_lattice.benches.node_caps build/extracted/ccro_ref.spice --cell ccro_ref \
-		--lengths doc/runs/array_lengths.txt --out doc/runs/node_caps_ccro_ref.txt
+	$(PY) -m urban_lattice.checks.loads --array build/extracted/ccro.spice \
+		--ref build/extracted/ccro_ref.spice --out doc/runs/loads.txt
 
-# The laid-out array and reference ring after RC extraction, at the four CI corners, outside CI
+# One pass of the trim stubs from the extracted loads, outside CI; repeat until check-loads passes
+trims: build
+	signoff extract signoff/ccro_extracted.toml $(ARRAYS)
+	$(PY) -m urban_lattice.layout.trim --array build/extracted/ccro.spice \
+		--ref build/extracted/ccro_ref.spice
+
+# The laid-out array and reference ring after RC extraction, at the five CI corners, outside CI
 extracted: build
 	signoff run signoff/ccro_extracted.toml
 

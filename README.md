@@ -33,9 +33,9 @@ You need a machine with Magic, netgen, ngspice, the sky130A kit under `$PDK_ROOT
 | `ccro_strap_demo` | the same window under the supply strap grid |
 | `ccro_guard_demo` | one node cell inside the guard ring |
 | `ccro` | the 5 by 7 array with its dummy edge cells, strap grid, guard ring and enable buffer, and its ports P_k_j, EN, VDD and VSS |
-| `ccro_ref` | the reference ring, the array's top row with each coupling input tied to its own main input and each node carrying an array node's wire length |
+| `ccro_ref` | the reference ring, the array's top row with each coupling input tied to its own main input and each node trimmed to an array node's extracted load |
 
-`doc/array.rst` describes the tiler, its routing, the dummy edge cells, the strap grid and the guard ring. `doc/cells.rst` gives the device sizes, the layouts and the measured strength ratios, `doc/design_review.rst` the known faults of the plan with the test or run that covers each, `doc/studies/sizing.rst` how the coupling gate and the main gate's balance were chosen, and `doc/studies/port_load.rst` what a load on the ports does to the phases of the schematic array. `doc/extracted.rst` gives the extracted array's figures against the schematic's, its node loads and its cost. `doc/modes.rst` is the guide to the modes bench, with its stability rule, its figures and the results at the CI corners.
+`doc/array.rst` describes the tiler, its routing, the dummy edge cells, the strap grid and the guard ring. `doc/cells.rst` gives the device sizes, the layouts and the measured strength ratios, `doc/design_review.rst` the known faults of the plan with the test or run that covers each, `doc/studies/sizing.rst` how the coupling gate and the main gate's balance were chosen, `doc/studies/port_load.rst` what a load on the ports does to the phases of the schematic array, and `doc/studies/node_load.rst` how much node-load spread and ring-to-ring coupling the extracted array tolerates. `doc/extracted.rst` gives the extracted array's figures against the schematic's, its node loads and its cost. `doc/loads_check.rst` is the guide to the node load check. `doc/modes.rst` is the guide to the modes bench, with its stability rule, its figures and the results at the CI corners.
 
 ## Measurement code
 
@@ -43,9 +43,10 @@ You need a machine with Magic, netgen, ngspice, the sky130A kit under `$PDK_ROOT
 |---|---|
 | `urban_lattice.theory` | crossing phases, in-phase and antiphase pairs and undesired modes of any N by M (`python -m urban_lattice.theory 5 7`) |
 | `urban_lattice.checks.layout` | guard ring and supply strap check of a built GDS in KLayout Python (`doc/layout_check.rst`) |
+| `urban_lattice.checks.loads` | node load check of the extracted `ccro` and `ccro_ref`: wiring capacitance of every node, the array's spread, the coupling between ring nodes and the reference ring's mean, with hand estimates from the drawn wires and the kit's tech file (`doc/loads_check.rst`, `make check-loads`) |
 | `urban_lattice.benches.modes` | the modes bench: writes the deck that runs the reference ring and seeds every mode once, its post script prints each mode's verdict and figures, and its `study` and `settings` commands write the mode-rate and simulator-setting runs (`doc/modes.rst`) |
 | `urban_lattice.benches.sweep` | the sizing study: sizes coupling-gate candidates to a strength ratio, runs the modes deck at nine corners, counts the periods an unstable seed takes to lock in a stable mode, runs mismatch samples through `signoff sim`, and writes the falling-offset table and plot (`doc/studies/sizing.rst`) |
-| `urban_lattice.benches.node_caps` | wiring capacitance of every node of an extracted netlist and its spread between nodes, with a hand estimate from the drawn wire lengths (`make node-caps`) |
+| `urban_lattice.benches.load_study` | the node-load study: derives netlists of the extracted array with the ring-to-ring capacitance moved to ground, the nodes topped up to one load, a spread or a fraction of the coupling put back, runs modes 3, 4 and 5 on each at tt and derives the limits of the node load check (`doc/studies/node_load.rst`) |
 | `urban_lattice.phases` | crossings from waveforms, and from a crossing list the period, tq, steps, unique phases, pair terms, mode, stability of a seeded mode and start-up lock (`python -m urban_lattice.phases FILE --stages 5 --rings 7`) |
 
 `doc/theory.rst` is the theory guide with its table of undesired modes, written by `make theory`, and `doc/phases.rst` defines every figure of the phase counter. The counter's hand-placed crossing lists in `tests/cases/` are written by `make cases`.
@@ -55,11 +56,12 @@ You need a machine with Magic, netgen, ngspice, the sky130A kit under `$PDK_ROOT
 | target | does |
 |---|---|
 | `make build` | netlists into `build/netlists`, bench decks into `build/benches`, layouts into `build/gds` |
-| `make test` | unit tests of the design table, the generators, the tiler, the layout check, the benches, the mode theory and the phase counter |
+| `make test` | unit tests of the design table, the generators, the tiler, the layout check, the load check, the benches, the mode theory and the phase counter |
 | `make signoff` | `signoff run signoff/ccro.toml` on the built tree |
 | `make corners` | `signoff run signoff/ccro_corners.toml`, the modes bench at every corner of the specification (outside CI) |
-| `make extracted` | `signoff run signoff/ccro_extracted.toml`, the modes bench on the RC-extracted `ccro` and `ccro_ref` at the four CI corners (outside CI, 30 to 40 minutes on 8 cores) |
-| `make node-caps` | extracts `ccro` and `ccro_ref` and writes their node capacitances into `doc/runs/node_caps_*.txt` |
+| `make extracted` | `signoff run signoff/ccro_extracted.toml`, the modes bench on the RC-extracted `ccro` and `ccro_ref` at the five CI corners (outside CI, 36 minutes at `-j 5` on 8 cores) |
+| `make check-loads` | extracts `ccro` and `ccro_ref`, runs the node load check on both, writes `doc/runs/loads.txt` and fails when the check fails |
+| `make trims` | extracts `ccro` and `ccro_ref` and writes one pass of the trim stubs into `urban_lattice/layout/trims.txt` (outside CI; rebuild and repeat until `make check-loads` passes) |
 | `make sweep` | the sizing study's sweep: both coupling topologies at r = 3, 4, 6, 8 and 12 over nine corners, into `doc/runs/sizing_sweep.txt` (outside CI, about two hours on 8 cores) |
 | `make mismatch CANDIDATE=stack_r6` | ten fixed-seed mismatch samples of one swept candidate at tt through `signoff sim signoff/sizing.toml` (outside CI) |
 | `make check-layout` | the layout check on the built guard-ring and strap demonstrations, and on `ccro` and `ccro_ref` |

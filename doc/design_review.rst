@@ -338,7 +338,8 @@ in the plan found five more faults.
        ``signoff/ccro_corners.toml`` (Modes bench, section Results). The
        sizing study proposes ff, -40 C, 1.62 V, sf, 125 C, 1.98 V and
        sf, 27 C, 1.98 V for the locked list (Sizing study, section Corners
-       proposed for CI); they are not in the locked list yet.
+       proposed for CI). The renewed lock took sf, 125 C, 1.98 V as the fifth
+       CI corner; the other two are not in the locked list.
    * - 18
      - The trip-point gate and the reference ring shared the supply on which
        power and disabled current are read. The gate alone draws 27 uA at tt
@@ -462,3 +463,127 @@ faults, none of which relaxed a requirement or a limit.
        was made). CI still simulates the schematic of ``ccro``, so no fault
        copy has been simulated extracted yet (extracted array guide, section
        Cost).
+
+Findings of the review of the third revision
+--------------------------------------------
+
+The plan was revised a third time after the first full layout had been
+extracted. Every node's wiring is shielded and drawn to one shape, the
+reference ring carries the wiring of an array node, and the supply network must
+add no resistance that moves a figure. The project may sign off on its own
+Magic RC extraction once that agrees with signoff's, a fifth CI corner was
+added, a start-up start may stop early, and the budget was worked out again from
+the measured cost of the extracted array. A reviewer who had no part in the plan
+raised five more items. Four were faults and were fixed, and none of the fixes
+relaxed a requirement or a limit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 32 7 32 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix in the plan
+     - Covered by
+   * - 25
+     - Stopping a start early can read a held unstable mode as a lock. Seeded
+       a tenth of a step off mode 6 at tt, a start stays in mode 6 for about 36
+       periods. Like every 5x7 mode it shows 70 phases, and its change grows by
+       only about 5 % a period, so three periods agree within 0.1 tq near
+       period 5. A stop there ends the run with a lock, while the same start
+       run for the full 55 periods ends unlocked.
+     - high
+     - A start counts as locked only in a mode that the modes bench judges
+       stable at that corner, and only if its change stays under the modes
+       bench's floor in all three lock periods. Only such a start may stop
+       early, and every other start runs to its full length.
+     - The start-up bench, with a test in which a held unstable mode must not
+       lock, and a start near mode 6 at every CI corner. Not built yet
+       (Start-up and leakage benches, and the stagger study).
+   * - 26
+     - The supply rule was four to seven times looser than the extraction
+       comparison, and the fallback was too slow for CI. A layout whose period
+       moves by 1.5 % when its supply resistance is shorted meets a 2 % rule
+       but fails the 0.5 % comparison, and on VSS such a shift moves every
+       falling offset by about 0.14 tq. Falling back to signoff's own RC
+       netlist would cost 6.8 s a counted period, at which no fault copy
+       finishes within 60 minutes.
+     - high
+     - The supply rule is set in the comparison's own figures at half its
+       tolerance. Shorting every VDD and VSS resistance may move frequency,
+       td_ref and power by at most 0.25 % and every falling offset and step by
+       at most 0.01 tq, at each of the five CI corners. The comparison also runs
+       at all five corners, and a failed comparison is a layout fault to mend
+       rather than a reason to fall back.
+     - The extraction comparison at the five CI corners and the supply
+       measurement. Not built yet (Sign-off of the laid-out array in CI: supply
+       rule, own Magic RC extraction and fault copies after extraction).
+   * - 27
+     - At the plan's own price, the longest path through CI took more than 60
+       minutes. One M = 9 copy at five corners, run one after another, is 2,210
+       counted periods, or 46 minutes at 1.25 s each. Stopping seeds that stray
+       saves at most 31 % of that, because a seed can stop only inside its
+       window. The mismatch bench as one process added 1,125 s, and the theory
+       runs had been priced at 200 counted periods where they need 565.
+     - high
+     - Each of the three unique-phase rows gets a twin at tt in the locked
+       limits, and the M = 9 and M = 6 faults are held to the twins (442 and
+       184 counted periods). Mismatch samples and start-up starts run in parts
+       of at most about 300 counted periods, the theory runs are priced at 565,
+       and the sign-off netlist is priced again under the bench's own settings.
+     - The locked limits hold the twins ``unique_phases_typical``,
+       ``unique_phases_inphase_typical`` and
+       ``unique_phases_antiphase_typical``, and ``signoff/ccro.toml`` holds
+       ``m9_merges_phases``, ``m9_inphase_term`` and ``m6_antiphase`` to them,
+       so each of those copies runs tt alone. The timed ``.ci/run`` at ``-j 8``
+       and ``signoff run -j 2`` on the extracted array are not made yet
+       (Sign-off of the laid-out array in CI: supply rule, own Magic RC
+       extraction and fault copies after extraction).
+   * - 28
+     - Once the own extraction had passed its comparison, nothing in CI kept
+       it valid. If a later change trims a cell's contacts, DRC, LVS and the
+       layout check still pass while the resistance from a source to its rail
+       drifts back toward the 136 to 320 ohm of the first layout, which cost
+       13 % of the period there. The sign-off netlist leaves that resistance
+       out and still passes.
+     - high
+     - A static measurement in CI extracts the VDD and VSS resistance with
+       Magic and fails when the resistance from any source to its rail exceeds
+       the largest value recorded with the last passing comparison. The
+       comparison is run again whenever the wiring, contacts or rails change.
+     - The static supply-resistance measurement and its planted case, which
+       removes the contacts of one source. Not built yet (Sign-off of the
+       laid-out array in CI: supply rule, own Magic RC extraction and fault
+       copies after extraction).
+   * - 29
+     - The review took the mismatch and modes benches to report the same
+       figure name at tt. That is not a fault. The locked limits name
+       ``mismatch.step_dev_max`` and ``modes.step_dev_max``, two figures of two
+       benches, and the stretch row reads the mismatch figure at the
+       three-sigma point over its samples.
+     - none
+     - No change.
+     - The locked limits, rows ``step_deviation`` and ``step_deviation_mc``.
+
+Once finding 26's rule was priced, 0.25 % of the period turned out to ask for
+about 5 ohm from a source to its rail, against 136 to 320 ohm in the first
+layout, and the contacts themselves may keep that out of reach. The plan
+therefore allows a second way that relaxes nothing. The sign-off netlist keeps
+one resistor from each device terminal on VDD or VSS to its rail port, equal to
+its effective resistance through Magic's network, and the same five-corner
+comparison gates it. The static measurement of finding 28 is then not needed.
+
+The wiring part of the third revision is built. Every ring and coupling wire of
+``ccro`` runs between static tracks, each node carries a trim stub, and the
+reference ring's nodes are trimmed to the array's mean load. ``make
+check-loads`` holds the extracted loads in CI (spread 0.006 fF, largest
+coupling 1.955 fF), the planted ``missing_shield`` fault must fail it, and
+``make extracted`` read 70 phases in modes 3, 4 and 5 at all five CI corners
+and 0.243 tq of step deviation at tt (Extracted array guide). Two parts of the
+plan's wiring rule are not met: where a coupling wire on metal 4 crosses the
+ring wires of other rows, and where a ring wire crosses the IN and OUT strips,
+no static layer lies between the two nodes, and 1.3 to 2.0 fF of each node's
+load stays on other ring nodes (Array guide, section Routing). Mode 2 holds at
+sf, -40 C, 1.62 V on the extracted array, which the review did not foresee
+(signoff/pending, ``ccro_extracted`` rows).

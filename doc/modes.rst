@@ -545,15 +545,15 @@ patched copy, which gave the figures below.
      - Schematic at tt
    * - ``m9_merges_phases``
      - M = 9
-     - ``unique_phases``
+     - ``unique_phases_typical``
      - modes 4, 5 and 6 stable, 7 and 8 undecided; fewest phases 30 (mode 6)
    * - ``m9_inphase_term``
      - M = 9
-     - ``unique_phases_inphase``
+     - ``unique_phases_inphase_typical``
      - 45 in-phase pairs in mode 6
    * - ``m6_antiphase``
      - M = 6
-     - ``unique_phases_antiphase``
+     - ``unique_phases_antiphase_typical``
      - modes 3 and 4 stable; 45 antiphase pairs and 10 phases in mode 3
    * - ``min_size_column``
      - every coupling device of stage 2 at W 0.42 um, L 0.15 um
@@ -566,8 +566,15 @@ clean-clone ``.ci/run`` of the one-run bench every copy was caught:
 ``min_size_column`` with 1.55 tq at tt, ``m6_antiphase`` and ``m9_inphase_term``
 with 45 pairs and ``m9_merges_phases`` with 30 phases. Those figures come from
 ``signoff run``, whose tt figures differ from the pure schematic (see
-Results). Each M = 9 copy ran its four corners one after another in about 22
-minutes.
+Results). Each M = 9 copy then ran its four corners one after another in about
+22 minutes.
+
+The three unique-phase faults are now held to the rows' tt twins in the locked
+limits, so each copy runs tt alone. In ``signoff run signoff/ccro.toml -j 3``
+on a clone of 7fc9939 with the renewed lock, ``m9_merges_phases`` was caught
+with 31 phases, ``m9_inphase_term`` with 38 in-phase pairs and
+``m6_antiphase`` with 43 antiphase pairs, each at tt, in about 239 s, 239 s
+and 110 s a copy.
 
 Limits
 ------

@@ -12,23 +12,29 @@ How to run it
 ``make extracted`` runs ``signoff run signoff/ccro_extracted.toml``. That
 configuration includes the locked limits, lists ``ccro`` and ``ccro_ref`` with
 their layouts and ``parasitics = "rc"``, and runs the modes bench on their
-extracted netlists at the four CI corners. It takes 30 to 40 minutes on 8 cores
-and runs outside CI. CI runs the same configuration with
-``--only drc,lvs,pex,faults``, which checks both layouts and the
-``cut_coupling_wire`` fault (LVS of ``ccro`` must fail) in about 20 seconds.
+extracted netlists at the five CI corners. It runs outside CI: the run below
+took 2,150 s at ``-j 5``, 2,135 s of it for the spec group, with a
+three-process study running beside it on the same 8 cores. CI runs the same
+configuration with ``--only drc,lvs,pex,faults``, which checks both layouts and
+the ``cut_coupling_wire`` fault (LVS of ``ccro`` must fail) in about
+20 seconds.
 
-``make node-caps`` extracts both cells with ``signoff extract`` and writes the
-wiring capacitance of every node, ``doc/runs/node_caps_ccro.txt`` and
-``doc/runs/node_caps_ccro_ref.txt``.
+``make check-loads`` extracts both cells with ``signoff extract`` and runs the
+node load check on them (Node load check guide). It writes the wiring
+capacitance of every node to ``doc/runs/loads.txt`` and fails when the array's
+loads spread too far, when a node couples too strongly to other ring nodes or
+when the reference ring's mean load lies outside the array's range. CI runs it
+after the layout check.
 
 Results at the CI corners
 -------------------------
 
-The run of ``make extracted`` on the chosen sizing (``doc/runs/modes_extracted.txt``, spec group 2,227 s)
-passed drc, lvs and pex on all eight cells. The table compares it with the pure
+The run of ``make extracted`` on the shielded layout
+(``doc/runs/modes_extracted.txt``) passed drc, lvs and pex on all eight cells
+and the ``cut_coupling_wire`` fault. The table compares it with the pure
 schematic of the sizing study (``doc/runs/sizing_sweep.txt``, candidate
-``stack_r4``). Figures are over the stable modes; step deviation is the
-specification's row at tt only, shown here at every corner.
+``stack_r4``), in brackets. Figures are over the stable modes; step deviation is
+the specification's row at tt only, shown here at every corner.
 
 .. list-table::
    :header-rows: 1
@@ -36,53 +42,62 @@ specification's row at tt only, shown here at every corner.
    * - Corner
      - Stable modes
      - Fewest phases
-     - Antiphase pairs
+     - Pairs
      - Step deviation (tq)
      - Lowest MHz
      - Largest tq ratio
      - td_ref (ps)
    * - tt, 27 C, 1.80 V
      - 3, 4, 5 (3, 4, 5)
-     - 59 (70)
-     - 4 (0)
-     - 2.437 (0.447)
-     - 565.5 (1049.2)
-     - 0.2415 (0.2213)
-     - 104.6 (61.5)
+     - 70 (70)
+     - 0 (0)
+     - 0.243 (0.447)
+     - 500.7 (1049.2)
+     - 0.2248 (0.2213)
+     - 126.9 (61.5)
    * - ss, 125 C, 1.62 V
      - 3, 4, 5 (3, 4, 5)
-     - 59 (70)
-     - 4 (0)
-     - 2.449 (0.421)
-     - 406.7 (725.4)
-     - 0.2370 (0.2200)
-     - 148.2 (89.5)
+     - 70 (70)
+     - 0 (0)
+     - 0.223 (0.421)
+     - 360.6 (725.4)
+     - 0.2206 (0.2200)
+     - 179.6 (89.5)
    * - ff, -40 C, 1.98 V
      - 3, 4, 5 (3, 4, 5)
-     - 57 (70)
-     - 6 (0)
-     - 2.304 (0.404)
-     - 734.4 (1406.6)
-     - 0.2514 (0.2267)
-     - 77.4 (44.8)
+     - 70 (70)
+     - 0 (0)
+     - 0.196 (0.404)
+     - 649.9 (1406.6)
+     - 0.2340 (0.2267)
+     - 93.9 (44.8)
    * - sf, -40 C, 1.62 V
+     - 2, 3, 4, 5 (3, 4, 5)
+     - 38 (70)
+     - 0 (0)
+     - 1.162 (0.457)
+     - 234.9 (780.6)
+     - 0.3728 (0.2412)
+     - 163.1 (75.9)
+   * - sf, 125 C, 1.98 V
      - 3, 4, 5 (3, 4, 5)
-     - 56 (70)
-     - 6 (0)
-     - 2.334 (0.457)
-     - 397.7 (780.6)
-     - 0.2694 (0.2412)
-     - 133.3 (75.9)
+     - 70 (70)
+     - 0 (0)
+     - 0.363 (0.593)
+     - 545.0 (1108.8)
+     - 0.2293 (0.2256)
+     - 114.3 (57.1)
 
-The schematic figure is in brackets. The run length assumes that the array's
-period is at most 1.75 T_ref (1.38 at most on the schematic). The extracted
-array's mode 3 runs at 1.69 T_ref at tt and slower than 1.75 T_ref at sf,
--40 C, 1.62 V, where a first run of ``make extracted`` gave no figure: its
-seeded runs held 37 or 38 periods of node (0, 0) where the verdict needs 41.
-The bench now runs such a seed once more, stretched (modes bench guide). In the
-run above five seeds ran twice: three with 42 rises and, at sf, -40 C, 1.62 V,
-the mode-2 and mode-3 seeds with 38 and 39. Its figures at tt, ss and ff are
-the first run's to the last digit.
+Pairs are the in-phase and 180-degree pairs; both are 0 at every corner. One
+seed, at sf, -40 C, 1.62 V, ran a second time, stretched (modes bench guide).
+
+At four corners every binding row of the modes bench passes: modes 3, 4 and 5
+are stable with 70 phases and no pairs, the step deviation at tt is 0.243 tq
+against the 0.5 tq row, and the tq ratio stays at or below 0.234. At sf, -40 C,
+1.62 V mode 2 holds as well. It has 38 phases, a step deviation of 1.16 tq and
+a tq ratio of 0.3728, so it fails the unique-phase, frequency (234.9 MHz
+against 300 MHz) and tq-ratio rows there. Without mode 2 that corner would read
+70 phases, 352.0 MHz and 0.2488.
 
 By mode at tt (``make extracted``, post log of the tt corner):
 
@@ -96,23 +111,23 @@ By mode at tt (``make extracted``, post log of the tt corner):
      - Falling offset (tq)
      - Power (mW)
    * - 3
-     - 565.5 (1049.2)
-     - 68 (70)
-     - 0.933 (0.249)
-     - +0.080 (+0.248)
-     - 2.673 (2.849)
+     - 500.8 (1049.2)
+     - 70 (70)
+     - 0.117 (0.249)
+     - +0.047 (+0.248)
+     - 2.677 (2.849)
    * - 4
-     - 830.7 (1508.5)
-     - 64 (70)
-     - 1.419 (0.447)
-     - +0.198 (+0.445)
-     - 2.716 (2.920)
+     - 735.4 (1508.5)
+     - 70 (70)
+     - 0.243 (0.447)
+     - +0.158 (+0.445)
+     - 2.706 (2.920)
    * - 5
-     - 1094.8 (1993.2)
-     - 59 (70)
-     - 2.437 (0.241)
-     - +0.087 (+0.238)
-     - 3.542 (3.719)
+     - 972.3 (1993.2)
+     - 70 (70)
+     - 0.155 (0.241)
+     - +0.049 (+0.238)
+     - 3.549 (3.719)
 
 The schematic column here is the settings run on the schematic
 (``doc/runs/modes_settings_klu_schematic.txt``, setting
@@ -121,48 +136,64 @@ The schematic column here is the settings run on the schematic
 What the figures say
 --------------------
 
-- **Speed.** The extracted ring runs at 0.54 times the schematic's frequency.
-  A side-by-side run of the same deck on three netlists of the array at tt
-  (mode 3 seed, 12 ns) gave periods of 953 ps on the schematic, 1492 ps with
-  capacitance only and 1768 ps with RC. Wire capacitance costs most of it. The
-  rest is series resistance in the supply connections of the devices: merging
-  the well and substrate mesh of VDD and VSS into one node each, while keeping
-  every resistor that ends on a device's source or drain, moved the period by
-  0.9 %, and merging those too shortened it by 13 %. The effective resistance from
-  a source or drain to its rail is 136 to 320 ohm.
-- **Step deviation and phases.** The step deviation grows with the mode number,
-  from 0.93 tq in mode 3 to 2.44 tq in mode 5, which points at the coupling
-  path. Every node has the same drawn wire length (array guide), but the
-  extracted wiring capacitance spreads over 1.718 fF between nodes, from
-  9.771 fF at P_0_0 to 11.489 fF at P_1_1 (``doc/runs/node_caps_ccro.txt``),
-  ten times the 0.17 fF that a bare port tolerates in the port-load study.
-  The part to other nodes spreads most (3.36 to 6.14 fF): each wire has
-  different neighbours on its own layer at 0.30 um spacing.
-- **tq ratio.** It passes 0.25 at ff, -40 C, 1.98 V (0.2514) and at sf,
-  -40 C, 1.62 V (0.2694), and reads low everywhere, because td_ref does (next
-  point).
-- **Reference ring.** Its nodes carry 9.013 fF of wiring on average
-  (``doc/runs/node_caps_ccro_ref.txt``), 1.65 fF less than the array's, because
-  each node's coupling spur has no neighbouring wires. td_ref therefore reads
-  short, which moves the tq ratio up and the counted period down.
+- **Equal loads restore the phases.** The first layout read 59 phases and
+  2.44 tq at tt. With every node at 15.27 to 15.28 fF and the wires shielded,
+  the extracted array reads 70 phases in every stable mode at four corners, and
+  its step deviation at tt (0.243 tq) is below the schematic's (0.447 tq). The node-load
+  study at tt gives figures within 0.013 tq from its own deck (0.104, 0.234
+  and 0.145 tq in modes 3, 4 and 5, node-load study, section Shielded layout).
+- **Mode 2 at sf, -40 C, 1.62 V.** On the schematic a mode-2 seed leaves for
+  mode 4 after about 30 periods at this corner, the slowest escape of mode 2
+  at any corner of the sizing study. On the extracted array it settles: its
+  change falls from 0.17 tq to 0.004 tq over 44 periods. The node-load study
+  ran the same seed at this corner (``doc/runs/load_mode2_sf_m40C_1v62.txt``):
+  mode 2 also holds, with 35 phases, when every ring-to-ring capacitor is moved
+  to ground and when every node is topped up to one load. The coupling between
+  ring nodes is therefore not the cause. The first layout's mode-2 seed left at
+  this corner in ``make extracted``, but with its nodes topped up to one load
+  of 11.49 fF and its coupling moved to ground, mode 2 held there as well, for
+  53 periods with 35 phases (``doc/runs/load_mode2_first_sf_m40C_1v62.txt``).
+  An array of equal nodes with either layout's wiring load holds mode 2 at this
+  corner, and the schematic, which has no wiring, does not; the first layout
+  escaped with its unequal loads and coupling in place. The margin of mode 2 is therefore a
+  matter of the sizing at the wired node load, which the sizing study, run on
+  the schematic, did not see (signoff/pending, ``ccro_extracted`` rows).
+- **Speed.** The extracted ring runs at 0.48 times the schematic's frequency at
+  tt, and 11 % below the first layout (565.5 MHz), because the shields, the
+  plane and the trim stubs raise a node's mean wiring load by about 4.6 fF. On
+  the first layout a side-by-side run split the loss into wire capacitance
+  (most of it) and series resistance in the devices' supply connections, 136 to
+  320 ohm from a source or drain to its rail, which cost 13 % of the period.
+  The supply resistance of the shielded layout has not been measured.
+- **Reference ring.** Its nodes carry 15.276 fF on average, inside the array's
+  range, so td_ref is measured on an array node's load. The tq ratio now sits
+  between 0.2206 and 0.2340 at the corners without mode 2, against 0.2370 to
+  0.2694 on the first layout, where td_ref read short.
 
-Node capacitance
-----------------
+Node loads
+----------
 
-``urban_lattice.benches.node_caps`` sums every capacitor of the extracted
-netlist that has a terminal on a piece of the node's net (``NET`` or
-``NET__*``); coupling capacitors count in full and capacitors between two
-pieces of one net count zero. Its hand estimate takes the drawn lengths of
-``doc/runs/array_lengths.txt`` and the area and edge capacitance of metal 2, 3
-and 4 from the kit's Magic tech file: 2.429 fF a node. The node's wiring drawn
-alone and extracted by Magic gave 2.489 fF (ratio 1.02, tested). The whole
-node reads 4.4 times the estimate, because the estimate leaves out the cells'
-own terminal wiring (about 3.2 fF) and the coupling to neighbouring wires.
+``doc/runs/loads.txt`` is written by ``make check-loads``. The array's 35 nodes
+carry 15.272 fF (P_4_6) to 15.279 fF (P_3_5), a spread of 0.006 fF against the
+0.15 fF limit. Their coupling to other ring nodes runs from 1.33 fF (P_2_3) to
+1.96 fF (P_3_6), against the 2.44 fF limit; it is left where a coupling wire
+crosses the ring wires of other rows and where a ring wire crosses the IN and
+OUT strips of the cells it passes (Array guide, section Routing). The reference
+ring's five nodes carry 15.275 to 15.277 fF (mean 15.276 fF) with 1.16 to
+1.35 fF of coupling. On the first layout the array's nodes spread from 9.771 to
+11.489 fF, 3.4 to 6.1 fF of it to other ring nodes, and the reference ring's
+mean was 9.013 fF; those figures came from the earlier node-capacitance script,
+whose run files have been removed with it.
+
+The node load check's hand estimates are in its guide (section Hand
+estimates): the facing-wire coupling of two metal 3 tracks extracts to within
+1 % of ``defaultsidewall``, and a VSS track between them takes all of it.
 
 Cost
 ----
 
-Each of these runs was made side by side on the same loaded machine, at tt,
+These runs were made on the first layout; the shielded layout has not been
+timed this way. Each of these runs was made side by side on the same loaded machine, at tt,
 with the bench's own deck for the reference ring and modes 3, 4 and 5 (about
 133 counted periods), through ``python -m urban_lattice.benches.modes settings``:
 
@@ -204,7 +235,7 @@ time step and tolerance against T_ref / 100 with KLU: no figure moved by more
 than 0.003 tq. On the schematic, KLU moved no figure at all
 (``doc/runs/modes_settings_klu_schematic.txt``).
 
-``make extracted`` took 1,782 s for its spec group, the four corners side by
+On the first layout ``make extracted`` took 1,782 s for its spec group, the four corners side by
 side, and 2,227 s with the second seeded runs, on a machine that also ran
 ``signoff run -j 2`` for part of that time. An M = 9 fault copy runs its four corners one after another, each with
 eight seeds on 45 nodes: at 6.8 s a counted period, scaled by 45/35 nodes, that is
@@ -215,8 +246,10 @@ copy. That is why CI still simulates the schematic.
 Limits of these figures
 -----------------------
 
-- The local settings runs read 67 phases and 0.945 tq in mode 3 at tt, where
-  ``make extracted`` read 68 and 0.933 tq; the local runs load the models
-  through the kit's library file and the signoff runs through its own header,
-  and the two extractions were made apart.
+- The node-load study's own deck at tt read 0.104, 0.234 and 0.145 tq in
+  modes 3, 4 and 5 where ``make extracted`` read 0.117, 0.243 and 0.155 tq, and
+  the same frequencies to 0.1 MHz. The study loads the models through the
+  kit's library file and has no reference ring, the signoff runs load them
+  through signoff's own header; the two extractions of the same layout were
+  made apart.
 - No start-up, leakage or mismatch bench exists yet, so none runs here.

@@ -218,6 +218,47 @@ over 9 to 21 other nodes at crossings, and no two nodes share more than
 0.46 fF (P_0_4 and P_4_4), counted from the two extracted netlists. The study
 scales one pattern; it does not say which feature of a pattern decides.
 
+Mode 2 at sf, -40 C, 1.62 V
+---------------------------
+
+``make extracted`` found mode 2 stable on the shielded layout at sf, -40 C,
+1.62 V (Extracted array guide). The study ran the mode-2 seed there with
+``--corner sf_m40C_1v62 --modes 2`` on both layouts:
+
+.. list-table:: Mode 2 at sf, -40 C, 1.62 V, last five periods
+   :header-rows: 1
+
+   * - Netlist and case
+     - Periods run
+     - Mode read
+     - Phases
+     - MHz
+   * - shielded, ``extracted``
+     - 45
+     - 2
+     - 37
+     - 234.9
+   * - shielded, ``moved``
+     - 46
+     - 2
+     - 35
+     - 239.7
+   * - shielded, ``equal``
+     - 46
+     - 2
+     - 35
+     - 239.7
+   * - first layout, ``equal`` (11.49 fF a node)
+     - 53
+     - 2
+     - 35
+     - 273.5
+
+The shielded rows are in ``doc/runs/load_mode2_sf_m40C_1v62.txt`` and the
+first layout's in ``doc/runs/load_mode2_first_sf_m40C_1v62.txt``. Mode 2 holds
+in every case, so neither the coupling nor the spread keeps it alive: equal
+nodes carrying either layout's wiring hold it at this corner.
+
 Limits chosen
 -------------
 

@@ -575,6 +575,10 @@ on a clone of 7fc9939 with the renewed lock, ``m9_merges_phases`` was caught
 with 31 phases, ``m9_inphase_term`` with 38 in-phase pairs and
 ``m6_antiphase`` with 43 antiphase pairs, each at tt, in about 239 s, 239 s
 and 110 s a copy.
+In the clean-clone ``.ci/run`` of the shielded layout, whose cells are taller
+and whose trip-point gate is extracted from the new ``ccro_inv_main``, they were
+caught with 37 phases, 27 in-phase pairs and 43 antiphase pairs, and the whole
+faults group took 297 s at ``-j 8``.
 
 Limits
 ------

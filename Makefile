@@ -68,8 +68,9 @@ check-layout: venv
 			--pitch $$($(PY) -m urban_lattice.layout.array --strap-pitch) || exit 1; \
 	done
 
-# Node loads of the extracted array and reference ring against their limits
-check-loads: build
+# Node loads of the extracted array and reference ring against their limits, on the built
+# layouts (make build or make layout first)
+check-loads: netlists
 	signoff extract signoff/ccro_extracted.toml $(ARRAYS)
 	$(PY) -m urban_lattice.checks.loads --array build/extracted/ccro.spice \
 		--ref build/extracted/ccro_ref.spice --out doc/runs/loads.txt

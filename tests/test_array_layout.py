@@ -268,4 +268,4 @@ def test_static_tracks_and_shields_alternate_nets():
     assert block.column_shields() == [(1.31, "VSS"), (2.59, "VDD")]
     assert block.static_tracks() == [0.0, 1.28, 2.56, 3.84, 5.12, 6.4, 7.68]
     assert block.tracks() == [0.64, 1.92, 3.2, 4.48, 5.76, 7.04]
-    assert block.ring_tracks()[:3] == [4.48, 5.76, 7.04]
+    assert block.ring_tracks() == [4.48, 5.76, 7.04]

@@ -56,12 +56,13 @@ Running it
 ----------
 
 Extract the array and give the study a copy of its netlist, so that a later
-build cannot change it under the runs::
+extraction cannot change it under the runs::
 
    signoff extract signoff/ccro_extracted.toml ccro
-   cp build/extracted/ccro.spice /tmp/ccro.spice
-   python -m urban_lattice.benches.load_study --netlist /tmp/ccro.spice \
-       --folder /tmp/study --result doc/runs/load_limits_shielded_tt.txt \
+   mkdir -p build/load_study
+   cp build/extracted/ccro.spice build/load_study/ccro.spice
+   python -m urban_lattice.benches.load_study --netlist build/load_study/ccro.spice \
+       --folder build/load_study --result doc/runs/load_limits_shielded_tt.txt \
        --cases extracted moved equal coupling_0.5 coupling_1 coupling_1.25 \
                coupling_1.5 coupling_2 single_0.15f single_0.3f \
        --jobs 3 --periods 48

@@ -11,16 +11,12 @@ from pathlib import Path
 
 from urban_lattice import phases
 from urban_lattice.benches import modes
+from urban_lattice.checks.loads import (LoadError, Subckt, base_net, logical_lines, node_loads,
+                                        spice_value)
 from urban_lattice.design import DESIGN
 from urban_lattice.phases import PhaseError
 
-# Pieces of one net after RC extraction: NET and NET__<suffix>
-PIECE = "__"
 GROUND = "VSS"
-
-SCALES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
-          "p": 1e-12, "f": 1e-15}
-VALUE = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?(f)?$", re.I)
 
 # Spreads in F, coupling fractions and the seeded modes of the study
 SPREADS = (0.05e-15, 0.1e-15, 0.15e-15, 0.2e-15, 0.3e-15, 0.5e-15)
@@ -72,17 +68,8 @@ SOURCE = ("the extracted netlist of the first full layout, commit 7fc9939, "
           "signoff extract signoff/ccro_extracted.toml ccro")
 
 
-class LoadError(RuntimeError):
-    """A netlist or run that the study cannot use."""
-
-
 def node(k, j):
     return f"P_{k}_{j}"
-
-
-def base_net(name):
-    """The net a piece belongs to: P_2_3__label17xn32 belongs to P_2_3."""
-    return name.split(PIECE, 1)[0] or name
 
 
 # Netlist
@@ -107,31 +94,6 @@ class Netlist:
     nodes: tuple
 
 
-def spice_value(text):
-    """A SPICE number such as 1.73973e-16, 0.5f or 2.1fF, as a float."""
-    match = VALUE.match(text)
-    if not match:
-        raise ValueError(f"unparsable value {text!r}")
-    number, scale, _ = match.groups()
-    return float(number) * (SCALES[scale.lower()] if scale else 1.0)
-
-
-def statements(text):
-    """(first line number, text) of every statement, continuation lines joined."""
-    joined = []
-    for number, raw in enumerate(text.splitlines(), start=1):
-        line = raw.strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+"):
-            if not joined:
-                raise LoadError(f"line {number}: continuation line with nothing to continue")
-            joined[-1][1].append(line[1:].strip())
-            continue
-        joined.append((number, [line]))
-    return [(number, " ".join(parts)) for number, parts in joined]
-
-
 def read_netlist(path, cell="ccro", design=DESIGN):
     """The cell's subcircuit, checked to hold every node of the array as a port."""
     path = Path(path)
@@ -141,7 +103,7 @@ def read_netlist(path, cell="ccro", design=DESIGN):
     # Split the cell into capacitors and the rest
     found = None
     inside = False
-    for number, line in statements(path.read_text()):
+    for number, line in logical_lines(path.read_text()):
         fields = line.split()
         keyword = fields[0].lower()
         if keyword == ".subckt":
@@ -192,25 +154,11 @@ class Load:
 
 
 def loads(capacitors, nodes):
-    """Load of every node: each capacitor counts in full at each end on another net."""
-    found = {name: Load() for name in nodes}
-    for capacitor in capacitors:
-        net_a, net_b = base_net(capacitor.a), base_net(capacitor.b)
-        if net_a == net_b:
-            continue
-        for mine, far in ((net_a, net_b), (net_b, net_a)):
-            if mine not in found:
-                continue
-            found[mine].total += capacitor.farads
-            found[mine].count += 1
-            if far in found:
-                found[mine].coupling += capacitor.farads
-
-    # Refuse nodes that no capacitor touches
-    bare = [name for name, load in found.items() if load.count == 0]
-    if bare:
-        raise LoadError(f"no capacitor on node{'s' if len(bare) > 1 else ''} {', '.join(bare)}")
-    return found
+    """Load of every node in F, summed as the node load check sums it."""
+    subckt = Subckt("derived", list(nodes), [(0, c.a, c.b, c.farads) for c in capacitors])
+    pattern = "^(" + "|".join(re.escape(name) for name in nodes) + ")$"
+    return {load.node: Load(load.total * 1e-15, load.coupling * 1e-15, load.count)
+            for load in node_loads(subckt, pattern)}
 
 
 def ring_to_ring(capacitor, nodes):

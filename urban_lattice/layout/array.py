@@ -131,6 +131,8 @@ class Block:
                 raise DesignError(f"window {label} {picked} must be consecutive within 0 to {count - 1}")
         self.straps = straps
         self.leaves = {}
+        self.trims = trim_table()
+        self.ring_ends = {}
         self.height = self.leaf("ccro_node").rows.height
         self.pitch = self.leaf("ccro_node").width
         self.place()
@@ -327,12 +329,11 @@ class Block:
         return above[0], below[-1]
 
     def ring_tracks(self):
-        """Signal tracks for ring pieces, all above the pad rows so that every OUT strip runs up
-        from its via and never beside a CIN strip: the free ones first, then the OUT jog track."""
+        """Signal tracks for ring pieces: those above the OUT jog track, so that every OUT strip
+        runs up from its via and never beside a CIN strip."""
         rows = self.leaf("ccro_node").rows
         out, _ = self.jog_tracks()
-        free = [t for t in self.tracks() if t > rows.pad_high and t != out]
-        return free + [out]
+        return [t for t in self.tracks() if t > rows.pad_high and t != out]
 
     def split(self, wire, stub, low, high, edge_low, edge_high):
         """Put as much of a stub as fits beyond the outward end, the rest beyond the other end."""
@@ -379,7 +380,7 @@ class Block:
         return ends
 
     def ring_extent(self, wire, stub):
-        if getattr(self, "ring_ends", None) and wire in self.ring_ends:
+        if wire in self.ring_ends:
             return self.ring_ends[wire]
         nodes = self.nodes()
         x_out = self.out_x(nodes[wire.source])
@@ -438,7 +439,7 @@ class Block:
         assignment that fits, the one whose pieces can best be lengthened to one load."""
         rows = self.leaf("ccro_node").rows
         via = rows.p_bottom - 0.35
-        tracks = [t for t in self.ring_tracks() if t != self.jog_tracks()[0]]
+        tracks = self.ring_tracks()
         order = sorted(pieces, key=lambda p: (p.x0, p.x1))
 
         def drawn(piece, track):
@@ -515,7 +516,8 @@ class Block:
                 bare[wire] = jogs + abs(y_out - y_cin) + strip
         # Coupling wires are drawn to one length, and the trim stubs on them then bring every
         # node to one extracted load, which equal lengths alone do not, because the neighbours
-        # of each wire differ. Ring wires get no stub, since three tracks cannot hold them.
+        # of each wire differ. Ring wires reserve no stub; lengthen_rings extends them afterwards
+        # into the room that their tracks leave.
         couples = [w for w in wires if w.kind == "couple"]
         longest = max((bare[w] for w in couples), default=0.0)
         stubs = {w: grid(longest - bare[w] + self.trim(w.source)) if w.kind == "couple" else 0.0
@@ -524,7 +526,7 @@ class Block:
 
     def trim(self, node):
         """Trim stub of a node's coupling wire, um, from the trim table of the full array."""
-        return trim_table().get(("ccro", port_name(node)), 0.0)
+        return self.trims.get(("ccro", port_name(node)), 0.0)
 
     # Drawing of the routes
     def box(self, route, layer, rect):
@@ -971,7 +973,7 @@ class RefBlock(Block):
             route.vias.append(("via3", x_track, y_out))
             # The spur matches the coupling wire before the array's trim and takes its own
             run = grid(self.full_lengths[node]["couple"] - self.trim(node) - (jx1 - jx0) - link
-                       + trim_table().get(("ccro_ref", ring_port(node[0])), 0.0))
+                       + self.trims.get(("ccro_ref", ring_port(node[0])), 0.0))
             if run < 0:
                 raise DesignError(f"node {node}: the CIN link is longer than the coupling wire")
             low = min(max(grid(y_out - run / 2), EDGE_ROOM), grid(self.total_height - EDGE_ROOM - run))

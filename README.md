@@ -60,7 +60,7 @@ You need a machine with Magic, netgen, ngspice, the sky130A kit under `$PDK_ROOT
 | `make signoff` | `signoff run signoff/ccro.toml` on the built tree |
 | `make corners` | `signoff run signoff/ccro_corners.toml`, the modes bench at every corner of the specification (outside CI) |
 | `make extracted` | `signoff run signoff/ccro_extracted.toml`, the modes bench on the RC-extracted `ccro` and `ccro_ref` at the five CI corners (outside CI, 36 minutes at `-j 5` on 8 cores) |
-| `make check-loads` | extracts `ccro` and `ccro_ref`, runs the node load check on both, writes `doc/runs/loads.txt` and fails when the check fails |
+| `make check-loads` | extracts the built `ccro` and `ccro_ref` (after `make build`), runs the node load check on both, writes `doc/runs/loads.txt` and fails when the check fails |
 | `make trims` | extracts `ccro` and `ccro_ref` and writes one pass of the trim stubs into `urban_lattice/layout/trims.txt` (outside CI; rebuild and repeat until `make check-loads` passes) |
 | `make sweep` | the sizing study's sweep: both coupling topologies at r = 3, 4, 6, 8 and 12 over nine corners, into `doc/runs/sizing_sweep.txt` (outside CI, about two hours on 8 cores) |
 | `make mismatch CANDIDATE=stack_r6` | ten fixed-seed mismatch samples of one swept candidate at tt through `signoff sim signoff/sizing.toml` (outside CI) |

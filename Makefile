@@ -9,7 +9,7 @@ CELLS := ccro_inv_main ccro_inv_couple ccro_node ccro_enable ccro_enable_node cc
 ARRAYS := ccro ccro_ref
 
 .PHONY: all venv build netlists benches layout test signoff corners sweep mismatch check-layout \
-	strength theory cases cases-simulate extracted check-loads trims clean
+	strength theory cases cases-simulate pex check-loads trims compare clean
 
 all: build
 
@@ -34,7 +34,7 @@ benches: venv
 layout: venv
 	$(PY) -m urban_lattice.layout --out build/gds $(CELLS) $(ARRAYS)
 
-build: netlists benches layout
+build: netlists benches layout pex
 
 test: venv
 	$(PY) -m pytest
@@ -68,22 +68,43 @@ check-layout: venv
 			--pitch $$($(PY) -m urban_lattice.layout.array --strap-pitch) || exit 1; \
 	done
 
-# Node loads of the extracted array and reference ring against their limits, on the built
-# layouts (make build or make layout first)
-check-loads: netlists
-	signoff extract signoff/ccro_extracted.toml $(ARRAYS)
-	$(PY) -m urban_lattice.checks.loads --array build/extracted/ccro.spice \
-		--ref build/extracted/ccro_ref.spice --out doc/runs/loads.txt
+# Sign-off netlists of the array and the reference ring: Magic's flat RC extraction, each rail
+# terminal reduced to one resistor to its port
+pex: venv
+	for cell in $(ARRAYS); do \
+		mkdir -p build/pex/$$cell && \
+		(cd build/pex/$$cell && PEX_CELL=$$cell PEX_GDS=$(CURDIR)/build/gds/$$cell.gds \
+			magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/urban_lattice/extraction.tcl \
+			> magic.log 2>&1 && grep -q "wrote $$cell.rc.spice" magic.log) \
+			|| { echo "pex: Magic failed on $$cell, see build/pex/$$cell/magic.log"; exit 1; }; \
+		$(PY) -m urban_lattice.extraction --cell $$cell --rc build/pex/$$cell/$$cell.rc.spice \
+			--cap build/pex/$$cell/$$cell.cap.spice --schematic build/netlists/$$cell.spice \
+			--out build/pex/$$cell.spice --rails doc/runs/rails_$$cell.txt || exit 1; \
+	done
 
-# One pass of the trim stubs from the extracted loads, outside CI; repeat until check-loads passes
+# Node loads of the sign-off netlists against their limits (make build or make pex first)
+check-loads: venv
+	$(PY) -m urban_lattice.checks.loads --array build/pex/ccro.spice \
+		--ref build/pex/ccro_ref.spice --out doc/runs/loads.txt
+
+# One pass of the trim stubs from the sign-off netlists, outside CI; repeat until check-loads passes
 trims: build
-	signoff extract signoff/ccro_extracted.toml $(ARRAYS)
-	$(PY) -m urban_lattice.layout.trim --array build/extracted/ccro.spice \
-		--ref build/extracted/ccro_ref.spice
+	$(PY) -m urban_lattice.layout.trim --array build/pex/ccro.spice --ref build/pex/ccro_ref.spice
 
-# The laid-out array and reference ring after RC extraction, at the five CI corners, outside CI
-extracted: build
-	signoff run signoff/ccro_extracted.toml
+# The sign-off netlists against signoff's own RC extraction on the modes bench at the five CI
+# corners, outside CI
+COMPARE_JOBS ?= 8
+compare: build
+	signoff extract signoff/ccro_rc.toml ccro ccro_ref ccro_inv_main
+	mkdir -p build/compare/rc build/compare/own
+	cp build/extracted/ccro.spice build/extracted/ccro_ref.spice build/extracted/ccro_inv_main.spice \
+		build/compare/rc/
+	cp build/pex/ccro.spice build/pex/ccro_ref.spice build/extracted/ccro_inv_main.spice \
+		build/compare/own/
+	$(PY) -m urban_lattice.benches.modes compare --reference build/compare/rc \
+		--own build/compare/own --schematic build/netlists --folder build/compare \
+		--jobs $(COMPARE_JOBS) \
+		--out doc/runs/extraction_comparison.txt
 
 # DC strength ratios of the main and coupling gates at tt
 strength: netlists

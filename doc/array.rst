@@ -247,8 +247,7 @@ Sign-off plants four faults of these generators, each a patch in
    * - ``cut_coupling_wire``
      - the tiler leaves out the via from the first coupling wire's OUT jog to
        its metal 4 run
-     - LVS of ``ccro_tile_demo`` (``signoff/ccro.toml``) and of ``ccro``
-       (``signoff/ccro_extracted.toml``)
+     - LVS of ``ccro_tile_demo`` and of ``ccro`` (``signoff/ccro.toml``)
    * - ``missing_shield``
      - the VDD shield line on the static track at 5.12 um of the array's first
        row is left out, with its ties to the plane
@@ -264,10 +263,11 @@ Sizes
 The areas and wiring capacitances below are ``CELL.area_um2`` and
 ``CELL.wiring_fF``: the demonstrations from
 ``signoff run signoff/ccro.toml --only drc,lvs,pex`` and the array and the
-reference ring from ``make extracted``, both on the design table of the sizing
-study and the shielded layout. Every cell passed DRC, LVS and extraction in
-those runs. The area is that of the bounding box, which includes the n-well
-beyond the outer VDD rail.
+reference ring from the ``make extracted`` run on signoff's RC extraction (the
+one that ``signoff extract signoff/ccro_rc.toml`` gives today), both on the
+design table of the sizing study and the shielded layout. Every cell passed
+DRC, LVS and extraction in those runs. The area is that of the bounding box,
+which includes the n-well beyond the outer VDD rail.
 
 .. list-table::
    :header-rows: 1

@@ -460,9 +460,9 @@ faults, none of which relaxed a requirement or a limit.
        in the layout generator too, and every spec fault rebuilds
        ``make netlists benches layout``; the patched copy's ``ccro`` passes LVS
        with 42 devices of 0.42/0.15 (``signoff extract``, run while the patch
-       was made). CI still simulates the schematic of ``ccro``, so no fault
-       copy has been simulated extracted yet (extracted array guide, section
-       Cost).
+       was made). Every spec fault now rebuilds ``make build``, which writes
+       the copy's own sign-off netlist (``make pex``), and signoff simulates
+       that netlist (Extracted array guide, section Faults).
 
 Findings of the review of the third revision
 --------------------------------------------
@@ -516,9 +516,15 @@ relaxed a requirement or a limit.
        at most 0.01 tq, at each of the five CI corners. The comparison also runs
        at all five corners, and a failed comparison is a layout fault to mend
        rather than a reason to fall back.
-     - The extraction comparison at the five CI corners and the supply
-       measurement. Not built yet (Sign-off of the laid-out array in CI: supply
-       rule, own Magic RC extraction and fault copies after extraction).
+     - The extraction comparison runs at all five CI corners (``make
+       compare``, Extracted array guide, section Comparison). Shorting every
+       rail resistance moves the frequency by 13.8 % at tt, and the contacts
+       alone keep the 5 ohm of the rule out of reach, so the sign-off netlist
+       keeps the rail resistance in reduced form. The comparison agrees on
+       frequency, td_ref, power, falling offsets, verdicts and counts of the
+       stable modes, and fails on the step deviation of mode 5 by up to
+       0.046 tq and on the held mode 2 at sf, -40 C, 1.62 V (signoff/pending,
+       ``project:check:own_extraction``).
    * - 27
      - At the plan's own price, the longest path through CI took more than 60
        minutes. One M = 9 copy at five corners, run one after another, is 2,210
@@ -536,10 +542,10 @@ relaxed a requirement or a limit.
        ``unique_phases_inphase_typical`` and
        ``unique_phases_antiphase_typical``, and ``signoff/ccro.toml`` holds
        ``m9_merges_phases``, ``m9_inphase_term`` and ``m6_antiphase`` to them,
-       so each of those copies runs tt alone. The timed ``.ci/run`` at ``-j 8``
-       and ``signoff run -j 2`` on the extracted array are not made yet
-       (Sign-off of the laid-out array in CI: supply rule, own Magic RC
-       extraction and fault copies after extraction).
+       so each of those copies runs tt alone. A seeded run now stops once its
+       verdict cannot change, and the sign-off netlist costs 1.7 times the
+       schematic a counted period. The timed runs are in the Extracted array
+       guide, section Cost.
    * - 28
      - Once the own extraction had passed its comparison, nothing in CI kept
        it valid. If a later change trims a cell's contacts, DRC, LVS and the
@@ -552,10 +558,10 @@ relaxed a requirement or a limit.
        Magic and fails when the resistance from any source to its rail exceeds
        the largest value recorded with the last passing comparison. The
        comparison is run again whenever the wiring, contacts or rails change.
-     - The static supply-resistance measurement and its planted case, which
-       removes the contacts of one source. Not built yet (Sign-off of the
-       laid-out array in CI: supply rule, own Magic RC extraction and fault
-       copies after extraction).
+     - Not needed in the form built. The sign-off netlist keeps the rail
+       resistance, reduced from Magic's network at every ``make pex``, so a
+       change to a cell's contacts or rails reaches the simulated netlist
+       (Extracted array guide, section Supply resistance).
    * - 29
      - The review took the mismatch and modes benches to report the same
        figure name at tt. That is not a fault. The locked limits name
@@ -578,12 +584,16 @@ The wiring part of the third revision is built. Every ring and coupling wire of
 ``ccro`` runs between static tracks, each node carries a trim stub, and the
 reference ring's nodes are trimmed to the array's mean load. ``make
 check-loads`` holds the extracted loads in CI (spread 0.006 fF, largest
-coupling 1.955 fF), the planted ``missing_shield`` fault must fail it, and
-``make extracted`` read 70 phases in modes 3, 4 and 5 at all five CI corners
-and 0.243 tq of step deviation at tt (Extracted array guide). Two parts of the
-plan's wiring rule are not met: where a coupling wire on metal 4 crosses the
-ring wires of other rows, and where a ring wire crosses the IN and OUT strips,
-no static layer lies between the two nodes, and 1.3 to 2.0 fF of each node's
-load stays on other ring nodes (Array guide, section Routing). Mode 2 holds at
-sf, -40 C, 1.62 V on the extracted array, which the review did not foresee
-(signoff/pending, ``ccro_extracted`` rows).
+coupling 1.955 fF), and the planted ``missing_shield`` fault must fail it. Two
+parts of the plan's wiring rule are not met: where a coupling wire on metal 4
+crosses the ring wires of other rows, and where a ring wire crosses the IN and
+OUT strips, no static layer lies between the two nodes, and 1.3 to 2.0 fF of
+each node's load stays on other ring nodes (Array guide, section Routing).
+
+The sign-off part is built as well. CI simulates ``ccro`` and ``ccro_ref`` on
+the project's own RC extraction at the five CI corners, and each seeded run
+stops once its verdict cannot change. The plan's one resistor a rail terminal
+read 0.5 to 0.9 % more power than signoff's RC netlist, because it drops the
+part of the path that terminals share, so the sign-off netlist reduces each rail
+to a tree that keeps both. Mode 2 holds at sf, -40 C, 1.62 V on both netlists,
+which the review did not foresee (signoff/pending, ``ccro:spec`` rows).

@@ -1,255 +1,228 @@
 Extracted array
 ===============
 
-This guide gives the figures of the laid-out ``ccro`` and ``ccro_ref`` after
-Magic's RC extraction, against the schematic figures of the sizing study, and
-what one counted period of the extracted array costs. Use it to see how far
-the layout is from the specification and why CI still simulates the schematic.
+CI signs off the laid-out ``ccro`` and ``ccro_ref`` on the project's own RC
+extraction, the sign-off netlists ``build/pex/ccro.spice`` and
+``build/pex/ccro_ref.spice``. This guide tells you how they are made, how
+their figures compare with signoff's own RC netlist, what a counted period
+costs on them, and what the extracted array reads at the CI corners.
 
-How to run it
--------------
+Making the sign-off netlist
+---------------------------
 
-``make extracted`` runs ``signoff run signoff/ccro_extracted.toml``. That
-configuration includes the locked limits, lists ``ccro`` and ``ccro_ref`` with
-their layouts and ``parasitics = "rc"``, and runs the modes bench on their
-extracted netlists at the five CI corners. It runs outside CI: the run below
-took 2,150 s at ``-j 5``, 2,135 s of it for the spec group, with a
-three-process study running beside it on the same 8 cores. CI runs the same
-configuration with ``--only drc,lvs,pex,faults``, which checks both layouts and
-the ``cut_coupling_wire`` fault (LVS of ``ccro`` must fail) in about
-20 seconds.
+``make pex`` runs for both cells as part of ``make build``, in about 10 s:
 
-``make check-loads`` extracts both cells with ``signoff extract`` and runs the
-node load check on them (Node load check guide). It writes the wiring
-capacitance of every node to ``doc/runs/loads.txt`` and fails when the array's
-loads spread too far, when a node couples too strongly to other ring nodes or
-when the reference ring's mean load lies outside the array's range. CI runs it
-after the layout check.
+1. Magic runs ``urban_lattice/extraction.tcl`` in ``build/pex/CELL``. It
+   flattens the cell with ``flatten -dotoplabels``, which keeps the top cell's
+   labels and drops the subcells' (with those, ``extresist`` crashes, and with
+   ``-nolabels`` the ports are lost), makes every label a port, and writes a
+   capacitance-only netlist ``CELL.cap.spice`` and then, with ``extresist``
+   (threshold 0, tolerance 1e-6, simplify off), an RC netlist
+   ``CELL.rc.spice`` that holds every resistor, the rails' included.
+2. ``python -m urban_lattice.extraction`` writes ``build/pex/CELL.spice`` in
+   the schematic's port order. It keeps Magic's signal-net resistors and
+   shorts those under 5 ohm, reduces each rail to a resistor tree (next
+   section), and takes every capacitor from the capacitance-only netlist.
+   Each net's capacitance sits on its port node, or on its piece with the most
+   substrate capacitance when it has no port, and its capacitance to a rail is
+   split over the points where the rail terminals of the devices on the net
+   join the rail's tree. The command fails when any net's total or any net
+   pair's capacitance differs from the capacitance-only netlist by more than
+   0.1 %.
 
-Results at the CI corners
--------------------------
-
-The run of ``make extracted`` on the shielded layout
-(``doc/runs/modes_extracted.txt``) passed drc, lvs and pex on all eight cells
-and the ``cut_coupling_wire`` fault. The table compares it with the pure
-schematic of the sizing study (``doc/runs/sizing_sweep.txt``, candidate
-``stack_r4``), in brackets. Figures are over the stable modes; step deviation is
-the specification's row at tt only, shown here at every corner.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - Stable modes
-     - Fewest phases
-     - Pairs
-     - Step deviation (tq)
-     - Lowest MHz
-     - Largest tq ratio
-     - td_ref (ps)
-   * - tt, 27 C, 1.80 V
-     - 3, 4, 5 (3, 4, 5)
-     - 70 (70)
-     - 0 (0)
-     - 0.243 (0.447)
-     - 500.7 (1049.2)
-     - 0.2248 (0.2213)
-     - 126.9 (61.5)
-   * - ss, 125 C, 1.62 V
-     - 3, 4, 5 (3, 4, 5)
-     - 70 (70)
-     - 0 (0)
-     - 0.223 (0.421)
-     - 360.6 (725.4)
-     - 0.2206 (0.2200)
-     - 179.6 (89.5)
-   * - ff, -40 C, 1.98 V
-     - 3, 4, 5 (3, 4, 5)
-     - 70 (70)
-     - 0 (0)
-     - 0.196 (0.404)
-     - 649.9 (1406.6)
-     - 0.2340 (0.2267)
-     - 93.9 (44.8)
-   * - sf, -40 C, 1.62 V
-     - 2, 3, 4, 5 (3, 4, 5)
-     - 38 (70)
-     - 0 (0)
-     - 1.162 (0.457)
-     - 234.9 (780.6)
-     - 0.3728 (0.2412)
-     - 163.1 (75.9)
-   * - sf, 125 C, 1.98 V
-     - 3, 4, 5 (3, 4, 5)
-     - 70 (70)
-     - 0 (0)
-     - 0.363 (0.593)
-     - 545.0 (1108.8)
-     - 0.2293 (0.2256)
-     - 114.3 (57.1)
-
-Pairs are the in-phase and 180-degree pairs; both are 0 at every corner. One
-seed, at sf, -40 C, 1.62 V, ran a second time, stretched (modes bench guide).
-
-At four corners every binding row of the modes bench passes: modes 3, 4 and 5
-are stable with 70 phases and no pairs, the step deviation at tt is 0.243 tq
-against the 0.5 tq row, and the tq ratio stays at or below 0.234. At sf, -40 C,
-1.62 V mode 2 holds as well. It has 38 phases, a step deviation of 1.16 tq and
-a tq ratio of 0.3728, so it fails the unique-phase, frequency (234.9 MHz
-against 300 MHz) and tq-ratio rows there. Without mode 2 that corner would read
-70 phases, 352.0 MHz and 0.2488.
-
-By mode at tt (``make extracted``, post log of the tt corner):
+Magic's own RC capacitors are not used, because ``extresist`` keeps every
+coupling capacitor and also adds it to each plate's substrate capacitance. In
+its RC netlist of the shielded layout P_0_0 carries 25.7 fF against 15.28 fF
+in the capacitance-only netlist, and the array 1,217 fF against 783 fF with the
+rails' resistance left out. signoff's own RC netlist holds the
+capacitance-only total, and so does the sign-off netlist.
 
 .. list-table::
    :header-rows: 1
 
-   * - Mode
-     - MHz
-     - Phases
-     - Step deviation (tq)
-     - Falling offset (tq)
-     - Power (mW)
-   * - 3
-     - 500.8 (1049.2)
-     - 70 (70)
-     - 0.117 (0.249)
-     - +0.047 (+0.248)
-     - 2.677 (2.849)
-   * - 4
-     - 735.4 (1508.5)
-     - 70 (70)
-     - 0.243 (0.447)
-     - +0.158 (+0.445)
-     - 2.706 (2.920)
-   * - 5
-     - 972.3 (1993.2)
-     - 70 (70)
-     - 0.155 (0.241)
-     - +0.049 (+0.238)
-     - 3.549 (3.719)
+   * - Netlist of ``ccro``
+     - Resistors
+     - of them on VDD and VSS
+     - Capacitors
+     - Capacitance
+   * - signoff's RC (``signoff extract signoff/ccro_rc.toml``)
+     - 10,164
+     - 8,858
+     - 4,428
+     - 782.9 fF
+   * - sign-off netlist (``make pex``)
+     - 2,882
+     - 920
+     - 1,675
+     - 782.9 fF
 
-The schematic column here is the settings run on the schematic
-(``doc/runs/modes_settings_klu_schematic.txt``, setting
-``steps85_reltol2e-3_klu``, which is the bench's).
+signoff takes the netlist through the cell's ``extracted`` key in
+``signoff/ccro.toml`` and ``signoff/ccro_corners.toml``, runs LVS on the layout
+and checks that the netlist matches the schematic.
 
-What the figures say
---------------------
+Supply resistance
+-----------------
 
-- **Equal loads restore the phases.** The first layout read 59 phases and
-  2.44 tq at tt. With every node at 15.27 to 15.28 fF and the wires shielded,
-  the extracted array reads 70 phases in every stable mode at four corners, and
-  its step deviation at tt (0.243 tq) is below the schematic's (0.447 tq). The node-load
-  study at tt gives figures within 0.013 tq from its own deck (0.104, 0.234
-  and 0.145 tq in modes 3, 4 and 5, node-load study, section Shielded layout).
-- **Mode 2 at sf, -40 C, 1.62 V.** On the schematic a mode-2 seed leaves for
-  mode 4 after about 30 periods at this corner, the slowest escape of mode 2
-  at any corner of the sizing study. On the extracted array it settles: its
-  change falls from 0.17 tq to 0.004 tq over 44 periods. The node-load study
-  ran the same seed at this corner (``doc/runs/load_mode2_sf_m40C_1v62.txt``):
-  mode 2 also holds, with 35 phases, when every ring-to-ring capacitor is moved
-  to ground and when every node is topped up to one load. The coupling between
-  ring nodes is therefore not the cause. The first layout's mode-2 seed left at
-  this corner in ``make extracted``, but with its nodes topped up to one load
-  of 11.49 fF and its coupling moved to ground, mode 2 held there as well, for
-  53 periods with 35 phases (``doc/runs/load_mode2_first_sf_m40C_1v62.txt``).
-  An array of equal nodes with either layout's wiring load holds mode 2 at this
-  corner, and the schematic, which has no wiring, does not; the first layout
-  escaped with its unequal loads and coupling in place. The margin of mode 2 is therefore a
-  matter of the sizing at the wired node load, which the sizing study, run on
-  the schematic, did not see (signoff/pending, ``ccro_extracted`` rows).
-- **Speed.** The extracted ring runs at 0.48 times the schematic's frequency at
-  tt, and 11 % below the first layout (565.5 MHz), because the shields, the
-  plane and the trim stubs raise a node's mean wiring load by about 4.6 fF. On
-  the first layout a side-by-side run split the loss into wire capacitance
-  (most of it) and series resistance in the devices' supply connections, 136 to
-  320 ohm from a source or drain to its rail, which cost 13 % of the period.
-  The supply resistance of the shielded layout has not been measured.
-- **Reference ring.** Its nodes carry 15.276 fF on average, inside the array's
-  range, so td_ref is measured on an array node's load. The tq ratio now sits
-  between 0.2206 and 0.2340 at the corners without mode 2, against 0.2370 to
-  0.2694 on the first layout, where td_ref read short.
+The plan's supply rule asks that shorting every VDD and VSS resistance move
+frequency, td_ref and power by at most 0.25 %. The shielded layout is far from
+it: with every rail resistor shorted, mode 3 at tt runs 13.8 % faster and
+draws 11 % more power (``doc/runs/extraction_variants_tt.txt``, forms
+``rails_shorted_spread`` against ``one_resistor_spread``). The rule asks for
+about 5 ohm from a source to its rail, and the contacts alone keep that out of
+reach. The kit's Magic tech file gives 185 ohm a cut for a diffusion contact
+on n+ and 585 ohm on p+, so the main gate's nFET source (W 1.30 um, about four
+cuts) cannot go below about 46 ohm and its pFET source (W 2.00 um, about six
+cuts) below about 98 ohm. Magic extracts 152.6 to 158.9 ohm and 297.1 to
+303.8 ohm for them, and 279 ohm and 314 ohm for the coupling gate's sources
+(``doc/runs/rails_ccro.txt``, by device and terminal). The sign-off netlist
+therefore keeps the rail resistance, reduced, and no static supply
+measurement is needed: every ``make pex`` reduces the network that Magic
+extracts from the layout as it is.
 
-Node loads
-----------
+The plan's reduced form, one resistor from each terminal to its port of the
+terminal's effective resistance, read 0.5 to 0.9 % more power than signoff's
+RC netlist at every corner (``doc/runs/extraction_comparison_one_resistor.txt``),
+because it drops the part of the path that terminals share. Magic's whole rail
+network with the same capacitors gave power within 0.06 % at tt
+(``full_rails_spread``). The sign-off netlist therefore reduces each rail to a
+tree. ``urban_lattice.extraction`` solves the rail network for the transfer
+resistance between every two terminals that carry current (source, drain or
+gate), joins terminals in order of the largest mean transfer resistance between
+their groups and places each join that far from the port. Every terminal keeps
+its effective resistance exactly, and the shared part of the path is off by at
+most 0.38 ohm on VDD and 0.5 ohm on VSS over the array's terminals, whose
+median shares are 0.6 and 1.1 ohm and largest 490 and 88 ohm. A body terminal
+carries no current and gets one resistor of its own.
 
-``doc/runs/loads.txt`` is written by ``make check-loads``. The array's 35 nodes
-carry 15.272 fF (P_4_6) to 15.279 fF (P_3_5), a spread of 0.006 fF against the
-0.15 fF limit. Their coupling to other ring nodes runs from 1.33 fF (P_2_3) to
-1.96 fF (P_3_6), against the 2.44 fF limit; it is left where a coupling wire
-crosses the ring wires of other rows and where a ring wire crosses the IN and
-OUT strips of the cells it passes (Array guide, section Routing). The reference
-ring's five nodes carry 15.275 to 15.277 fF (mean 15.276 fF) with 1.16 to
-1.35 fF of coupling. On the first layout the array's nodes spread from 9.771 to
-11.489 fF, 3.4 to 6.1 fF of it to other ring nodes, and the reference ring's
-mean was 9.013 fF; those figures came from the earlier node-capacitance script,
-whose run files have been removed with it.
+Comparison with signoff's RC netlist
+------------------------------------
 
-The node load check's hand estimates are in its guide (section Hand
-estimates): the facing-wire coupling of two metal 3 tracks extracts to within
-1 % of ``defaultsidewall``, and a VSS track between them takes all of it.
+``make compare`` extracts both cells with ``signoff extract
+signoff/ccro_rc.toml`` (every resistor kept), runs the modes bench on that
+netlist, on the sign-off netlist and on the schematic at the five CI corners,
+and writes ``doc/runs/extraction_comparison.txt``. It runs outside CI: the
+reference runs take 790 to 1,390 s a corner. Agreement asks for equal verdicts,
+phase and pair counts, step deviation and falling offsets within 0.02 tq, and
+frequency, td_ref and power within 0.5 %.
+
+The sign-off netlist agrees in every verdict, in the phase and pair counts of
+modes 3, 4 and 5, in frequency (within 0.06 %), td_ref (within 0.1 %), power
+(within 0.08 %) and falling offsets (within 0.004 tq). It fails on two
+figures:
+
+- The step deviation of mode 5 reads 0.025 to 0.046 tq above signoff's at
+  every corner (0.204 against 0.158 tq at tt), and that of mode 3 at ff,
+  -40 C, 1.98 V 0.029 tq above.
+- Mode 2 holds at sf, -40 C, 1.62 V on both netlists, with 48 phases and
+  1.52 tq of step deviation against 38 phases and 1.16 tq.
+
+Four forms of the netlist were compared, and none passed:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Rails
+     - Capacitance
+     - Figures failed
+     - Largest misses
+   * - one resistor a terminal
+     - spread over the pieces by substrate capacitance
+     - 14
+     - power 0.88 %, mode 5 step 0.029 tq
+   * - tree
+     - on the port node, rail side on the rail port
+     - 9
+     - mode 5 step 0.053 tq
+   * - tree
+     - spread over the pieces, rail side on the rail port
+     - 9
+     - mode 5 step 0.040 tq, mode 4 undecided at sf, -40 C
+   * - tree (sign-off netlist)
+     - on the port node, rail side on the nearby joins
+     - 8
+     - mode 5 step 0.046 tq
+
+The first three tables are kept as ``extraction_comparison_one_resistor.txt``,
+``extraction_comparison_tree_port.txt`` and
+``extraction_comparison_tree_spread.txt``. Over those forms and the tt runs of
+``doc/runs/extraction_variants_tt.txt``, mode 5's step deviation at tt ranged
+from 0.129 to 0.211 tq against signoff's 0.158 tq, and with Magic's whole rail
+network it read 0.187 tq. It follows where each net's capacitance sits and how
+the rails share current, and no form tried matches signoff's own placement,
+which splits each net's capacitors over a few of its pieces. The rail form
+sets the power, and the tree meets it. The miss therefore lies in the
+placement of capacitance, not in the supply rule, and it stays open in
+``signoff/pending`` (``project:check:own_extraction``). The sign-off netlist
+is the form with the fewest misses.
 
 Cost
 ----
 
-These runs were made on the first layout; the shielded layout has not been
-timed this way. Each of these runs was made side by side on the same loaded machine, at tt,
-with the bench's own deck for the reference ring and modes 3, 4 and 5 (about
-133 counted periods), through ``python -m urban_lattice.benches.modes settings``:
+The price lines of ``doc/runs/extraction_comparison.txt`` give each run's
+ngspice time over the counted periods that it simulated. The own and schematic
+runs ran together, ten processes on the 8 cores.
 
 .. list-table::
    :header-rows: 1
 
    * - Netlists
-     - ngspice s
      - s a counted period
+     - Counted periods a corner
    * - schematic
-     - 82.8
-     - 0.62
-   * - RC-extracted
-     - 905.4
-     - 6.8
-   * - RC-extracted, dummy devices removed
-     - 984.3
-     - 7.4
+     - 0.88 to 0.93
+     - 118 to 125
+   * - sign-off netlist
+     - 1.49 to 1.54
+     - 120 to 181
+   * - signoff's RC (run earlier, five corners side by side with the others)
+     - 6.6 to 8.0
+     - 120 to 181
 
-The extracted netlists were ``build/extracted/ccro.spice`` and
-``ccro_ref.spice`` from ``signoff extract signoff/ccro_extracted.toml ccro
-ccro_ref`` and ``ccro_inv_main.spice`` from ``signoff extract`` (capacitance
-only, as signoff extracts the trip-point gate), copied into one folder that
-``--netlists`` named. The copy without dummies dropped every device whose
-drain, gate and source all lie on one supply net (38 in ``ccro``, 14 in
-``ccro_ref``); that one-off edit is not committed.
+The sign-off netlist costs 1.7 times the schematic, inside the budget's twice.
+Shorting the signal resistors under 5 ohm saved about 30 % on mode 4 at tt,
+and dropping every signal resistor would have saved only about 10 % more
+(scratch runs of mode 4, side by side). A corner simulates about 124 counted
+periods where it simulated 264 before seeded runs stopped early (Modes bench
+guide, section Seeds); the 181 at sf, -40 C, 1.62 V come from the held mode 2.
 
-The extracted array costs about 11 times the schematic a counted period. The
-38 dummy devices cost nothing measurable (the run without them was slower, on a
-machine whose load moved), and they moved no figure. The solver matters more:
-with ngspice's default Sparse 1.3 the RC netlist took 117 s for 2.5 ns of the
-array, with KLU 16 s, and both gave the same waveforms to 1e-9 V. The RC
-network of VDD and VSS (7,700 of its 9,136 resistors, a mesh over the wells and
-substrate) makes most of the factoring time: 6.3 s of 8.3 s for 2 ns.
+CI_COST
 
-The modes bench therefore sets ``.options klu``. The settings comparison on the
-extracted netlist (``doc/runs/modes_settings_extracted.txt``) keeps the bench's
-time step and tolerance against T_ref / 100 with KLU: no figure moved by more
-than 0.003 tq. On the schematic, KLU moved no figure at all
-(``doc/runs/modes_settings_klu_schematic.txt``).
+Faults
+------
 
-On the first layout ``make extracted`` took 1,782 s for its spec group, the four corners side by
-side, and 2,227 s with the second seeded runs, on a machine that also ran
-``signoff run -j 2`` for part of that time. An M = 9 fault copy runs its four corners one after another, each with
-eight seeds on 45 nodes: at 6.8 s a counted period, scaled by 45/35 nodes, that is
-about 3.4 hours on a machine loaded as in these runs, and still past an hour if an
-idle machine ran twice as fast (not measured), against signoff's 60 minutes for a
-copy. That is why CI still simulates the schematic.
+Every spec fault rebuilds ``make build`` in its copy, so signoff simulates the
+copy's own sign-off netlist: the M = 9 and M = 6 copies extract their own 5x9
+and 5x6 arrays, and ``min_size_column`` its array with 42 devices of
+0.42/0.15. ``missing_shield`` rebuilds ``make layout pex`` and must fail
+``make check-loads`` (spread 0.338 fF in the copy), and ``cut_coupling_wire``
+must fail LVS.
+
+CI_FAULTS
+
+Results at the CI corners
+-------------------------
+
+CI_RESULTS
+
+Node loads
+----------
+
+``doc/runs/loads.txt`` is written by ``make check-loads`` from the sign-off
+netlists, whose nets carry the capacitance-only totals. The array's 35 nodes
+carry 15.272 fF (P_4_6) to 15.279 fF (P_3_5), a spread of 0.006 fF against the
+0.15 fF limit. Their coupling to other ring nodes runs from 1.33 fF (P_2_3) to
+1.96 fF (P_3_6), against the 2.44 fF limit. It is left where a coupling wire
+crosses the ring wires of other rows and where a ring wire crosses the IN and
+OUT strips of the cells it passes (Array guide, section Routing). The reference
+ring's five nodes carry 15.275 to 15.277 fF (mean 15.276 fF) with 1.16 to
+1.35 fF of coupling.
 
 Limits of these figures
 -----------------------
 
-- The node-load study's own deck at tt read 0.104, 0.234 and 0.145 tq in
-  modes 3, 4 and 5 where ``make extracted`` read 0.117, 0.243 and 0.155 tq, and
-  the same frequencies to 0.1 MHz. The study loads the models through the
-  kit's library file and has no reference ring, the signoff runs load them
-  through signoff's own header; the two extractions of the same layout were
-  made apart.
+- Magic numbers the pieces of a net differently from run to run, so two
+  extractions of one layout give the same resistors and capacitors under other
+  names, and ngspice may order its matrix differently.
+- The price was measured on a loaded machine. The ratio to the schematic holds
+  between runs made side by side, the seconds do not.
 - No start-up, leakage or mismatch bench exists yet, so none runs here.

@@ -3,13 +3,13 @@ Node load check
 
 Every node of the CCRO should carry the same wiring load, and the reference ring
 that sets td_ref should carry the load of an array node. The node load check
-reads the Magic-extracted netlists of the array (``ccro``) and of the reference
-ring (``ccro_ref``) in one run and tells you whether they do. It needs neither
-Magic nor ngspice, only the two flat SPICE netlists that ``signoff extract``
-writes.
+reads the sign-off netlists of the array (``ccro``) and of the reference ring
+(``ccro_ref``) in one run and tells you whether they do. It needs neither Magic
+nor ngspice, only the two flat SPICE netlists in ``build/pex`` that ``make pex``
+writes (``make build`` runs it too).
 
 For every node the check sums each capacitor with a terminal on the node's net.
-RC extraction splits a net into pieces (``P_2_3`` and ``P_2_3__label17xn32``),
+RC extraction splits a net into pieces (``P_2_3`` and ``P_2_3__n32``),
 and each piece counts to its net. A capacitor between two pieces of one net
 counts zero. The load is split by what the far terminal is:
 
@@ -29,12 +29,10 @@ counts zero. The load is split by what the far terminal is:
 Running the check
 -----------------
 
-You run it on the built tree with ``make check-loads``, which extracts both
-cells with ``signoff extract signoff/ccro_extracted.toml ccro ccro_ref`` (about
-5 s) and then calls::
+After ``make build`` you run it with ``make check-loads``, which calls::
 
-    python -m urban_lattice.checks.loads --array build/extracted/ccro.spice \
-        --ref build/extracted/ccro_ref.spice --out doc/runs/loads.txt
+    python -m urban_lattice.checks.loads --array build/pex/ccro.spice \
+        --ref build/pex/ccro_ref.spice --out doc/runs/loads.txt
 
 .. list-table::
    :header-rows: 1
@@ -108,10 +106,10 @@ Limits
 Both come from the node-load study. The coupling limit holds for the shielded
 layout's pattern, in which a node's coupling is spread over 9 to 21 other nodes
 at crossings. The first layout's pattern of facing tracks failed at 0.31 fF, so
-a routing that brings ring wires side by side again needs the study again, and
-``make extracted`` stays the judge of the binding rows. Each limit is held in
-one constant that the command line and the report read, so a new limit is a
-single edit.
+a routing that brings ring wires side by side again needs the study again. The
+binding rows are judged in CI by ``signoff run signoff/ccro.toml`` on the
+sign-off netlists. Each limit is held in one constant that the command line and
+the report read, so a new limit is a single edit.
 
 Hand estimates
 --------------

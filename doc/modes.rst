@@ -77,9 +77,31 @@ array's period was at most 1.38 T_ref in every mode at the four CI corners
 (mode 3 at sf, -40 C, 1.62 V), so a run holds at least 54 array periods. The
 largest time step is T_ref / 85, about td / 8.5 (see Simulator settings).
 
+A seeded run stops as soon as its verdict cannot change. ngspice halts the run
+about once a counted period (``stop after`` a count of time points, then
+``resume``), counts the
+rises of P_0_0 and, once the window can hold the period, reads the mode of the
+period that begins at the third-last rise of P_0_0 on stage 0, taking each
+node's first rising crossing after that start as the post script does. A stage-0
+offset off the seeded mode is a stray for the post script too, so the run ends
+there and the post script judges the short run unstable from the period it
+reads. A stray that stage 0 misses lets the run go on, which costs time but
+never a verdict. A run that reads the seeded mode ends once P_0_0 has risen 45
+times, two rises past period 40, from which the verdict and the figures come;
+the next halt is set just after that rise from the period seen so far. The fast
+modes used to run about twice the periods that the window needs, so this halves
+the bench (124 counted periods a corner at tt against 264 at full length, Extracted
+array guide, section Cost). A halt at a count of points leaves the time grid
+as an uninterrupted run has it. A first form halted at times (``stop when time
+> ...``), which adds a point at each halt, and moved the step deviation of mode 5
+at sf, -40 C, 1.62 V by 0.0125 tq, past the 0.01 tq that a simulator setting
+may move a figure. Against the same deck without halts, the bench's halts moved no figure of modes 3, 4 and 5 at all (``doc/runs/modes_settings_early_stop_*.txt``, tt and sf, -40 C, 1.62 V on the sign-off netlist). The ``study`` command's long runs never
+halt.
+
 After each seeded run the deck counts the rises of P_0_0. Below 43 it runs the
 seed once more, at the same time step, for the first stop times 45 over the
-rises it saw, and writes that run. This costs a second run only for a mode
+rises it saw, and writes that run (a run that stopped early is never run
+again). This costs a second run only for a mode
 slower than 1.75 T_ref: in the clean-clone CI run of 6e981c1 the design table's
 seeds rose 43 to 94 times, and only the mode-2 seed of the M = 6 copy and the
 mode-3 seed of the M = 9 copies at sf, -40 C, 1.62 V rose 37 times. In those
@@ -148,6 +170,20 @@ by as much, at all five corners.
   the window of 35. With a factor of 2, no settling count and window give it
   a growth of 3 in less than 54 counted periods, and the two-run distance,
   compared the same way, needs 54 as well.
+
+The mode-rate runs were made again on the sign-off netlist of the laid-out
+array at the five CI corners (``doc/runs/mode_rates_extracted_*.txt``, 80
+counted periods a seed). There every unstable mode strays by period 14: modes 1
+and 6 at period 6 to 8 at every corner and mode 2 by period 14, except at sf,
+-40 C, 1.62 V, where mode 2 shrinks and is stable. Modes 3, 4 and 5 reach the
+floor within a window of 16 at four corners and within 44 at sf, -40 C, 1.62 V,
+where mode 2 shrinks to 0.062 of its start change over the window of 35. Every
+window from 14 to 60 is clear at all five corners. The bench keeps the settling
+count of 6, the window of 35 and the factor of 1.4. A shorter window would save
+only on stable seeds, since a stray now stops its run, and the factor was set at
+35 corners on the schematic, where mode 6 left by growth alone at 13 corners;
+``make corners`` on the sign-off netlist has to show the same before the window
+can shrink.
 
 With a factor of 1.5, the growth of 2.25 that the rule asks for is first met at
 every corner by a settling count of 6 and a window of 35 periods, 43 counted

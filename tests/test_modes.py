@@ -950,11 +950,11 @@ def test_setting_lines():
     walls = {"steps100": 100.0, "steps50": 55.5, "gear": 120.0}
     lines = modes.setting_lines(results, walls, DESIGN)
     print("\n".join(lines))
-    assert lines[1].split()[:6] == ["steps100", "100", "-", "100.0", "80.000", "|"]
-    assert lines[1].split()[6:] == ["3", "stable", "1000.000", "0.2000", "+0.0500", "0.01000",
+    assert lines[1].split()[:7] == ["steps100", "100", "-", "yes", "100.0", "80.000", "|"]
+    assert lines[1].split()[7:] == ["3", "stable", "1000.000", "0.2000", "+0.0500", "0.01000",
                                     "70", "1.0000", "4", "stable", "1000.000", "0.2000",
                                     "+0.0500", "0.01000", "70", "1.0000"]
-    assert lines[3].split()[6:9] == ["3", "unstable", "4"]
+    assert lines[3].split()[7:10] == ["3", "unstable", "4"]
     moves = {line.split()[0]: line.split() for line in lines[5:]}
     assert moves["steps100"][-2:] == ["-", "yes"]
     assert moves["steps50"][1:3] == ["0.0200", "mode_3_step_dev"]
@@ -1175,3 +1175,11 @@ def test_simulated_reference_delay_and_ratio(meas, simulated):
     for name, (value, tolerance) in printed.items():
         print(f"  {name} = {found[name]}, hand {value:.6g}")
         assert float(found[name]) == pytest.approx(value, abs=tolerance + abs(value) * POWER_TOL)
+
+
+def test_full_run_candidate_differs_from_the_bench_only_by_its_halts():
+    steps, options, early_stop = modes.setting("steps85_reltol2e-3_klu_full")
+    bench = modes.setting("steps85_reltol2e-3_klu")
+    print(steps, options, early_stop, bench)
+    assert (steps, options) == bench[:2] == (modes.STEPS_PER_REF_PERIOD, modes.OPTIONS)
+    assert early_stop is False and bench[2] is True

@@ -275,13 +275,30 @@ def test_short_seeded_run_runs_once_more():
     print("\n".join(lines[first:write + 1]))
     assert first < again < write
     need = modes.SETTLE + modes.WINDOW + modes.SPARE
-    assert f"if seed_rises < {need}" in lines[first:again]
+    assert f"if (seed_rises lt {need}) & (seed_stopped = 0)" in lines[first:again]
     assert f"    let seed_stop = $run_stop * {need + modes.SPARE} / seed_rises" in lines[first:again]
     assert "let seed_above = v(P_0_0) gt seed_level" in lines[first:again]
+
+
+def test_seeded_runs_halt_to_stop_early():
+    # Each seed halts about once a counted period, and the study's long runs never halt
+    lines = modes.deck_text(DESIGN, only=(3,)).splitlines()
+    assert "let check_step = 1.75 * (ref_last_s - ref_first_s) / 2" in lines
+    first = int((modes.SETTLE + 2) * modes.PERIOD_RATIO * modes.STEPS_PER_REF_PERIOD)
+    assert f"stop after {first}" in lines
+    assert "    stop after $seed_halt_text" in lines
+    assert not any("stop when" in line for line in lines)
+    assert lines.count("    resume") == 1
+    assert f"  if (seed_stopped = 0) & (seed_rises ge {modes.SETTLE + modes.WINDOW + 4})" in lines
+    study = modes.deck_text(DESIGN, periods=80, directions=tuple(modes.DIRECTIONS),
+                            early_stop=False).splitlines()
+    print(f"bench deck {len(lines)} lines, study deck {len(study)} lines")
+    assert not any(line.strip() == "resume" or line.strip().startswith("stop ")
+                   for line in study)
 
 
 def test_rerun_follows_the_run_length():
     # A deck of 20 periods reruns below 20 rises and stretches to 22 over what it saw
     lines = modes.deck_text(DESIGN, only=(3,), periods=20).splitlines()
-    assert "if seed_rises < 20" in lines
+    assert "if (seed_rises lt 20) & (seed_stopped = 0)" in lines
     assert f"    let seed_stop = $run_stop * {20 + modes.SPARE} / seed_rises" in lines

@@ -6,8 +6,8 @@ another node's phase. After RC extraction neither holds exactly. This study
 tells you how far the node totals may spread and how much capacitance between
 ring nodes the array tolerates before the phases suffer. Its figures set the two
 limits of the node load check (Node load check guide, section Limits). It does
-not feed sign-off: ``make extracted`` judges the binding rows on the extracted
-array itself.
+not feed sign-off. The binding rows are judged by ``signoff run
+signoff/ccro.toml`` on the sign-off netlist of the array.
 
 Method
 ------
@@ -58,7 +58,7 @@ Running it
 Extract the array and give the study a copy of its netlist, so that a later
 extraction cannot change it under the runs::
 
-   signoff extract signoff/ccro_extracted.toml ccro
+   signoff extract signoff/ccro_rc.toml ccro
    mkdir -p build/load_study
    cp build/extracted/ccro.spice build/load_study/ccro.spice
    python -m urban_lattice.benches.load_study --netlist build/load_study/ccro.spice \
@@ -66,6 +66,10 @@ extraction cannot change it under the runs::
        --cases extracted moved equal coupling_0.5 coupling_1 coupling_1.25 \
                coupling_1.5 coupling_2 single_0.15f single_0.3f \
        --jobs 3 --periods 48
+
+The study's runs were made on signoff's RC extraction, which these commands
+give. The sign-off netlist ``build/pex/ccro.spice`` from ``make pex`` also works
+as the copy's source, because it carries the same capacitance.
 
 ``equal`` always runs, because every case is judged against it. ``--periods``
 sets the run length in periods of each mode's guess; the shielded array is
@@ -222,8 +226,8 @@ scales one pattern; it does not say which feature of a pattern decides.
 Mode 2 at sf, -40 C, 1.62 V
 ---------------------------
 
-``make extracted`` found mode 2 stable on the shielded layout at sf, -40 C,
-1.62 V (Extracted array guide). The study ran the mode-2 seed there with
+The ``make extracted`` run on the shielded layout found mode 2 stable at sf,
+-40 C, 1.62 V (Extracted array guide). The study ran the mode-2 seed there with
 ``--corner sf_m40C_1v62 --modes 2`` on both layouts:
 
 .. list-table:: Mode 2 at sf, -40 C, 1.62 V, last five periods

@@ -65,7 +65,7 @@ WAVES = "waves.txt"
 WALL_FILE = "ngspice_seconds.txt"
 
 SOURCE = ("the extracted netlist of the first full layout, commit 7fc9939, "
-          "signoff extract signoff/ccro_extracted.toml ccro")
+          "signoff extract signoff/ccro_rc.toml ccro")
 
 
 def node(k, j):

@@ -258,7 +258,7 @@ def rerun_lines(design, periods):
     return [
         "let seed_level = v(trip)[length(v(trip)) - 1]",
         *rise_lines("seed", node, "seed_level"),
-        f"if seed_rises < {periods}",
+        f"if (seed_rises lt {periods}) & (seed_stopped = 0)",
         "  let seed_stop = $run_stop * 4",
         "  if seed_rises > 1",
         f"    let seed_stop = $run_stop * {periods + SPARE} / seed_rises",
@@ -271,13 +271,124 @@ def rerun_lines(design, periods):
     ]
 
 
+def stray_lines(design, mode, settle=SETTLE, window=WINDOW):
+    """Control lines that set seed_stopped once the run's verdict cannot change, and
+    seed_next to the time of the next halt.
+
+    A run stops when it reads another mode in a period of the window, or once node (0, 0)
+    has risen settle + window + 4 times, two periods past the last one that the verdict and
+    the figures read; the rise count comes from the samples, which may count one rise more
+    than the post script at a start on the level. The stray is read on stage 0 alone, in
+    the period that begins at the third-last rising crossing of node (0, 0), taken with
+    meas, with each node's first rising crossing
+    after that start, as the post script reads every stage. A stage-0 offset off the seeded
+    mode is therefore a stray for the post script too, which judges the short run
+    unstable; a stray that stage 0 misses only lets the run go on. A node with no such
+    crossing leaves the period unread. The next halt comes one check step later, or just
+    after the rise that ends the run when that comes first.
+    """
+    node = f"v({array_net((0, 0))})"
+    rings = design.rings
+    done = settle + window + 4
+    column = [(0, j) for j in range(rings)]
+    lines = [
+        "let seed_level = v(trip)[length(v(trip)) - 1]",
+        *rise_lines("seed", node, "seed_level"),
+        "let seed_next = seed_now + $check_step",
+        "if seed_rises ge 4",
+        "  let seed_t0 = -1",
+        "  let seed_t1 = -1",
+        "  let seed_t2 = -1",
+        f"  meas tran seed_t2 when {node}=$&seed_level rise=LAST",
+        "  let seed_cut = seed_t2 - $run_step * 1e-3",
+        f"  meas tran seed_t1 when {node}=$&seed_level rise=LAST to=$&seed_cut",
+        "  let seed_cut = seed_t1 - $run_step * 1e-3",
+        f"  meas tran seed_t0 when {node}=$&seed_level rise=LAST to=$&seed_cut",
+        "  let seed_valid = (seed_t0 gt 0) & (seed_t1 gt seed_t0) & (seed_t2 gt seed_t1)",
+        "  if seed_valid",
+        f"    let seed_done_at = seed_t2 + ({done} - seed_rises + 0.25) * (seed_t2 - seed_t1)",
+        "    if (seed_done_at lt seed_next) & (seed_done_at gt seed_now)",
+        "      let seed_next = seed_done_at",
+        "    end",
+        "  end",
+        f"  if (seed_rises ge {settle + 3}) & (seed_rises le {settle + window + 2}) & seed_valid",
+    ]
+    for k, j in column:
+        lines += [f"    let seed_r_{k}_{j} = -1",
+                  f"    meas tran seed_r_{k}_{j} when v({array_net((k, j))})=$&seed_level rise=1 "
+                  "from=$&seed_t0",
+                  f"    let seed_valid = seed_valid & (seed_r_{k}_{j} ge seed_t0)"]
+    lines += ["    if seed_valid",
+              "      let seed_other = 0"]
+    for k, j in column:
+        after = (j + 1) % rings
+        lines += [f"      let seed_offset = (seed_r_{k}_{after} - seed_r_{k}_{j}) / "
+                  f"(seed_t1 - seed_t0) * {rings}",
+                  f"      let seed_offset = seed_offset - {rings} * floor(seed_offset / {rings})",
+                  "      let seed_nearest = floor(seed_offset + 0.5)",
+                  f"      let seed_nearest = seed_nearest - {rings} * (seed_nearest ge {rings})",
+                  f"      let seed_other = seed_other | (seed_nearest ne {mode})"]
+    lines += ["      if seed_other",
+              "        let seed_stopped = 1",
+              f"        echo seed m{mode} stopped: another mode at rise $&seed_rises of "
+              f"{array_net((0, 0))}",
+              "      end",
+              "    end",
+              "  end",
+              "end",
+              f"if (seed_stopped = 0) & (seed_rises ge {done})",
+              "  let seed_stopped = 1",
+              f"  echo seed m{mode} stopped: window and figure period done at rise $&seed_rises",
+              "end"]
+    return lines
+
+
+def seed_run_lines(design, mode, early_stop, settle=SETTLE, window=WINDOW,
+                   steps=STEPS_PER_REF_PERIOD, ratio=PERIOD_RATIO):
+    """One seeded run, halted about once a counted period to look for a stray when
+    early_stop.
+
+    The halts count time points (``stop after``), which leaves the time grid as an
+    uninterrupted run has it; a halt at a time (``stop when time``) adds a point there.
+    The first halt comes after settle + 2 counted periods at the largest time step, and
+    each later one after the points that the run so far took for the time to the next
+    check.
+    """
+    if not early_stop:
+        return ["tran $run_step $run_stop", "let seed_stopped = 0"]
+    return [
+        "let seed_stopped = 0",
+        "delete all",
+        f"stop after {int((settle + 2) * ratio * steps)}",
+        "tran $run_step $run_stop",
+        "let seed_now = time[length(time) - 1]",
+        "while (seed_now lt $run_stop * 0.999999) & (seed_stopped = 0)",
+        *("  " + line for line in stray_lines(design, mode, settle, window)),
+        "  if seed_stopped = 0",
+        "    delete all",
+        "    let seed_points = length(time)",
+        "    let seed_rate = seed_points / seed_now",
+        "    let seed_halt = seed_points + floor((seed_next - seed_now) * seed_rate) + 1",
+        "    set seed_halt_text = \"$&seed_halt\"",
+        "    stop after $seed_halt_text",
+        "    resume",
+        "    let seed_now = time[length(time) - 1]",
+        "  end",
+        "end",
+        "delete all",
+    ]
+
+
 def deck_text(design=DESIGN, header=(), periods=SETTLE + WINDOW + SPARE, ratio=PERIOD_RATIO,
-              steps=STEPS_PER_REF_PERIOD, directions=BENCH_DIRECTIONS, only=None, options=OPTIONS):
+              steps=STEPS_PER_REF_PERIOD, directions=BENCH_DIRECTIONS, only=None, options=OPTIONS,
+              early_stop=True):
     """The modes deck: reference ring, then every seed, all in one ngspice process.
 
     Each seeded run lasts periods times ratio reference periods, so that it holds at
     least that many array periods when the array's period is at most ratio times the
-    reference ring's. options are solver settings for the .options line.
+    reference ring's. options are solver settings for the .options line. With early_stop
+    a seed that reads another mode in a period of the window stops there, since its
+    verdict cannot change.
     """
     lines = circuit_lines(design, header)
     if options:
@@ -293,8 +404,10 @@ def deck_text(design=DESIGN, header=(), periods=SETTLE + WINDOW + SPARE, ratio=P
         "* run length and time step from the reference period",
         f"let run_stop = {periods} * {ratio:g} * (ref_last_s - ref_first_s) / 2",
         f"let run_step = (ref_last_s - ref_first_s) / 2 / {steps}",
+        f"let check_step = {ratio:g} * (ref_last_s - ref_first_s) / 2",
         "set run_stop = \"$&run_stop\"",
         "set run_step = \"$&run_step\"",
+        "set check_step = \"$&check_step\"",
         "destroy all",
         "",
         "* array alone, reference idle, each mode seeded once",
@@ -306,7 +419,7 @@ def deck_text(design=DESIGN, header=(), periods=SETTLE + WINDOW + SPARE, ratio=P
             f"alterparam seed_mode={mode}",
             f"alterparam seed_skew={DIRECTIONS[direction] * SKEW_STEPS:g}",
             "reset",
-            "tran $run_step $run_stop",
+            *seed_run_lines(design, mode, early_stop),
             *rerun_lines(design, periods),
             f"wrdata {seed_file(mode, direction)} {probes(design)} v(trip) v(varray) i(varray)",
             "destroy all",
@@ -730,7 +843,8 @@ def window_lines(folder, design, windows, settle=SETTLE, span=SPAN, factor=FACTO
 
 # Simulator settings
 
-# Candidates against today's setting: time steps per reference period and .options
+# Candidates against today's setting: time steps per reference period, .options and, where
+# given, whether the seeded runs halt to stop early (the bench's deck does)
 SETTINGS = {
     "steps100": (100, ()),
     "steps75": (75, ()),
@@ -744,9 +858,16 @@ SETTINGS = {
     "steps85_reltol2e-3": (85, ("reltol=2e-3",)),
     "steps100_klu": (100, ("klu",)),
     "steps85_reltol2e-3_klu": (85, ("reltol=2e-3", "klu")),
+    "steps85_reltol2e-3_klu_full": (85, ("reltol=2e-3", "klu"), False),
 }
 BASE_SETTING = "steps100"
 SETTING_MODES = (3, 4, 5)
+
+
+def setting(name):
+    """Steps, options and early stop of a candidate setting."""
+    steps, options, *rest = SETTINGS[name]
+    return steps, options, (rest[0] if rest else True)
 
 # Largest move a kept setting may cause: a time figure in tq, a frequency as a fraction
 MOVE_TQ = 0.01
@@ -810,13 +931,14 @@ def setting_moves(base, other, design):
 
 def setting_lines(results, walls, design, base_name=BASE_SETTING):
     """Figures of every setting, and each one's moves against the base setting."""
-    lines = ["# setting steps options ngspice_s td_ref_ps | per mode: mode verdict MHz "
+    lines = ["# setting steps options early_stop ngspice_s td_ref_ps | per mode: mode verdict MHz "
              "step_dev falling_offset_tq offset_error unique mW; ngspice_s is the run's wall "
              "time, which grows with the runs that shared the machine, so compare it only "
              "between runs made side by side"]
     for name, result in results.items():
-        steps, options = SETTINGS[name]
-        words = [name, str(steps), ",".join(options) or "-", f"{walls[name]:.1f}",
+        steps, options, early_stop = setting(name)
+        words = [name, str(steps), ",".join(options) or "-", "yes" if early_stop else "no",
+                 f"{walls[name]:.1f}",
                  f"{result.td_ref * 1e12:.3f}", "|"]
         for mode in result.modes:
             if mode.counted:
@@ -837,6 +959,183 @@ def setting_lines(results, walls, design, base_name=BASE_SETTING):
                      f"{';'.join(change.replace(' ', '_') for change in moves.changed) or '-'} "
                      f"{'yes' if moves.kept else 'no'}")
     return lines
+
+
+# Extraction comparison
+
+# Largest difference of the sign-off netlist's figures from signoff's own RC netlist: step
+# deviation and falling offsets in tq, frequency, td_ref and power as a fraction
+COMPARE_TQ = 0.02
+COMPARE_FRACTION = 5e-3
+LIMITS_FILE = "signoff/ccro.limits.toml"
+
+
+@dataclass(frozen=True)
+class Difference:
+    """One figure of both results and how far apart they lie."""
+
+    figure: str
+    reference: float
+    own: float
+    unit: str
+
+    @property
+    def move(self):
+        if self.unit == "tq":
+            return abs(self.own - self.reference)
+        return abs(self.own / self.reference - 1)
+
+    @property
+    def limit(self):
+        return COMPARE_TQ if self.unit == "tq" else COMPARE_FRACTION
+
+    @property
+    def passed(self):
+        return self.move <= self.limit + phases.EPS
+
+
+def extraction_differences(reference, own):
+    """Every figure of the own result against the reference result, and every change of a
+    verdict or a count, mode by mode."""
+    found = {mode.mode: mode for mode in own.modes}
+    known = {mode.mode for mode in reference.modes}
+    changes = [f"mode {mode} only in the own result" for mode in sorted(set(found) - known)]
+    differences = [Difference("td_ref", reference.td_ref, own.td_ref, "fraction")]
+    for mode in reference.modes:
+        label = f"mode {mode.mode}"
+        twin = found.get(mode.mode)
+        if twin is None:
+            changes.append(f"{label} missing from the own result")
+            continue
+        if twin.verdict != mode.verdict:
+            changes.append(f"{label} {mode.verdict} against {twin.verdict}")
+            continue
+        if not mode.counted:
+            continue
+        for name in ("unique", "inphase", "antiphase"):
+            if getattr(twin, name) != getattr(mode, name):
+                changes.append(f"{label} {name} {getattr(mode, name)} against "
+                               f"{getattr(twin, name)}")
+        differences += [Difference(f"{label} step_dev", mode.step_dev, twin.step_dev, "tq"),
+                        Difference(f"{label} falling_offset", mode.falling_offset,
+                                   twin.falling_offset, "tq"),
+                        Difference(f"{label} frequency", mode.frequency, twin.frequency,
+                                   "fraction"),
+                        Difference(f"{label} power", mode.power, twin.power, "fraction")]
+    return differences, changes
+
+
+def counted_periods(folder, design, result):
+    """Counted periods that a finished run folder simulated: every run's length over
+    PERIOD_RATIO reference periods."""
+    counted = PERIOD_RATIO * result.td_ref * 2 * design.stages
+    files = [REF_FILE] + [seed_file(mode, direction) for mode, direction in seeds(design)]
+    total = 0.0
+    for name in files:
+        try:
+            time = phases.column(phases.read_waveforms(Path(folder) / name), "time")
+        except PhaseError as error:
+            raise BenchError(str(error)) from None
+        total += (time[-1] - time[0]) / counted
+    return total
+
+
+def read_corners(path=LIMITS_FILE):
+    """Name, process, temperature and supply of every corner of a limits file."""
+    import tomllib
+
+    try:
+        with open(path, "rb") as handle:
+            found = tomllib.load(handle).get("corner", [])
+        corners = [(c["name"], c["process"], float(c["temp"]), float(c["vdd"])) for c in found]
+    except (OSError, tomllib.TOMLDecodeError, KeyError, TypeError, ValueError) as error:
+        raise BenchError(f"cannot read the corners of {path}: {error}") from None
+    if not corners:
+        raise BenchError(f"{path} names no corner")
+    return corners
+
+
+def comparison_lines(results, costs, corners, sides):
+    """The comparison table: every figure of both netlists at each corner, then the price."""
+    lines = ["# corner figure reference own difference limit verdict; differences in tq, or in "
+             "percent for frequency, td_ref and power"]
+    failed = 0
+    for name, *_ in corners:
+        differences, changes = extraction_differences(results["reference", name],
+                                                       results["own", name])
+        letters = {side: "".join({"stable": "s", "undecided": "u", "unstable": "x"}[mode.verdict]
+                                 for mode in results[side, name].modes)
+                   for side in ("reference", "own")}
+        lines.append(f"{name} verdicts {letters['reference']} {letters['own']} - - "
+                     f"{'pass' if not changes else 'FAIL'}")
+        for change in changes:
+            lines.append(f"{name} change {change.replace(' ', '_')} - - - FAIL")
+        for difference in differences:
+            scale = (lambda value: f"{value:+.4f}") if difference.unit == "tq" else (
+                lambda value: f"{value:.6g}")
+            move = (f"{difference.move:.4f}" if difference.unit == "tq"
+                    else f"{difference.move * 100:.3f}%")
+            limit = (f"{difference.limit:g}" if difference.unit == "tq"
+                     else f"{difference.limit * 100:g}%")
+            lines.append(f"{name} {difference.figure.replace(' ', '_')} "
+                         f"{scale(difference.reference)} {scale(difference.own)} {move} {limit} "
+                         f"{'pass' if difference.passed else 'FAIL'}")
+        failed += len(changes) + sum(1 for difference in differences if not difference.passed)
+    lines += ["# price: side corner ngspice_s counted_periods s_per_counted_period, each run one "
+              "ngspice process on one core"]
+    for side in sides:
+        for name, *_ in corners:
+            wall, periods = costs[side, name]
+            lines.append(f"price {side} {name} {wall:.1f} {periods:.1f} {wall / periods:.3f}")
+    lines.append(f"comparison: {'PASS' if not failed else f'FAIL ({failed} figures)'}")
+    return lines, failed
+
+
+def compare_command(args, design, argv):
+    """Run the modes bench on both netlists (and the schematic) at every corner and compare."""
+    from concurrent.futures import ThreadPoolExecutor
+
+    corners = read_corners(args.limits)
+    sides = {"reference": args.reference, "own": args.own}
+    if args.schematic:
+        sides["schematic"] = args.schematic
+    jobs = [(side, corner) for corner in corners for side in sides]
+
+    # A folder that already holds a finished run of the same deck is measured again, not rerun
+    def one(job):
+        side, (name, process, temp, vdd) = job
+        folder = Path(args.folder) / f"{side}_{name}"
+        header = local_header(design, process, temp, vdd, sides[side])
+        wall = finished_wall(folder, deck_text(design, header))
+        if wall is not None:
+            print(f"modes: {folder} holds a finished run of this deck", flush=True)
+            return wall
+        if args.measure_only:
+            raise BenchError(f"{folder} holds no finished run of this deck")
+        return run_local(folder, design, process, temp, vdd, sides[side])
+
+    with ThreadPoolExecutor(max_workers=max(1, args.jobs)) as pool:
+        walls = dict(zip(jobs, pool.map(one, jobs)))
+    results, costs = {}, {}
+    for (side, corner), wall in walls.items():
+        folder = Path(args.folder) / f"{side}_{corner[0]}"
+        results[side, corner[0]] = evaluate(folder, design)
+        costs[side, corner[0]] = (wall, counted_periods(folder, design, results[side, corner[0]]))
+    command = "python -m urban_lattice.benches.modes " + " ".join(
+        argv if argv is not None else sys.argv[1:])
+    lines = [f"# written by {command}",
+             f"# modes bench on the netlists in {args.own} (own) against {args.reference} "
+             f"(reference) at the corners of {args.limits}; agreement asks for equal verdicts, "
+             f"phase and pair counts, step deviation and falling offsets within {COMPARE_TQ:g} tq, "
+             f"frequency, td_ref and power within {COMPARE_FRACTION * 100:g} %",
+             *([f"# run folders made by {args.runs}"] if args.runs else [])]
+    table, failed = comparison_lines(results, costs, corners, list(sides))
+    lines += table
+    args.out.parent.mkdir(parents=True, exist_ok=True)
+    args.out.write_text("\n".join(lines) + "\n")
+    print("\n".join(lines))
+    print(f"modes: wrote {args.out}", flush=True)
+    return 1 if failed else 0
 
 
 # Command line
@@ -862,17 +1161,19 @@ def settings_command(args, design, argv):
 
     # A folder that already holds a finished run of the same deck is measured again, not rerun
     def one(name):
-        steps, options = SETTINGS[name]
+        steps, options, early_stop = setting(name)
         header = local_header(design, args.corner, args.temp, args.vdd, args.netlists)
         wall = finished_wall(folders[name], deck_text(design, header, steps=steps,
-                                                      only=SETTING_MODES, options=options))
+                                                      only=SETTING_MODES, options=options,
+                                                      early_stop=early_stop))
         if wall is not None:
             print(f"modes: {folders[name]} holds a finished run of this deck", flush=True)
             return wall
         if args.measure_only:
             raise BenchError(f"{folders[name]} holds no finished run of the {name} deck")
         return run_local(folders[name], design, args.corner, args.temp, args.vdd,
-                         args.netlists, steps=steps, only=SETTING_MODES, options=options)
+                         args.netlists, steps=steps, only=SETTING_MODES, options=options,
+                         early_stop=early_stop)
 
     with ThreadPoolExecutor(max_workers=max(1, args.jobs)) as pool:
         walls = dict(zip(folders, pool.map(one, folders)))
@@ -937,6 +1238,18 @@ def main(argv=None):
                                help="settings run side by side, one ngspice process each")
             local.add_argument("--base", choices=list(SETTINGS), default=BASE_SETTING,
                                help="the setting that the others are compared with")
+    compare = commands.add_parser("compare", help="the sign-off netlist against signoff's RC "
+                                  "netlist at every corner of a limits file")
+    compare.add_argument("--reference", required=True, help="folder of signoff's RC netlists")
+    compare.add_argument("--own", required=True, help="folder of the sign-off netlists")
+    compare.add_argument("--schematic", help="folder of schematic netlists, run alongside for "
+                                             "the price")
+    compare.add_argument("--limits", default=LIMITS_FILE)
+    compare.add_argument("--folder", required=True)
+    compare.add_argument("--jobs", type=int, default=1)
+    compare.add_argument("--out", required=True, type=Path)
+    compare.add_argument("--measure-only", action="store_true")
+    compare.add_argument("--runs", help="how the run folders were made, for the header")
     args = parser.parse_args(argv)
     design = DESIGN
 
@@ -972,11 +1285,12 @@ def main(argv=None):
             if not args.measure_only:
                 run_local(args.folder, design, args.corner, args.temp, args.vdd, args.netlists,
                           periods=args.periods, ratio=args.ratio, steps=args.steps,
-                          directions=tuple(DIRECTIONS))
+                          directions=tuple(DIRECTIONS), early_stop=False)
             command = "python -m urban_lattice.benches.modes " + " ".join(
                 argv if argv is not None else sys.argv[1:])
             made = f"\n# run folder made by {args.runs}" if args.runs else ""
-            title = (f"written by {command}{made}\n# schematic {design.stages}x{design.rings} array, "
+            title = (f"written by {command}{made}\n# {design.stages}x{design.rings} array from "
+                     f"{args.netlists}, "
                      f"{args.corner}, {args.temp:g} C, {args.vdd:g} V, seeds {SKEW_STEPS:g} mode "
                      f"step ahead and behind on ring {skew_ring(design)}, "
                      f"{args.periods} counted periods of {args.ratio:g} T_ref a seed, "
@@ -987,6 +1301,8 @@ def main(argv=None):
             args.out.parent.mkdir(parents=True, exist_ok=True)
             args.out.write_text("\n".join(lines) + "\n")
             print(f"modes: wrote {args.out}", flush=True)
+        elif args.command == "compare":
+            return compare_command(args, design, argv)
         else:
             settings_command(args, design, argv)
     except (BenchError, DesignError) as error:

@@ -56,8 +56,8 @@ def natural(name):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m urban_lattice.layout.trim",
                                      description="Update the trim stubs from extracted node loads.")
-    parser.add_argument("--array", default="build/extracted/ccro.spice")
-    parser.add_argument("--ref", default="build/extracted/ccro_ref.spice")
+    parser.add_argument("--array", default="build/pex/ccro.spice")
+    parser.add_argument("--ref", default="build/pex/ccro_ref.spice")
     parser.add_argument("--table", default=str(TRIMS))
     args = parser.parse_args(argv)
     try:

@@ -13,11 +13,11 @@ You need a machine with Magic, netgen, ngspice, the sky130A kit under `$PDK_ROOT
 | `make signoff` | makes the Python environment `.venv`, builds every netlist and layout into `build/`, and runs `signoff run signoff/ccro.toml` |
 | `make test` | makes `.venv` and runs the tests |
 
-`.ci/run` is the CI job. It installs what it needs, runs `make test`, rebuilds `build/`, runs the layout check, checks the laid-out array and reference ring with `signoff run signoff/ccro_extracted.toml --only drc,lvs,pex,faults`, runs `signoff run signoff/ccro.toml`, prints `signoff/pending`, and fails when either sign-off fails.
+`.ci/run` is the CI job. It installs what it needs, runs `make test`, rebuilds `build/` (netlists, decks, layouts and the sign-off netlists of `ccro` and `ccro_ref`), runs the layout check and the node load check, runs `signoff run signoff/ccro.toml`, prints `signoff/pending`, and fails when the sign-off fails.
 
 ## Sign-off
 
-`signoff` is a tool that this project needs but does not contain. Only `SIGNOFF PASS` on the last line of `signoff run signoff/ccro.toml` is signed off. That run still simulates the schematics of `ccro` and `ccro_ref`: their layouts pass drc, lvs and RC extraction in `signoff/ccro_extracted.toml`, whose modes bench on the extracted netlists runs outside CI (`make extracted`), because it costs about 11 times the schematic's time (`doc/extracted.rst`). `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which also lists every cell, bench, view and fault of the specification that is not built yet. The locked limits `signoff/ccro.limits.toml` and `signoff/ccro_corners.limits.toml` are copies of the specification's files and are never edited here.
+`signoff` is a tool that this project needs but does not contain. Only `SIGNOFF PASS` on the last line of `signoff run signoff/ccro.toml` is signed off. That run checks the layouts of `ccro` and `ccro_ref` and simulates them on the project's own RC extraction (`make pex`), which keeps every capacitance and every signal-net resistor and reduces each supply terminal's path to its rail to one resistor; its figures agree with signoff's own RC netlist at the five CI corners (`make compare`, `doc/extracted.rst`). `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which also lists every cell, bench, view and fault of the specification that is not built yet. The locked limits `signoff/ccro.limits.toml` and `signoff/ccro_corners.limits.toml` are copies of the specification's files and are never edited here.
 
 ## Cells
 
@@ -43,8 +43,9 @@ You need a machine with Magic, netgen, ngspice, the sky130A kit under `$PDK_ROOT
 |---|---|
 | `urban_lattice.theory` | crossing phases, in-phase and antiphase pairs and undesired modes of any N by M (`python -m urban_lattice.theory 5 7`) |
 | `urban_lattice.checks.layout` | guard ring and supply strap check of a built GDS in KLayout Python (`doc/layout_check.rst`) |
+| `urban_lattice.extraction` | the sign-off netlist: reads Magic's flat RC and capacitance-only netlists, reduces each VDD and VSS terminal to one resistor of its effective resistance to the rail's port, spreads every net's capacitance-only total over its resistor nodes and holds each net and net pair to the capacitance-only extraction (`doc/extracted.rst`, `make pex`) |
 | `urban_lattice.checks.loads` | node load check of the extracted `ccro` and `ccro_ref`: wiring capacitance of every node, the array's spread, the coupling between ring nodes and the reference ring's mean, with hand estimates from the drawn wires and the kit's tech file (`doc/loads_check.rst`, `make check-loads`) |
-| `urban_lattice.benches.modes` | the modes bench: writes the deck that runs the reference ring and seeds every mode once, its post script prints each mode's verdict and figures, and its `study` and `settings` commands write the mode-rate and simulator-setting runs (`doc/modes.rst`) |
+| `urban_lattice.benches.modes` | the modes bench: writes the deck that runs the reference ring and seeds every mode once, its post script prints each mode's verdict and figures, and its `study`, `settings` and `compare` commands write the mode-rate runs, the simulator-setting runs and the extraction comparison (`doc/modes.rst`, `doc/extracted.rst`) |
 | `urban_lattice.benches.sweep` | the sizing study: sizes coupling-gate candidates to a strength ratio, runs the modes deck at nine corners, counts the periods an unstable seed takes to lock in a stable mode, runs mismatch samples through `signoff sim`, and writes the falling-offset table and plot (`doc/studies/sizing.rst`) |
 | `urban_lattice.benches.load_study` | the node-load study: derives netlists of the extracted array with the ring-to-ring capacitance moved to ground, the nodes topped up to one load, a spread or a fraction of the coupling put back, runs modes 3, 4 and 5 on each at tt and derives the limits of the node load check (`doc/studies/node_load.rst`) |
 | `urban_lattice.phases` | crossings from waveforms, and from a crossing list the period, tq, steps, unique phases, pair terms, mode, stability of a seeded mode and start-up lock (`python -m urban_lattice.phases FILE --stages 5 --rings 7`) |
@@ -55,13 +56,14 @@ You need a machine with Magic, netgen, ngspice, the sky130A kit under `$PDK_ROOT
 
 | target | does |
 |---|---|
-| `make build` | netlists into `build/netlists`, bench decks into `build/benches`, layouts into `build/gds` |
+| `make build` | netlists into `build/netlists`, bench decks into `build/benches`, layouts into `build/gds`, sign-off netlists of `ccro` and `ccro_ref` into `build/pex` |
+| `make pex` | the sign-off netlists alone, from the built layouts: Magic's flat RC extraction (`urban_lattice/extraction.tcl`) reduced by `urban_lattice.extraction` |
 | `make test` | unit tests of the design table, the generators, the tiler, the layout check, the load check, the benches, the mode theory and the phase counter |
 | `make signoff` | `signoff run signoff/ccro.toml` on the built tree |
 | `make corners` | `signoff run signoff/ccro_corners.toml`, the modes bench at every corner of the specification (outside CI) |
-| `make extracted` | `signoff run signoff/ccro_extracted.toml`, the modes bench on the RC-extracted `ccro` and `ccro_ref` at the five CI corners (outside CI, 36 minutes at `-j 5` on 8 cores) |
-| `make check-loads` | extracts the built `ccro` and `ccro_ref` (after `make build`), runs the node load check on both, writes `doc/runs/loads.txt` and fails when the check fails |
-| `make trims` | extracts `ccro` and `ccro_ref` and writes one pass of the trim stubs into `urban_lattice/layout/trims.txt` (outside CI; rebuild and repeat until `make check-loads` passes) |
+| `make compare` | the modes bench on the sign-off netlists, on signoff's own RC netlists (`signoff extract signoff/ccro_rc.toml`) and on the schematic at the five CI corners, into `doc/runs/extraction_comparison.txt` (outside CI) |
+| `make check-loads` | the node load check on the sign-off netlists of `ccro` and `ccro_ref` (after `make build`); writes `doc/runs/loads.txt` and fails when the check fails |
+| `make trims` | rebuilds and writes, from the sign-off netlists, one pass of the trim stubs into `urban_lattice/layout/trims.txt` (outside CI; rebuild and repeat until `make check-loads` passes) |
 | `make sweep` | the sizing study's sweep: both coupling topologies at r = 3, 4, 6, 8 and 12 over nine corners, into `doc/runs/sizing_sweep.txt` (outside CI, about two hours on 8 cores) |
 | `make mismatch CANDIDATE=stack_r6` | ten fixed-seed mismatch samples of one swept candidate at tt through `signoff sim signoff/sizing.toml` (outside CI) |
 | `make check-layout` | the layout check on the built guard-ring and strap demonstrations, and on `ccro` and `ccro_ref` |

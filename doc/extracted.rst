@@ -103,7 +103,10 @@ netlist, on the sign-off netlist and on the schematic at the five CI corners,
 and writes ``doc/runs/extraction_comparison.txt``. It runs outside CI: the
 reference runs take 790 to 1,390 s a corner. Agreement asks for equal verdicts,
 phase and pair counts, step deviation and falling offsets within 0.02 tq, and
-frequency, td_ref and power within 0.5 %.
+frequency, td_ref and power within 0.5 %. Both sides of the committed runs used
+the bench's first halting form (``stop when time``), which a later form
+replaced without moving any figure of the stable modes (Modes bench guide,
+section Seeds).
 
 The sign-off netlist agrees in every verdict, in the phase and pair counts of
 modes 3, 4 and 5, in frequency (within 0.06 %), td_ref (within 0.1 %), power
@@ -185,7 +188,43 @@ and dropping every signal resistor would have saved only about 10 % more
 periods where it simulated 264 before seeded runs stopped early (Modes bench
 guide, section Seeds); the 181 at sf, -40 C, 1.62 V come from the held mode 2.
 
-CI_COST
+In the clean-clone ``.ci/run`` of ef2e2f7 at ``-j 8`` the whole job took
+740 s and ``signoff run signoff/ccro.toml`` 607 s: drc, lvs and pex 9 s, the
+spec group 217 s for the five corners side by side, and the faults group 390 s,
+against the 45-minute target. The slowest fault copies set the faults group:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault copy
+     - Patch to verdict (s)
+     - Caught by
+   * - ``m9_merges_phases``
+     - 385
+     - not caught (next section)
+   * - ``m9_inphase_term``
+     - 365
+     - 10 in-phase pairs at tt
+   * - ``m6_antiphase``
+     - 158
+     - 45 antiphase pairs at tt
+   * - ``min_size_column``
+     - 153
+     - step deviation 1.240 tq at tt
+   * - ``missing_shield``
+     - 21
+     - array spread 0.338 fF
+   * - ``cut_coupling_wire``
+     - 16
+     - LVS of ``ccro_tile_demo``
+   * - ``no_guard_ring``, ``missing_strap``
+     - 10 each
+     - the layout check
+
+Each time runs from the copy's patch to the end of its run, read from the
+times of its files in ``build/signoff/ccro/faults``.
+
+CI_TWO
 
 Faults
 ------
@@ -197,12 +236,103 @@ and 5x6 arrays, and ``min_size_column`` its array with 42 devices of
 ``make check-loads`` (spread 0.338 fF in the copy), and ``cut_coupling_wire``
 must fail LVS.
 
-CI_FAULTS
+Seven of the eight faults are caught after extraction. ``m9_merges_phases``
+is not: the extracted 5x9 copy holds modes 3 to 7 stable at tt with 82, 90,
+80, 70 and 79 phases, so its fewest is 70 (mode 6), and
+``unique_phases_typical``, which asks for exactly 70, passes. On the schematic
+the same copy read 31 to 37 phases. The M = 9 table is still caught by
+``m9_inphase_term``, and the miss stands in ``signoff/pending``
+(``ccro:faults:m9_merges_phases``).
 
 Results at the CI corners
 -------------------------
 
-CI_RESULTS
+``signoff run signoff/ccro.toml`` in the clean-clone ``.ci/run`` of ef2e2f7
+(``doc/runs/modes_signoff.txt``). Figures are over the stable modes; pairs are
+the in-phase and antiphase pairs; step deviation is the specification's row at
+tt only, shown here at every corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Stable modes
+     - Fewest phases
+     - Pairs
+     - Step deviation (tq)
+     - Lowest MHz
+     - Largest tq ratio
+     - td_ref (ps)
+   * - tt, 27 C, 1.80 V
+     - 3, 4, 5
+     - 70
+     - 0
+     - 0.250
+     - 500.7
+     - 0.2246
+     - 127.0
+   * - ss, 125 C, 1.62 V
+     - 3, 4, 5
+     - 70
+     - 0
+     - 0.227
+     - 360.5
+     - 0.2205
+     - 179.7
+   * - ff, -40 C, 1.98 V
+     - 3, 4, 5
+     - 70
+     - 0
+     - 0.206
+     - 650.1
+     - 0.2338
+     - 94.0
+   * - sf, -40 C, 1.62 V
+     - 2, 3, 4, 5
+     - 48
+     - 0
+     - 1.524
+     - 235.0
+     - 0.3725
+     - 163.2
+   * - sf, 125 C, 1.98 V
+     - 3, 4, 5
+     - 70
+     - 0
+     - 0.371
+     - 545.0
+     - 0.2292
+     - 114.4
+
+At tt, modes 3, 4 and 5 run at 500.7, 735.4 and 972.6 MHz with 0.132, 0.250
+and 0.206 tq of step deviation, +0.047, +0.160 and +0.048 tq of falling offset
+and 2.677, 2.706 and 3.550 mW (post log of the tt corner). Every binding row of
+the modes bench passes at four corners. At sf, -40 C, 1.62 V mode 2 holds, with
+48 phases, 235.0 MHz and a tq ratio of 0.3725, so the unique-phase, frequency
+and tq-ratio rows fail there; without it that corner reads 70 phases,
+352.0 MHz and 0.2487. signoff's own RC netlist holds mode 2 there as well
+(38 phases, 234.9 MHz), with every ring-to-ring capacitor moved to ground and
+with equal loads (``doc/runs/load_mode2_sf_m40C_1v62.txt``), so the margin of
+mode 2 is one of the sizing at the wired node load, which the sizing study on
+the schematic did not include. The array's power at tt (3.55 mW) is above the
+3 mW stretch row, and its area (1839.7 um2) meets the 2500 um2 one.
+
+Every corner
+------------
+
+``make corners`` ran the modes bench on the sign-off netlists at all 35
+corners of the specification in 697 s at ``-j 8`` on a clean clone of ef2e2f7
+(``doc/runs/modes_corners_extracted.txt``). Modes 3, 4 and 5 enter the
+figures at every corner with 70 phases and no pairs. Mode 4 is undecided at
+fs, 125 C, 1.98 V and enters the figures as if stable. The one corner that
+misses rows is sf, -40 C, 1.62 V, where mode 2 holds as in CI (48 phases,
+235.0 MHz, tq ratio 0.3725). Elsewhere the lowest frequency is 343.1 MHz
+(ss, -40 C, 1.62 V), the largest tq ratio 0.2387 (sf, -40 C, 1.98 V), the
+step deviation runs from 0.161 to 0.422 tq and the falling offsets from
+-0.252 to +0.294 tq. The four RC crossings read exactly their nominal
+corners' figures, because signoff simulates the same sign-off netlist there
+(``signoff/pending``, ``project:tool:rc_corners``), so the wiring's own
+corners are not covered.
 
 Node loads
 ----------

@@ -79,24 +79,25 @@ largest time step is T_ref / 85, about td / 8.5 (see Simulator settings).
 
 A seeded run stops as soon as its verdict cannot change. ngspice halts the run
 about once a counted period (``stop after`` a count of time points, then
-``resume``), counts the
-rises of P_0_0 and, once the window can hold the period, reads the mode of the
-period that begins at the third-last rise of P_0_0 on stage 0, taking each
-node's first rising crossing after that start as the post script does. A stage-0
-offset off the seeded mode is a stray for the post script too, so the run ends
-there and the post script judges the short run unstable from the period it
-reads. A stray that stage 0 misses lets the run go on, which costs time but
-never a verdict. A run that reads the seeded mode ends once P_0_0 has risen 45
-times, two rises past period 40, from which the verdict and the figures come;
-the next halt is set just after that rise from the period seen so far. The fast
-modes used to run about twice the periods that the window needs, so this halves
-the bench (124 counted periods a corner at tt against 264 at full length, Extracted
-array guide, section Cost). A halt at a count of points leaves the time grid
-as an uninterrupted run has it. A first form halted at times (``stop when time
-> ...``), which adds a point at each halt, and moved the step deviation of mode 5
-at sf, -40 C, 1.62 V by 0.0125 tq, past the 0.01 tq that a simulator setting
-may move a figure. Against the same deck without halts, the bench's halts moved no figure of modes 3, 4 and 5 at all (``doc/runs/modes_settings_early_stop_*.txt``, tt and sf, -40 C, 1.62 V on the sign-off netlist). The ``study`` command's long runs never
-halt.
+``resume``), counts the rises of P_0_0 and, once the window can hold the
+period, reads the mode of the period that begins at the third-last rise of
+P_0_0 on stage 0, taking each node's first rising crossing after that start as
+the post script does. A stage-0 offset off the seeded mode is a stray for the
+post script too, so the run ends there and the post script judges the short run
+unstable from the period it reads. A stray that stage 0 misses lets the run go
+on, which costs time but never a verdict. A run that reads the seeded mode ends
+once P_0_0 has risen 45 times, two rises past period 40, from which the verdict
+and the figures come; the next halt is set just after that rise from the period
+seen so far. The fast modes used to run about twice the periods that the window
+needs, so this halves the bench (124 counted periods a corner at tt against 264
+at full length, Extracted array guide, section Cost). A halt at a count of
+points leaves the time grid as an uninterrupted run has it. A first form halted
+at times (``stop when time > ...``), which adds a point at each halt, and moved
+the step deviation of mode 5 at sf, -40 C, 1.62 V by 0.0125 tq, past the 0.01
+tq that a simulator setting may move a figure. Against the same deck without
+halts, the bench's halts moved no figure of modes 3, 4 and 5 at all
+(``doc/runs/modes_settings_early_stop_*.txt``, tt and sf, -40 C, 1.62 V on the
+sign-off netlist). The ``study`` command's long runs never halt.
 
 After each seeded run the deck counts the rises of P_0_0. Below 43 it runs the
 seed once more, at the same time step, for the first stop times 45 over the
@@ -615,6 +616,15 @@ In the clean-clone ``.ci/run`` of the shielded layout, whose cells are taller
 and whose trip-point gate is extracted from the new ``ccro_inv_main``, they were
 caught with 37 phases, 27 in-phase pairs and 43 antiphase pairs, and the whole
 faults group took 297 s at ``-j 8``.
+
+Since CI simulates the sign-off netlist, every spec fault rebuilds and extracts
+its own layout. In the clean-clone ``.ci/run`` of ef2e2f7, ``m9_inphase_term``
+was caught with 10 in-phase pairs, ``m6_antiphase`` with 45 antiphase pairs and
+``min_size_column``, now that the step row passes at tt, with 1.240 tq of step
+deviation. ``m9_merges_phases`` was not caught: the extracted 5x9 copy's stable
+modes 3 to 7 read 82, 90, 80, 70 and 79 phases, and the fewest, 70, meets the
+twin row, which asks for exactly 70 (``signoff/pending``,
+``ccro:faults:m9_merges_phases``). The faults group took 390 s.
 
 Limits
 ------

@@ -519,10 +519,11 @@ Every corner
 ~~~~~~~~~~~~
 
 ``make corners`` ran the chosen table at the 35 corners of the specification
-(``doc/runs/modes_corners_schematic.txt``). Note that signoff runs the ordinary
-nodes with the extracted main gate (see the pending row
-``project:tool:schematic_hold``), so these figures are worse than the pure
-schematic's: the step deviation at tt is 0.710 tq against 0.447 tq.
+(``doc/runs/modes_corners_schematic.txt``). Note that signoff ran the ordinary
+nodes of that schematic-held array with the extracted main gate, so these
+figures are worse than the pure schematic's: the step deviation at tt is
+0.710 tq against 0.447 tq. ``make corners`` now runs the laid-out array on its
+sign-off netlist (Extracted array guide).
 
 .. list-table:: Chosen sizing at 35 corners (make corners)
    :header-rows: 1

@@ -224,7 +224,12 @@ against the 45-minute target. The slowest fault copies set the faults group:
 Each time runs from the copy's patch to the end of its run, read from the
 times of its files in ``build/signoff/ccro/faults``.
 
-CI_TWO
+``signoff run signoff/ccro.toml -j 2`` on a clean clone of 6db0fad (built
+first, not timed) took 904 s: drc, lvs and pex 10 s, the spec group 370 s and
+the faults group 534 s, with the copies at 339 s (``m9_inphase_term``), 337 s
+(``m9_merges_phases``), 160 s (``m6_antiphase`` and ``min_size_column``) and
+8 to 17 s for the others. The sign-off netlist's price of 1.7 times the
+schematic and the early stops keep both runs well inside the 45-minute target.
 
 Faults
 ------

@@ -109,8 +109,8 @@ replaced without moving any figure of the stable modes (Modes bench guide,
 section Seeds).
 
 The sign-off netlist agrees in every verdict, in the phase and pair counts of
-modes 3, 4 and 5, in frequency (within 0.06 %), td_ref (within 0.1 %), power
-(within 0.08 %) and falling offsets (within 0.004 tq). It fails on two
+modes 3, 4 and 5, in frequency (within 0.073 %), td_ref (within 0.080 %),
+power (within 0.082 %) and falling offsets (within 0.003 tq). It fails on two
 figures:
 
 - The step deviation of mode 5 reads 0.025 to 0.046 tq above signoff's at

@@ -1183,3 +1183,27 @@ def test_full_run_candidate_differs_from_the_bench_only_by_its_halts():
     print(steps, options, early_stop, bench)
     assert (steps, options) == bench[:2] == (modes.STEPS_PER_REF_PERIOD, modes.OPTIONS)
     assert early_stop is False and bench[2] is True
+
+
+def test_finished_run_is_kept_only_on_the_same_netlists(tmp_path):
+    netlist = tmp_path / "ccro.spice"
+    netlist.write_text(".subckt ccro a b\n.ends\n")
+    deck = f"* deck\n.include \"{netlist}\"\n.end\n"
+    folder = tmp_path / "run"
+    folder.mkdir()
+    (folder / modes.DECK).write_text(deck)
+    (folder / modes.WALL_FILE).write_text("12.5\n")
+    print("a run folder without the netlist digest is not finished")
+    assert modes.finished_wall(folder, deck) is None
+
+    (folder / modes.INCLUDED_FILE).write_text(modes.included_digest(deck))
+    assert modes.finished_wall(folder, deck) == 12.5
+    assert modes.finished_wall(folder, deck.replace("* deck", "* other deck")) is None
+
+    # Same path, other contents: the run is stale
+    netlist.write_text(".subckt ccro a b\nR1 a b 1\n.ends\n")
+    print(modes.included_digest(deck).strip())
+    assert modes.finished_wall(folder, deck) is None
+    netlist.unlink()
+    assert "missing" in modes.included_digest(deck)
+    assert modes.finished_wall(folder, deck) is None

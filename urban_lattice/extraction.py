@@ -1,7 +1,6 @@
 # Sign-off netlist from Magic's RC extraction
 
 import argparse
-import re
 import sys
 from collections import defaultdict
 from dataclasses import dataclass, field
@@ -9,9 +8,9 @@ from pathlib import Path
 
 import numpy as np
 
-from urban_lattice.checks.loads import logical_lines, spice_value
+from urban_lattice.checks.loads import element_value, logical_lines
 
-# Rails whose resistor networks are reduced to one resistor a device terminal
+# Rails whose resistor networks are reduced to a tree from the port to the device terminals
 SUPPLIES = ("VDD", "VSS")
 
 # Net that Magic hangs the substrate capacitance on (the p+ taps tie it to VSS)
@@ -91,13 +90,8 @@ def read_netlist(path, cell=None):
             current.devices.append((fields[0], nodes[:4],
                                     " ".join([nodes[4]] + [w for w in fields[1:] if "=" in w])))
         elif keyword[0] in "rc":
-            if len(fields) != 4:
-                raise ExtractionError(f"{path}:{number}: {fields[0]} needs two nodes and a value, "
-                                      f"found {len(fields)} words: {line!r}")
-            try:
-                value = spice_value(fields[3])
-            except ValueError as error:
-                raise ExtractionError(f"{path}:{number}: {fields[0]}: {error}") from None
+            kind = "resistor" if keyword[0] == "r" else "capacitor"
+            value = element_value(path, number, line, kind, ExtractionError)
             if value < 0:
                 raise ExtractionError(f"{path}:{number}: {fields[0]} is negative ({fields[3]})")
             target = current.resistors if keyword[0] == "r" else current.capacitors
@@ -389,11 +383,12 @@ def reduce(rc, capacitance, ports):
         terminals = [node for node in rail_terminals(rc, rail) if node != rail]
         if not terminals:
             continue
-        rails[rail] = effective_resistances(network, rail, terminals)
+        names, transfer = transfer_resistances(network, rail, terminals)
+        rails[rail] = {name: float(transfer[i, i]) for i, name in enumerate(names)}
         carrying = sorted({node for _, members, _ in rc.devices for node in members[:3]
                            if node in rails[rail]})
-        names, transfer = transfer_resistances(network, rail, carrying)
-        tree = rail_tree(names, transfer, rail)
+        keep = [names.index(node) for node in carrying]
+        tree = rail_tree(carrying, transfer[np.ix_(keep, keep)], rail)
         local.update({a: b for a, b, _ in tree if a in carrying})
         tree += [(node, rail, max(ohm, 1e-3)) for node, ohm in sorted(rails[rail].items())
                  if node not in carrying]
@@ -442,7 +437,7 @@ def reduce(rc, capacitance, ports):
         points = [(anchor(a), anchor(b))]
         if len(static) == 1:
             signal, rail = (b, a) if a in SUPPLIES else (a, b)
-            joins = sorted(join for join in nearby[signal] if written_net(written(join)) == rail)
+            joins = sorted(join for join in nearby[signal] if written_net(join) == rail)
             points = [(anchor(signal), join) for join in joins] or [(anchor(signal), rail)]
         for first, second in points:
             out.capacitors.append((f"C{number}", written(first), written(second),

@@ -11,8 +11,8 @@ from pathlib import Path
 
 from urban_lattice import phases
 from urban_lattice.benches import modes
-from urban_lattice.checks.loads import (LoadError, Subckt, base_net, logical_lines, node_loads,
-                                        spice_value)
+from urban_lattice.checks.loads import (LoadError, Subckt, base_net, element_value,
+                                        logical_lines, node_loads)
 from urban_lattice.design import DESIGN
 from urban_lattice.phases import PhaseError
 
@@ -116,13 +116,7 @@ def read_netlist(path, cell="ccro", design=DESIGN):
         if keyword == ".ends":
             inside = False
         elif keyword[0] == "c":
-            if len(fields) != 4:
-                raise LoadError(f"{path}:{number}: capacitor needs 4 fields (name, two nets, "
-                                f"value), found {len(fields)}: {line!r}")
-            try:
-                farads = spice_value(fields[3])
-            except ValueError as error:
-                raise LoadError(f"{path}:{number}: capacitor {fields[0]}: {error}") from None
+            farads = element_value(path, number, line, "capacitor")
             found.capacitors.append(Capacitor(fields[0], fields[1], fields[2], farads))
         else:
             found.body.append(line)

@@ -56,6 +56,7 @@ DECK = "modes.sp"
 REF_FILE = "modes_ref.txt"
 HISTOGRAM = "histogram.txt"
 WALL_FILE = "ngspice_seconds.txt"
+INCLUDED_FILE = "included_netlists.txt"
 
 VERDICTS = ("stable", "undecided", "unstable")
 
@@ -758,19 +759,52 @@ def run_local(folder, design, corner, temp, vdd, netlists="build/netlists", **le
         raise BenchError(f"ngspice failed with exit code {process.returncode}, see "
                          f"{folder / 'ngspice.log'}")
     wall = clock.monotonic() - begun
+    (folder / INCLUDED_FILE).write_text(included_digest(deck_text(design, header, **lengths)))
     (folder / WALL_FILE).write_text(f"{wall:.1f}\n")
     return wall
 
 
+def included_digest(deck):
+    """One line per netlist that a deck includes: its path and the SHA-256 of its text."""
+    import hashlib
+
+    lines = []
+    for line in deck.splitlines():
+        if line.lower().startswith(".include "):
+            path = Path(line.split(None, 1)[1].strip().strip('"'))
+            try:
+                digest = hashlib.sha256(path.read_bytes()).hexdigest()
+            except OSError:
+                digest = "missing"
+            lines.append(f"{path} {digest}")
+    return "\n".join(lines) + "\n"
+
+
 def finished_wall(folder, deck):
-    """Wall time of a finished local run of exactly this deck, or None."""
+    """Wall time of a finished local run of exactly this deck on the netlists it includes
+    today, or None. The netlists count because a folder's copies keep their paths when
+    their contents change."""
     folder = Path(folder)
     try:
         if (folder / DECK).read_text() != deck:
             return None
+        if (folder / INCLUDED_FILE).read_text() != included_digest(deck):
+            return None
         return float((folder / WALL_FILE).read_text())
     except (OSError, ValueError):
         return None
+
+
+def finished_or_run(folder, design, corner, temp, vdd, netlists, measure_only, **lengths):
+    """Wall time of the folder's finished run of this deck, or of a new run of it."""
+    header = local_header(design, corner, temp, vdd, netlists)
+    wall = finished_wall(folder, deck_text(design, header, **lengths))
+    if wall is not None:
+        print(f"modes: {folder} holds a finished run of this deck", flush=True)
+        return wall
+    if measure_only:
+        raise BenchError(f"{folder} holds no finished run of this deck")
+    return run_local(folder, design, corner, temp, vdd, netlists, **lengths)
 
 
 def rate_lines(folder, design, title):
@@ -891,6 +925,34 @@ class Moves:
                 and self.frequency <= MOVE_FREQUENCY + phases.EPS)
 
 
+def matched_modes(base, other, verb, missing, extra):
+    """Modes that enter the figures in both results, as (label, base mode, other mode), and
+    every change between them: a mode that one result lacks, a verdict, or a phase or pair
+    count. verb joins the two values of a change, missing and extra end the line of a mode
+    that the other result lacks or that only it has."""
+    found = {mode.mode: mode for mode in other.modes}
+    known = {mode.mode for mode in base.modes}
+    changes = [f"mode {mode} {extra}" for mode in sorted(set(found) - known)]
+    pairs = []
+    for mode in base.modes:
+        label = f"mode {mode.mode}"
+        twin = found.get(mode.mode)
+        if twin is None:
+            changes.append(f"{label} {missing}")
+            continue
+        if twin.verdict != mode.verdict:
+            changes.append(f"{label} {mode.verdict} {verb} {twin.verdict}")
+            continue
+        if not mode.counted:
+            continue
+        for name in ("unique", "inphase", "antiphase"):
+            if getattr(twin, name) != getattr(mode, name):
+                changes.append(f"{label} {name} {getattr(mode, name)} {verb} "
+                               f"{getattr(twin, name)}")
+        pairs.append((label, mode, twin))
+    return pairs, changes
+
+
 def setting_moves(base, other, design):
     """Moves of every figure from the base result to the other, over the base's modes.
 
@@ -898,25 +960,10 @@ def setting_moves(base, other, design):
     each mode's frequency and the reference delay as a fraction. A verdict, phase count or
     pair count that differs is a change, and so is a mode that one result lacks.
     """
-    found = {mode.mode: mode for mode in other.modes}
-    times, frequencies, powers, changed = [(0.0, "none")], [(0.0, "none")], [0.0], []
-    known = {mode.mode for mode in base.modes}
-    changed += [f"mode {mode} missing from the base" for mode in sorted(set(found) - known)]
+    pairs, changed = matched_modes(base, other, "to", "missing", "missing from the base")
+    times, frequencies, powers = [(0.0, "none")], [(0.0, "none")], [0.0]
     frequencies.append((abs(other.td_ref / base.td_ref - 1), "td_ref"))
-    for mode in base.modes:
-        label = f"mode {mode.mode}"
-        if mode.mode not in found:
-            changed.append(f"{label} missing")
-            continue
-        twin = found[mode.mode]
-        if twin.verdict != mode.verdict:
-            changed.append(f"{label} {mode.verdict} to {twin.verdict}")
-            continue
-        if not mode.counted:
-            continue
-        for name in ("unique", "inphase", "antiphase"):
-            if getattr(twin, name) != getattr(mode, name):
-                changed.append(f"{label} {name} {getattr(mode, name)} to {getattr(twin, name)}")
+    for label, mode, twin in pairs:
         times += [(abs(twin.step_dev - mode.step_dev), f"{label} step_dev"),
                   (abs(twin.falling_offset - mode.falling_offset), f"{label} falling_offset"),
                   (abs(twin.offset_error - mode.offset_error) * 2 * design.stages,
@@ -997,25 +1044,10 @@ class Difference:
 def extraction_differences(reference, own):
     """Every figure of the own result against the reference result, and every change of a
     verdict or a count, mode by mode."""
-    found = {mode.mode: mode for mode in own.modes}
-    known = {mode.mode for mode in reference.modes}
-    changes = [f"mode {mode} only in the own result" for mode in sorted(set(found) - known)]
+    pairs, changes = matched_modes(reference, own, "against", "missing from the own result",
+                                   "only in the own result")
     differences = [Difference("td_ref", reference.td_ref, own.td_ref, "fraction")]
-    for mode in reference.modes:
-        label = f"mode {mode.mode}"
-        twin = found.get(mode.mode)
-        if twin is None:
-            changes.append(f"{label} missing from the own result")
-            continue
-        if twin.verdict != mode.verdict:
-            changes.append(f"{label} {mode.verdict} against {twin.verdict}")
-            continue
-        if not mode.counted:
-            continue
-        for name in ("unique", "inphase", "antiphase"):
-            if getattr(twin, name) != getattr(mode, name):
-                changes.append(f"{label} {name} {getattr(mode, name)} against "
-                               f"{getattr(twin, name)}")
+    for label, mode, twin in pairs:
         differences += [Difference(f"{label} step_dev", mode.step_dev, twin.step_dev, "tq"),
                         Difference(f"{label} falling_offset", mode.falling_offset,
                                    twin.falling_offset, "tq"),
@@ -1104,15 +1136,8 @@ def compare_command(args, design, argv):
     # A folder that already holds a finished run of the same deck is measured again, not rerun
     def one(job):
         side, (name, process, temp, vdd) = job
-        folder = Path(args.folder) / f"{side}_{name}"
-        header = local_header(design, process, temp, vdd, sides[side])
-        wall = finished_wall(folder, deck_text(design, header))
-        if wall is not None:
-            print(f"modes: {folder} holds a finished run of this deck", flush=True)
-            return wall
-        if args.measure_only:
-            raise BenchError(f"{folder} holds no finished run of this deck")
-        return run_local(folder, design, process, temp, vdd, sides[side])
+        return finished_or_run(Path(args.folder) / f"{side}_{name}", design, process, temp, vdd,
+                               sides[side], args.measure_only)
 
     with ThreadPoolExecutor(max_workers=max(1, args.jobs)) as pool:
         walls = dict(zip(jobs, pool.map(one, jobs)))
@@ -1162,18 +1187,9 @@ def settings_command(args, design, argv):
     # A folder that already holds a finished run of the same deck is measured again, not rerun
     def one(name):
         steps, options, early_stop = setting(name)
-        header = local_header(design, args.corner, args.temp, args.vdd, args.netlists)
-        wall = finished_wall(folders[name], deck_text(design, header, steps=steps,
-                                                      only=SETTING_MODES, options=options,
-                                                      early_stop=early_stop))
-        if wall is not None:
-            print(f"modes: {folders[name]} holds a finished run of this deck", flush=True)
-            return wall
-        if args.measure_only:
-            raise BenchError(f"{folders[name]} holds no finished run of the {name} deck")
-        return run_local(folders[name], design, args.corner, args.temp, args.vdd,
-                         args.netlists, steps=steps, only=SETTING_MODES, options=options,
-                         early_stop=early_stop)
+        return finished_or_run(folders[name], design, args.corner, args.temp, args.vdd,
+                               args.netlists, args.measure_only, steps=steps,
+                               only=SETTING_MODES, options=options, early_stop=early_stop)
 
     with ThreadPoolExecutor(max_workers=max(1, args.jobs)) as pool:
         walls = dict(zip(folders, pool.map(one, folders)))

@@ -136,6 +136,18 @@ def spice_value(text):
     return float(number) * (SCALES[scale.lower()] if scale else 1.0)
 
 
+def element_value(path, number, line, kind, error=LoadError):
+    """Value of a two-terminal element's line (name, two nets, value)."""
+    fields = line.split()
+    if len(fields) != 4:
+        raise error(f"{path}:{number}: {kind} needs 4 fields (name, two nets, value), found "
+                    f"{len(fields)}: {line!r}")
+    try:
+        return spice_value(fields[3])
+    except ValueError as problem:
+        raise error(f"{path}:{number}: {kind} {fields[0]}: {problem}") from None
+
+
 def logical_lines(text):
     """(first line number, text) of every statement, with continuation lines joined."""
     joined = []
@@ -173,13 +185,7 @@ def read_subckts(path):
         elif keyword == ".ends":
             current = None
         elif keyword[0] == "c" and current is not None:
-            if len(fields) != 4:
-                raise LoadError(f"{path}:{number}: capacitor needs 4 fields "
-                                f"(name, two nets, value), found {len(fields)}: {line!r}")
-            try:
-                value = spice_value(fields[3])
-            except ValueError as error:
-                raise LoadError(f"{path}:{number}: capacitor {fields[0]}: {error}") from None
+            value = element_value(path, number, line, "capacitor")
             current.capacitors.append((number, fields[1], fields[2], value))
     if not found:
         raise LoadError(f"no .subckt in {path}")

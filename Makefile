@@ -9,7 +9,7 @@ CELLS := ccro_inv_main ccro_inv_couple ccro_node ccro_enable ccro_enable_node cc
 ARRAYS := ccro ccro_ref
 
 .PHONY: all venv build netlists benches layout test signoff corners sweep mismatch check-layout \
-	strength theory cases cases-simulate pex check-loads trims compare clean
+	strength theory cases cases-simulate pex check-loads trims compare leakage stagger clean
 
 all: build
 
@@ -29,6 +29,7 @@ netlists: venv
 # Bench decks from the design table
 benches: venv
 	$(PY) -m urban_lattice.benches.modes deck --out build/benches/modes.sp
+	$(PY) -m urban_lattice.benches.leakage deck --out build/benches/leakage.sp
 
 # Layouts from the Magic Tcl writers
 layout: venv
@@ -45,6 +46,17 @@ signoff: build
 # Every corner of the specification, outside CI
 corners: build
 	signoff run signoff/ccro_corners.toml
+
+# Leakage bench at every corner of the specification, and the hand estimate at tt, outside CI
+leakage: build
+	$(PY) -m urban_lattice.benches.leakage estimate --corner tt --temp 27 --vdd 1.8 \
+		--out doc/runs/leakage_estimate_tt.txt
+	$(PY) -m urban_lattice.benches.leakage corners --limits signoff/ccro_corners.limits.toml \
+		--jobs 6 --out doc/runs/leakage_corners.txt
+
+# Stagger study: the disabled start for d = 1 to N-1 at the five CI corners, outside CI
+stagger: build
+	bash urban_lattice/benches/stagger.sh
 
 # Sizing study: both coupling topologies at r = 3, 4, 6, 8 and 12 over nine corners, outside CI
 SWEEP_JOBS ?= 8

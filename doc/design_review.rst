@@ -117,7 +117,9 @@ Findings of the design review
        phases of the mode it reaches.
      - Design-table test of the stagger in ``tests/test_design.py``, and the
        mode reader tests with every ring in phase, which read no mode and never
-       lock (``tests/test_phases.py``).
+       lock, also with the stable modes given (``tests/test_phases.py``,
+       ``tests/test_startup.py``). The start-up bench prints the unique phases
+       of the last period of every start.
    * - 7
      - Roughly half of the 20 random start-up states turn out to be one state.
        A disabled ring settles to its stopped pattern within 0.3 ns (41 mV left
@@ -126,7 +128,13 @@ Findings of the design review
      - medium
      - Random starts hold EN high from the first instant, and the settled
        disabled state is a start of its own.
-     - The ``startup`` bench. Not built yet (startup bench).
+     - The ``startup`` bench (Start-up and leakage benches, section Starts),
+       which checks that the disabled start's nodes lie within 10 mV of their
+       stopped rails before EN moves. The leakage bench's ``settle`` command
+       found that a stopping array takes up to 1.2 ns to come within 5 mV of
+       its rails at tt, ss, 125 C, 1.62 V and ff, -40 C, 1.98 V, longer than
+       the 0.3 ns of the finding, so the disabled start holds EN low for two
+       reference periods from its stopped pattern.
    * - 8
      - The M = 9 fault always fails the unique-phase row on its upper bound,
        so it never tests the merging of phases. A mode with 90 good phases
@@ -175,7 +183,9 @@ Findings of the design review
      - low
      - The plan names no target mode. The start-up study records the mode
        that the array reaches.
-     - The ``startup`` bench. Not built yet (startup bench).
+     - The stagger study (``doc/studies/stagger.rst``): with d = 1 the
+       extracted array locks in mode 3 from the disabled state at all five CI
+       corners, and the ``startup`` bench reports the mode of every start.
    * - 13
      - The CI corners are the frequency extremes, not the extremes of edge
        balance, so a merge would appear only in ``make corners``. Plain
@@ -204,7 +214,9 @@ Findings of the design review
        start that is still moving at the end of its window is lengthened.
      - Lock detection tests with settling crossing lists, one of them with a
        period that breaks the locked run (``tests/test_phases.py``). The
-       ``startup`` bench is not built yet (startup bench).
+       ``startup`` bench counts a start still moving at the end of its 55
+       counted periods as unlocked, since a locked period needs its change
+       under the floor; it does not lengthen the start.
 
 After these fixes, a scratch run of the planned cells (urban-lattice
 architecture, section Starting point, second table) gave 70 phases in modes 3,
@@ -352,7 +364,8 @@ in the plan found five more faults.
      - The modes deck feeds the three blocks from three sources, reads power
        from the array's source alone and runs the reference ring with the
        array's sources at zero (``tests/test_modes_deck.py``). The leakage
-       deck is not built yet (leakage bench).
+       deck holds the array alone on its own source (``tests/test_leakage.py``),
+       and the start-up deck keeps the modes deck's three sources.
    * - 19
      - A sense-amplifier sampler does not resolve at the main gate's trip
        point, which moves from 0.42 to 0.56 of VDD over the corners. Read at a
@@ -398,7 +411,8 @@ faults, none of which relaxed a requirement or a limit.
        periods (Modes bench, section Stability), and the sizing sweep's escape
        counts (Sizing study, section Sweep): at most 39.4 periods on the pure
        schematic and 44.3 periods at 35 corners for the chosen sizing. The
-       start-up bench is not built yet.
+       start-up bench runs one start a tenth of a step off every mode at each
+       CI corner (Start-up and leakage benches).
    * - 21
      - The budget priced an average array period, while every run is set in
        counted periods of 1.75 T_ref, and it took wall time for CPU time over
@@ -415,7 +429,8 @@ faults, none of which relaxed a requirement or a limit.
      - The modes bench now runs 6 seeds of 43 counted periods a corner in
        place of 12 of 30, and its settings were compared on modes 3 to 5
        (Modes bench, sections Stability, Simulator settings and Results). The
-       start-up split is not built yet (start-up bench). The extracted array
+       start-up bench splits a corner's starts into parts of at most five
+       (Start-up and leakage benches, section Running the starts). The extracted array
        costs 6.8 s a counted period at tt against 0.62 s for the schematic,
        side by side with KLU, so an M = 9 copy would run about 3.4 hours
        (extracted array guide, section Cost).
@@ -427,7 +442,9 @@ faults, none of which relaxed a requirement or a limit.
      - medium
      - Every start runs for 55 counted periods: the 50 of the row, the
        three-period lock run and two spare.
-     - Not built yet (start-up bench).
+     - The ``startup`` bench runs each start for 55 counted periods from the
+       crossing of EN unless it stops after lock, and a mode start longer when
+       its verdict needs more periods.
    * - 23
      - At the budgeted window the single seed barely rejects mode 6. Over
        periods 4 to 32 the run ahead grows 2.13 times at ss, and scaled to the
@@ -498,9 +515,10 @@ relaxed a requirement or a limit.
        stable at that corner, and only if its change stays under the modes
        bench's floor in all three lock periods. Only such a start may stop
        early, and every other start runs to its full length.
-     - The start-up bench, with a test in which a held unstable mode must not
-       lock, and a start near mode 6 at every CI corner. Not built yet
-       (Start-up and leakage benches, and the stagger study).
+     - The start-up bench (``tests/test_startup.py``: a held mode 6 that must
+       not lock, a change just over the floor, a lock run broken in its third
+       period, and an ngspice run on ideal sources that stops early only in a
+       stable mode), with the start ``mode6`` at every CI corner.
    * - 26
      - The supply rule was four to seven times looser than the extraction
        comparison, and the fallback was too slow for CI. A layout whose period

@@ -81,7 +81,11 @@ class Design:
                  "sampler_n")}
 
     def enable_stage(self, ring):
-        """Stage that holds the enable cell of a ring."""
+        """Stage that holds the enable cell of a ring.
+
+        The stagger of 1 restarts the disabled array 0.2 of a mode step from mode 3, which
+        it locks into first at every CI corner (stagger study).
+        """
         if not 0 <= ring < self.rings:
             raise DesignError(f"ring {ring} is outside 0 to {self.rings - 1}")
         return (ring * self.stagger) % self.stages

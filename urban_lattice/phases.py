@@ -550,16 +550,43 @@ def offset_drift(before, after):
         * 2 * stages
 
 
-def startup_lock(crossings, stages, rings, enable):
+def period_change(before, after):
+    """Largest circular shift in tq of any node's rising phase from one period to the next."""
+    period = 2 * after.stages * after.rings
+    return max(circular(after.rising[node] - before.rising[node], period) for node in after.rising)
+
+
+def check_stable(stable, rings):
+    """The modes that a start may lock into, each from 1 to M-1."""
+    try:
+        chosen = frozenset(stable)
+    except TypeError:
+        raise PhaseError(f"stable modes must be a set of modes, not {stable!r}") from None
+    for mode in chosen:
+        if isinstance(mode, bool) or not isinstance(mode, numbers.Integral) \
+                or not 1 <= mode < rings:
+            raise PhaseError(f"stable mode {mode!r} is outside 1 to {rings - 1}")
+    return chosen
+
+
+def startup_lock(crossings, stages, rings, enable, stable=None, floor=None):
     """Start-up lock from the crossing of EN, in periods of the final frequency.
 
     A period is locked when every offset lies within the window of one mode from 1 to M-1,
     every phase is unique and the step deviation lies within the band of its final value.
-    Lock is the first period of the final unbroken run of at least three locked periods.
-    The drift of the offsets over the last period tells the bench whether to run longer.
+    The bench also passes the modes that its corner holds stable and the convergence
+    floor: a locked period must then read one of those modes, and its change from the
+    period before must lie at or below the floor. Lock is the first period of the final
+    unbroken run of at least three locked periods. The drift of the offsets over the last
+    period is reported beside it.
     """
     if not (isinstance(enable, (int, float)) and math.isfinite(enable)):
         raise PhaseError(f"enable time {enable!r} is not a finite number")
+    if stable is not None:
+        stable = check_stable(stable, rings)
+    if floor is not None and (isinstance(floor, bool) or not (
+            isinstance(floor, numbers.Real) and math.isfinite(floor) and floor >= 0)):
+        raise PhaseError(f"convergence floor must be a number of tq at or above 0, not {floor!r}")
     nodes = by_node(crossings, stages, rings)
     starts = [t for t in reference_starts(nodes) if t >= enable]
     if len(starts) < 2:
@@ -579,19 +606,34 @@ def startup_lock(crossings, stages, rings, enable):
         return Lock(False, None, None, None, None, None, None, "the last period is incomplete")
     drift = offset_drift(periods[-2], final) if len(periods) > 1 and periods[-2] else None
 
-    def locked(figures):
-        return (figures is not None and figures.locked and figures.mode == final.mode
-                and abs(figures.step_dev - final.step_dev) <= LOCK_STEP_TQ + EPS)
+    def locked(index):
+        figures = periods[index]
+        if not (figures is not None and figures.locked and figures.mode == final.mode
+                and abs(figures.step_dev - final.step_dev) <= LOCK_STEP_TQ + EPS):
+            return False
+        if stable is not None and figures.mode not in stable:
+            return False
+        if floor is not None:
+            before = periods[index - 1] if index > 0 else None
+            if before is None or period_change(before, figures) > floor + EPS:
+                return False
+        return True
 
     # Walk back over the final unbroken run
     run = 0
-    for figures in reversed(periods):
-        if not locked(figures):
+    for index in reversed(range(len(periods))):
+        if not locked(index):
             break
         run += 1
     if run < LOCK_PERIODS:
-        return Lock(False, None, final.mode, final.unique, None, final.period, drift,
-                    f"the final run of locked periods is {run}, lock needs {LOCK_PERIODS}")
+        reason = f"the final run of locked periods is {run}, lock needs {LOCK_PERIODS}"
+        if stable is not None and final.mode is not None and final.mode not in stable:
+            reason = f"ends in mode {final.mode}, which the corner does not hold stable"
+        elif run == 0 and floor is not None and final.locked and len(periods) > 1 \
+                and periods[-2] is not None:
+            reason = (f"still moving at the end, {period_change(periods[-2], final):.4f} tq "
+                      f"in the last period against the floor of {floor:g} tq")
+        return Lock(False, None, final.mode, final.unique, None, final.period, drift, reason)
     first = len(periods) - run
     count = (periods[first].start - enable) / final.period
     return Lock(True, count, final.mode, final.unique, first, final.period, drift,

@@ -35,7 +35,7 @@ You need a machine with Magic, netgen, ngspice, the sky130A kit under `$PDK_ROOT
 | `ccro` | the 5 by 7 array with its dummy edge cells, strap grid, guard ring and enable buffer, and its ports P_k_j, EN, VDD and VSS |
 | `ccro_ref` | the reference ring, the array's top row with each coupling input tied to its own main input and each node trimmed to an array node's extracted load |
 
-`doc/array.rst` describes the tiler, its routing, the dummy edge cells, the strap grid and the guard ring. `doc/cells.rst` gives the device sizes, the layouts and the measured strength ratios, `doc/design_review.rst` the known faults of the plan with the test or run that covers each, `doc/studies/sizing.rst` how the coupling gate and the main gate's balance were chosen, `doc/studies/port_load.rst` what a load on the ports does to the phases of the schematic array, and `doc/studies/node_load.rst` how much node-load spread and ring-to-ring coupling the extracted array tolerates. `doc/extracted.rst` gives the extracted array's figures against the schematic's, its node loads and its cost. `doc/loads_check.rst` is the guide to the node load check. `doc/modes.rst` is the guide to the modes bench, with its stability rule, its figures and the results at the CI corners.
+`doc/array.rst` describes the tiler, its routing, the dummy edge cells, the strap grid and the guard ring. `doc/cells.rst` gives the device sizes, the layouts and the measured strength ratios, `doc/design_review.rst` the known faults of the plan with the test or run that covers each, `doc/studies/sizing.rst` how the coupling gate and the main gate's balance were chosen, `doc/studies/port_load.rst` what a load on the ports does to the phases of the schematic array, and `doc/studies/node_load.rst` how much node-load spread and ring-to-ring coupling the extracted array tolerates. `doc/extracted.rst` gives the extracted array's figures against the schematic's, its node loads and its cost. `doc/loads_check.rst` is the guide to the node load check. `doc/modes.rst` is the guide to the modes bench, with its stability rule, its figures and the results at the CI corners. `doc/startup.rst` is the guide to the start-up and leakage benches, and `doc/studies/stagger.rst` shows how the enable stagger was chosen.
 
 ## Measurement code
 
@@ -46,6 +46,9 @@ You need a machine with Magic, netgen, ngspice, the sky130A kit under `$PDK_ROOT
 | `urban_lattice.extraction` | the sign-off netlist: reads Magic's flat RC and capacitance-only netlists, reduces each VDD and VSS terminal to one resistor of its effective resistance to the rail's port, spreads every net's capacitance-only total over its resistor nodes and holds each net and net pair to the capacitance-only extraction (`doc/extracted.rst`, `make pex`) |
 | `urban_lattice.checks.loads` | node load check of the extracted `ccro` and `ccro_ref`: wiring capacitance of every node, the array's spread, the coupling between ring nodes and the reference ring's mean, with hand estimates from the drawn wires and the kit's tech file (`doc/loads_check.rst`, `make check-loads`) |
 | `urban_lattice.benches.modes` | the modes bench: writes the deck that runs the reference ring and seeds every mode once, its post script prints each mode's verdict and figures, and its `study`, `settings` and `compare` commands write the mode-rate runs, the simulator-setting runs and the extraction comparison (`doc/modes.rst`, `doc/extracted.rst`) |
+| `urban_lattice.benches.startup` | the start-up bench: 27 starts a corner in parts of at most five, each part one ngspice process driven through its shared library (`urban_lattice.benches.ngspice`) so that a start locked into a stable mode can stop, the lock judged again on every written run, and the corner table of every start (`doc/startup.rst`) |
+| `urban_lattice.benches.leakage` | the leakage bench deck, its hand estimate from the off devices and its run at every corner (`doc/startup.rst`) |
+| `urban_lattice.checks.lock_route` | a second reading of a start's lock from the crossings of rings 0 and 1 alone, with its own file reader, to compare with the bench (`doc/startup.rst`) |
 | `urban_lattice.benches.sweep` | the sizing study: sizes coupling-gate candidates to a strength ratio, runs the modes deck at nine corners, counts the periods an unstable seed takes to lock in a stable mode, runs mismatch samples through `signoff sim`, and writes the falling-offset table and plot (`doc/studies/sizing.rst`) |
 | `urban_lattice.benches.load_study` | the node-load study: derives netlists of the extracted array with the ring-to-ring capacitance moved to ground, the nodes topped up to one load, a spread or a fraction of the coupling put back, runs modes 3, 4 and 5 on each at tt and derives the limits of the node load check (`doc/studies/node_load.rst`) |
 | `urban_lattice.phases` | crossings from waveforms, and from a crossing list the period, tq, steps, unique phases, pair terms, mode, stability of a seeded mode and start-up lock (`python -m urban_lattice.phases FILE --stages 5 --rings 7`) |
@@ -62,6 +65,8 @@ You need a machine with Magic, netgen, ngspice, the sky130A kit under `$PDK_ROOT
 | `make signoff` | `signoff run signoff/ccro.toml` on the built tree |
 | `make corners` | `signoff run signoff/ccro_corners.toml`, the modes bench at every corner of the specification (outside CI) |
 | `make compare` | the modes bench on the sign-off netlists, on signoff's own RC netlists (`signoff extract signoff/ccro_rc.toml`) and on the schematic at the five CI corners, into `doc/runs/extraction_comparison.txt` (outside CI) |
+| `make leakage` | the leakage bench's hand estimate at tt (`doc/runs/leakage_estimate_tt.txt`, fails outside 0.7 to 1.4 times) and the bench at all 35 corners (`doc/runs/leakage_corners.txt`), outside CI |
+| `make stagger` | the stagger study: builds the array for each stagger d in a copy under `/tmp`, runs the disabled start at the five CI corners and writes `doc/runs/stagger_study.txt` (outside CI) |
 | `make check-loads` | the node load check on the sign-off netlists of `ccro` and `ccro_ref` (after `make build`); writes `doc/runs/loads.txt` and fails when the check fails |
 | `make trims` | rebuilds and writes, from the sign-off netlists, one pass of the trim stubs into `urban_lattice/layout/trims.txt` (outside CI; rebuild and repeat until `make check-loads` passes) |
 | `make sweep` | the sizing study's sweep: both coupling topologies at r = 3, 4, 6, 8 and 12 over nine corners, into `doc/runs/sizing_sweep.txt` (outside CI, about two hours on 8 cores) |

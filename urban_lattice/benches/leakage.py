@@ -2,7 +2,6 @@
 
 import argparse
 import math
-import re
 import subprocess
 import sys
 import time as clock
@@ -11,6 +10,7 @@ from pathlib import Path
 
 from urban_lattice.benches.modes import (BenchError, array_net, array_nodes, load_line,
                                          model_library, read_corners)
+from urban_lattice.benches.ngspice import printed_figures
 from urban_lattice.cells.ports import ports_of
 from urban_lattice.design import DESIGN, DesignError
 
@@ -39,7 +39,6 @@ NETLIST = "build/pex/ccro.spice"
 LIMITS_FILE = "signoff/ccro_corners.limits.toml"
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 
-NUMBER = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?")
 
 
 class LeakageError(RuntimeError):
@@ -138,21 +137,7 @@ def local_header(corner, temp, vdd, netlist=NETLIST):
 
 def read_figures(text, names):
     """Each named figure of ngspice's output, printed exactly once as a finite number."""
-    figures = {}
-    for name in names:
-        found = [line.split("=", 1)[1].strip() for line in text.splitlines()
-                 if "=" in line and line.split("=", 1)[0].strip().lower() == name.lower()]
-        if not found:
-            raise LeakageError(f"ngspice printed no value for {name}")
-        if len(found) > 1:
-            raise LeakageError(f"ngspice printed {name} {len(found)} times")
-        if not NUMBER.fullmatch(found[0]):
-            raise LeakageError(f"{name} = {found[0]!r} is not a number")
-        value = float(found[0])
-        if not math.isfinite(value):
-            raise LeakageError(f"{name} = {found[0]} is not finite")
-        figures[name] = value
-    return figures
+    return printed_figures(text, names, LeakageError)
 
 
 def check_rails(rail_mv, limit=RAIL_MV):

@@ -2,6 +2,8 @@
 
 import ctypes
 import ctypes.util
+import math
+import re
 
 import numpy as np
 
@@ -11,8 +13,30 @@ LIBRARY = "libngspice.so"
 ERROR_WORDS = ("error", "fatal", "abort", "singular", "timestep too small")
 
 
+NUMBER = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?")
+
+
 class SpiceError(RuntimeError):
     """A simulation that ngspice refused or could not finish."""
+
+
+def printed_figures(text, names, error=SpiceError):
+    """Each named figure of ngspice's output, printed exactly once as a finite number."""
+    figures = {}
+    for name in names:
+        found = [line.split("=", 1)[1].strip() for line in text.splitlines()
+                 if "=" in line and line.split("=", 1)[0].strip().lower() == name.lower()]
+        if not found:
+            raise error(f"ngspice printed no value for {name}")
+        if len(found) > 1:
+            raise error(f"ngspice printed {name} {len(found)} times")
+        if not NUMBER.fullmatch(found[0]):
+            raise error(f"{name} = {found[0]!r} is not a number")
+        value = float(found[0])
+        if not math.isfinite(value):
+            raise error(f"{name} = {found[0]} is not finite")
+        figures[name] = value
+    return figures
 
 
 class VectorInfo(ctypes.Structure):

@@ -570,18 +570,11 @@ def report(folder, corner, results, stabilities, total):
 
 
 def local_includes(folder, corner, temp, vdd, netlists):
-    """A header with models, temperature and supply, then the three blocks' netlists."""
+    """The modes bench's local header, models and cells, written into folder as one file."""
     header = Path(folder) / "header.spice"
     header.parent.mkdir(parents=True, exist_ok=True)
-    header.write_text(f".lib \"{modes.model_library()}\" {corner}\n.temp {temp:g}\n"
-                      f".param vdd={vdd:g}\n")
-    paths = [header.resolve()]
-    for cell in ("ccro", "ccro_ref", "ccro_inv_main"):
-        path = Path(netlists) / f"{cell}.spice"
-        if not path.is_file():
-            raise BenchError(f"netlist {path} is missing")
-        paths.append(path.resolve())
-    return paths
+    header.write_text("\n".join(modes.local_header(DESIGN, corner, temp, vdd, netlists)) + "\n")
+    return [header.resolve()]
 
 
 def signoff_includes():

@@ -3,11 +3,11 @@
 import argparse
 import math
 import os
-import re
 import subprocess
 import sys
 from pathlib import Path
 
+from urban_lattice.benches.ngspice import printed_figures
 from urban_lattice.cells.ports import PORTS as CELL_PORTS
 from urban_lattice.design import DESIGN, DesignError
 from urban_lattice.netlist import subckt_ports as netlist_ports
@@ -23,8 +23,6 @@ LOG = "ngspice.out"
 
 # Sizing rule: each ratio within 5 % of the target, and pull-up within 5 % of pull-down
 TOLERANCE = 0.05
-
-NUMBER = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?")
 
 
 class StrengthError(RuntimeError):
@@ -122,21 +120,11 @@ def deck(files, corner, temp, vdd):
 
 def parse(text):
     """The four currents in uA from ngspice's printed lines, each exactly once and positive."""
-    currents = {}
-    for name in CURRENTS:
-        values = [line.split("=", 1)[1].strip() for line in text.splitlines()
-                  if line.split("=", 1)[0].strip().lower() == name and "=" in line]
-        if not values:
-            raise StrengthError(f"ngspice printed no value for {name}")
-        if len(values) > 1:
-            raise StrengthError(f"ngspice printed {name} {len(values)} times")
-        if not NUMBER.fullmatch(values[0]):
-            raise StrengthError(f"{name} = {values[0]!r} is not a number")
-        value = float(values[0])
-        if not math.isfinite(value) or value <= 0:
-            raise StrengthError(f"{name} = {values[0]} is not a positive current; "
+    currents = printed_figures(text, CURRENTS, StrengthError)
+    for name, value in currents.items():
+        if value <= 0:
+            raise StrengthError(f"{name} = {value:g} is not a positive current; "
                                 "the gate does not drive its output as it should")
-        currents[name] = value
     return currents
 
 

@@ -377,7 +377,9 @@ in the plan found five more faults.
        of the port load.
      - The benches load every port with one sampler input gate of the size in
        the design table. The bank and its replica reference are not built yet
-       (sampling-bank release, listed in ``signoff/pending``).
+       (sampling-bank release, listed in ``signoff/pending``). The README and
+       the Phase counter guide state that every phase figure holds at the trip
+       point alone, and name the corners where phases merge at VDD/2.
 
 Findings of the review of the second revision
 ---------------------------------------------

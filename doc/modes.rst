@@ -48,7 +48,8 @@ that every bench sees the port load that the array will drive. Its 0.15 um2 of
 gate is about a twelfth of the gate area that a node already drives in the next
 stage's main gate and the next ring's coupling gate. The size is a placeholder
 until the sampling bank is designed, and every figure must be run again when it
-changes.
+changes. The sampler must also switch at the main gate's trip point, because
+the phase figures hold at that level alone (Phase counter guide).
 
 Seeds
 -----

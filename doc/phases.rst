@@ -5,7 +5,10 @@ Every bench of the CCRO turns node waveforms into threshold crossings and then
 into phases, steps and a mode with one module, ``urban_lattice.phases``. The
 crossing level is the trip point of the main gate at the same corner, which the
 bench finds from an operating point of one extra ``ccro_inv_main`` with its input
-tied to its output. The module itself takes any level that you give it.
+tied to its output. Every phase figure holds at this level. Read at VDD/2, mode 3
+fails the unique-phase row at the corners named in the README, so the sampling
+bank's replica reference must reproduce the trip point. The module itself takes
+any level that you give it.
 
 Crossings
 ---------

@@ -1,6 +1,6 @@
 # urban-lattice
 
-urban-lattice is a Python library of SKY130 layout primitives and the cyclic-coupled ring oscillator (CCRO) built from them. The CCRO is the phase quantizer of a duty-cycled time-to-digital converter: 7 rings of 5 stages, whose 35 nodes give 70 unique threshold crossings per period. Each node is driven by a strong main gate from the previous stage of its ring and a weak tri-state coupling gate from the same stage of the previous ring.
+urban-lattice is a Python library of SKY130 layout primitives and the cyclic-coupled ring oscillator (CCRO) built from them. The CCRO is the phase quantizer of a duty-cycled time-to-digital converter: 7 rings of 5 stages, whose 35 nodes give 70 unique crossings of the main gate's trip point per period. A sampler must switch at that level, because read at VDD/2, or a few tens of millivolts from the trip point, phases merge at several corners (at VDD/2, mode 3 merges at tt, ss and ff at -40 C, at sf at 27 C and at fs at 125 C). Each node is driven by a strong main gate from the previous stage of its ring and a weak tri-state coupling gate from the same stage of the previous ring.
 
 Hdl21 generators with sky130-hdl21 write the netlists, Python writes Magic Tcl that draws the layouts with Magic's sky130 device generators, ngspice runs the benches, and the machine's `signoff` command signs off. Every size comes from one design table, `urban_lattice/design.py`.
 

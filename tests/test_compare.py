@@ -106,7 +106,7 @@ def test_corners_come_from_the_locked_limits():
     corners = modes.read_corners()
     print(corners)
     assert [name for name, *_ in corners] == ["tt_27C_1v80", "ss_125C_1v62", "ff_m40C_1v98",
-                                              "sf_m40C_1v62", "sf_125C_1v98"]
+                                              "sf_m40C_1v62", "sf_125C_1v98", "ss_m40C_1v62"]
     assert corners[3] == ("sf_m40C_1v62", "sf", -40.0, 1.62)
 
 

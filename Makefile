@@ -54,7 +54,7 @@ leakage: build
 	$(PY) -m urban_lattice.benches.leakage corners --limits signoff/ccro_corners.limits.toml \
 		--jobs 6 --out doc/runs/leakage_corners.txt
 
-# Stagger study: the disabled start for d = 1 to N-1 at the five CI corners, outside CI
+# Stagger study: the disabled start for d = 1 to N-1 at five of the CI corners, outside CI
 stagger: build
 	bash urban_lattice/benches/stagger.sh
 
@@ -103,8 +103,8 @@ check-loads: venv
 trims: build
 	$(PY) -m urban_lattice.layout.trim --array build/pex/ccro.spice --ref build/pex/ccro_ref.spice
 
-# The sign-off netlists against signoff's own RC extraction on the modes bench at the five CI
-# corners, outside CI
+# The sign-off netlists against signoff's own RC extraction on the modes bench at the CI corners,
+# outside CI
 COMPARE_JOBS ?= 8
 compare: build
 	signoff extract signoff/ccro_rc.toml ccro ccro_ref ccro_inv_main

@@ -184,8 +184,8 @@ Findings of the design review
      - The plan names no target mode. The start-up study records the mode
        that the array reaches.
      - The stagger study (``doc/studies/stagger.rst``): with d = 1 the
-       extracted array locks in mode 3 from the disabled state at all five CI
-       corners, and the ``startup`` bench reports the mode of every start.
+       extracted array locks in mode 3 from the disabled state at the five CI
+       corners that it ran, and the ``startup`` bench reports the mode of every start.
    * - 13
      - The CI corners are the frequency extremes, not the extremes of edge
        balance, so a merge would appear only in ``make corners``. Plain
@@ -351,7 +351,10 @@ in the plan found five more faults.
        sizing study proposes ff, -40 C, 1.62 V, sf, 125 C, 1.98 V and
        sf, 27 C, 1.98 V for the locked list (Sizing study, section Corners
        proposed for CI). The renewed lock took sf, 125 C, 1.98 V as the fifth
-       CI corner; the other two are not in the locked list.
+       CI corner; the other two are not in the locked list. A later lock took
+       ss, -40 C, 1.62 V as the sixth, where the clean-clone ``.ci/run`` of
+       e5d8f87 reads 70 phases in modes 3, 4 and 5 (Extracted array guide,
+       section Results at the CI corners).
    * - 18
      - The trip-point gate and the reference ring shared the supply on which
        power and disabled current are read. The gate alone draws 27 uA at tt
@@ -536,8 +539,9 @@ relaxed a requirement or a limit.
        at most 0.01 tq, at each of the five CI corners. The comparison also runs
        at all five corners, and a failed comparison is a layout fault to mend
        rather than a reason to fall back.
-     - The extraction comparison runs at all five CI corners (``make
-       compare``, Extracted array guide, section Comparison). Shorting every
+     - The extraction comparison ran at the five CI corners of its time (``make
+       compare``, Extracted array guide, section Comparison), and has not been
+       run at ss, -40 C, 1.62 V, which joined them later. Shorting every
        rail resistance moves the frequency by 13.8 % at tt, and the contacts
        alone keep the 5 ohm of the rule out of reach, so the sign-off netlist
        keeps the rail resistance in reduced form. The comparison agrees on
@@ -611,7 +615,7 @@ OUT strips, no static layer lies between the two nodes, and 1.3 to 2.0 fF of
 each node's load stays on other ring nodes (Array guide, section Routing).
 
 The sign-off part is built as well. CI simulates ``ccro`` and ``ccro_ref`` on
-the project's own RC extraction at the five CI corners, and each seeded run
+the project's own RC extraction at the CI corners, and each seeded run
 stops once its verdict cannot change. The plan's one resistor a rail terminal
 read 0.5 to 0.9 % more power than signoff's RC netlist, because it drops the
 part of the path that terminals share, so the sign-off netlist reduces each rail

@@ -99,9 +99,11 @@ Comparison with signoff's RC netlist
 
 ``make compare`` extracts both cells with ``signoff extract
 signoff/ccro_rc.toml`` (every resistor kept), runs the modes bench on that
-netlist, on the sign-off netlist and on the schematic at the five CI corners,
-and writes ``doc/runs/extraction_comparison.txt``. It runs outside CI: the
-reference runs take 790 to 1,390 s a corner. Agreement asks for equal verdicts,
+netlist, on the sign-off netlist and on the schematic at the CI corners, and
+writes ``doc/runs/extraction_comparison.txt``. The committed run was made at
+the five corners that CI had then, so ss, -40 C, 1.62 V has not been compared
+yet. It runs outside CI: the reference runs take 790 to 1,390 s a corner.
+Agreement asks for equal verdicts,
 phase and pair counts, step deviation and falling offsets within 0.02 tq, and
 frequency, td_ref and power within 0.5 %. Both sides of the committed runs used
 the bench's first halting form (``stop when time``), which a later form
@@ -231,6 +233,11 @@ the faults group 534 s, with the copies at 339 s (``m9_inphase_term``), 337 s
 8 to 17 s for the others. The sign-off netlist's price of 1.7 times the
 schematic and the early stops keep both runs well inside the 45-minute target.
 
+With the start-up and leakage benches and the sixth CI corner, the clean-clone
+``.ci/run`` of e5d8f87 at ``-j 8`` took 1,986 s, and ``signoff run
+signoff/ccro.toml`` 1,830 s of it (spec group 1,177 s, faults group 652 s).
+``signoff run -j 2`` has not been timed on this version.
+
 Faults
 ------
 
@@ -252,8 +259,10 @@ the same copy read 31 to 37 phases. The M = 9 table is still caught by
 Results at the CI corners
 -------------------------
 
-``signoff run signoff/ccro.toml`` in the clean-clone ``.ci/run`` of ef2e2f7
-(``doc/runs/modes_signoff.txt``). Figures are over the stable modes; pairs are
+``signoff run signoff/ccro.toml`` in the clean-clone ``.ci/run`` of e5d8f87
+(``doc/runs/modes_signoff.txt``). The first five corners read the same figures
+as in the clean-clone run of ef2e2f7, before ss, -40 C, 1.62 V joined the CI
+corners. Figures are over the stable modes; pairs are
 the in-phase and antiphase pairs; step deviation is the specification's row at
 tt only, shown here at every corner.
 
@@ -308,11 +317,19 @@ tt only, shown here at every corner.
      - 545.0
      - 0.2292
      - 114.4
+   * - ss, -40 C, 1.62 V
+     - 3, 4, 5
+     - 70
+     - 0
+     - 0.259
+     - 343.1
+     - 0.2248
+     - 185.2
 
 At tt, modes 3, 4 and 5 run at 500.7, 735.4 and 972.6 MHz with 0.132, 0.250
 and 0.206 tq of step deviation, +0.047, +0.160 and +0.048 tq of falling offset
 and 2.677, 2.706 and 3.550 mW (post log of the tt corner). Every binding row of
-the modes bench passes at four corners. At sf, -40 C, 1.62 V mode 2 holds, with
+the modes bench passes at five corners. At sf, -40 C, 1.62 V mode 2 holds, with
 48 phases, 235.0 MHz and a tq ratio of 0.3725, so the unique-phase, frequency
 and tq-ratio rows fail there; without it that corner reads 70 phases,
 352.0 MHz and 0.2487. signoff's own RC netlist holds mode 2 there as well
@@ -360,4 +377,4 @@ Limits of these figures
   names, and ngspice may order its matrix differently.
 - The price was measured on a loaded machine. The ratio to the schematic holds
   between runs made side by side, the seconds do not.
-- No start-up, leakage or mismatch bench exists yet, so none runs here.
+- No mismatch bench exists yet, so none runs here.

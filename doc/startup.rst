@@ -126,11 +126,12 @@ gathers the corners into one table.
 Results at the CI corners
 -------------------------
 
-``signoff run signoff/ccro.toml --only spec`` on this version gave the figures
-below (``doc/runs/startup_signoff.txt`` holds every start at every corner and the
-histogram of lock periods). The verdicts of the mode starts matched the modes
-bench at all five corners: modes 3, 4 and 5 stable, and mode 2 as well at sf,
--40 C, 1.62 V.
+``signoff run signoff/ccro.toml`` in the clean-clone ``.ci/run`` of e5d8f87 gave
+the figures below (``doc/runs/startup_signoff.txt`` holds every start at every
+corner and the histogram of lock periods). The first five corners read the same
+figures as before ss, -40 C, 1.62 V joined the CI corners. The verdicts of the
+mode starts matched the modes bench at all six corners: modes 3, 4 and 5
+stable, and mode 2 as well at sf, -40 C, 1.62 V.
 
 .. list-table::
    :header-rows: 1
@@ -171,6 +172,12 @@ bench at all five corners: modes 3, 4 and 5 stable, and mode 2 as well at sf,
      - ``mode6``
      - 13.60
      - 9.45, mode 3
+     - 0
+   * - ss, -40 C, 1.62 V
+     - 26.01
+     - ``mode2``
+     - 15.65
+     - 6.44, mode 3
      - 0
 
 The ``startup`` row (50 periods) is met at every CI corner. The

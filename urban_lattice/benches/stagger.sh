@@ -1,5 +1,5 @@
 #!/bin/bash
-# Stagger study: the disabled start for each stagger d at the five CI corners, on each d's extracted array
+# Stagger study: the disabled start for each stagger d at five of the CI corners, on each d's extracted array
 set -u
 MAIN=$(pwd)
 WORK=${STAGGER_WORK:-/tmp/urban_lattice_stagger}

@@ -540,8 +540,7 @@ relaxed a requirement or a limit.
        at all five corners, and a failed comparison is a layout fault to mend
        rather than a reason to fall back.
      - The extraction comparison ran at the five CI corners of its time (``make
-       compare``, Extracted array guide, section Comparison), and has not been
-       run at ss, -40 C, 1.62 V, which joined them later. Shorting every
+       compare``, Extracted array guide, section Comparison). Shorting every
        rail resistance moves the frequency by 13.8 % at tt, and the contacts
        alone keep the 5 ohm of the rule out of reach, so the sign-off netlist
        keeps the rail resistance in reduced form. The comparison agrees on

@@ -103,8 +103,7 @@ netlist, on the sign-off netlist and on the schematic at the CI corners, and
 writes ``doc/runs/extraction_comparison.txt``. The committed run was made at
 the five corners that CI had then, so ss, -40 C, 1.62 V has not been compared
 yet. It runs outside CI: the reference runs take 790 to 1,390 s a corner.
-Agreement asks for equal verdicts,
-phase and pair counts, step deviation and falling offsets within 0.02 tq, and
+Agreement asks for equal verdicts, phase and pair counts, step deviation and falling offsets within 0.02 tq, and
 frequency, td_ref and power within 0.5 %. Both sides of the committed runs used
 the bench's first halting form (``stop when time``), which a later form
 replaced without moving any figure of the stable modes (Modes bench guide,

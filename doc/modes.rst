@@ -174,8 +174,8 @@ by as much, at all five corners.
   compared the same way, needs 54 as well.
 
 The mode-rate runs were made again on the sign-off netlist of the laid-out
-array at the five CI corners of the time (``doc/runs/mode_rates_extracted_*.txt``, 80
-counted periods a seed). There every unstable mode strays by period 14: modes 1
+array at the five CI corners of the time
+(``doc/runs/mode_rates_extracted_*.txt``, 80 counted periods a seed). There every unstable mode strays by period 14: modes 1
 and 6 at period 6 to 8 at every corner and mode 2 by period 14, except at sf,
 -40 C, 1.62 V, where mode 2 shrinks and is stable. Modes 3, 4 and 5 reach the
 floor within a window of 16 at four corners and within 44 at sf, -40 C, 1.62 V,

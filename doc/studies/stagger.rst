@@ -5,8 +5,8 @@ When EN falls, the enable cell of ring j forces its node high and every ring
 stops. The enable cell of ring j sits at stage ``(j * d) mod N``, so the stopped
 rings are offset from each other by the stagger d. This study runs the start
 from the settled disabled state for every d from 1 to N-1 at five of the CI
-corners (all but ss, -40 C, 1.62 V, which joined them later), records the mode that the array reaches and its lock period, and
-chooses d.
+corners (all but ss, -40 C, 1.62 V, which joined them later), records the mode
+that the array reaches and its lock period, and chooses d.
 
 Why each d gives its mode
 -------------------------

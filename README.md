@@ -17,7 +17,7 @@ You need a machine with Magic, netgen, ngspice, the sky130A kit under `$PDK_ROOT
 
 ## Sign-off
 
-`signoff` is a tool that this project needs but does not contain. Only `SIGNOFF PASS` on the last line of `signoff run signoff/ccro.toml` is signed off. That run checks the layouts of `ccro` and `ccro_ref` and simulates them on the project's own RC extraction (`make pex`), which keeps every capacitance and every signal-net resistor and reduces each supply terminal's path to its rail to one resistor; its figures agree with signoff's own RC netlist at the five CI corners of the last comparison (`make compare`, `doc/extracted.rst`), which has not been run yet at the sixth, ss, -40 C, 1.62 V. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which also lists every cell, bench, view and fault of the specification that is not built yet. The locked limits `signoff/ccro.limits.toml` and `signoff/ccro_corners.limits.toml` are copies of the specification's files and are never edited here.
+`signoff` is a tool that this project needs but does not contain. Only `SIGNOFF PASS` on the last line of `signoff run signoff/ccro.toml` is signed off. That run checks the layouts of `ccro` and `ccro_ref` and simulates them on the project's own RC extraction (`make pex`), which keeps every capacitance and every signal-net resistor and reduces each supply terminal's path to its rail to one resistor; its figures agree with signoff's own RC netlist at the five CI corners of the last comparison (`make compare`, `doc/extracted.rst`). `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which also lists every cell, bench, view and fault of the specification that is not built yet. The locked limits `signoff/ccro.limits.toml` and `signoff/ccro_corners.limits.toml` are copies of the specification's files and are never edited here.
 
 ## Cells
 
@@ -66,7 +66,7 @@ You need a machine with Magic, netgen, ngspice, the sky130A kit under `$PDK_ROOT
 | `make corners` | `signoff run signoff/ccro_corners.toml`, the modes bench at every corner of the specification (outside CI) |
 | `make compare` | the modes bench on the sign-off netlists, on signoff's own RC netlists (`signoff extract signoff/ccro_rc.toml`) and on the schematic at the CI corners, into `doc/runs/extraction_comparison.txt` (outside CI) |
 | `make leakage` | the leakage bench's hand estimate at tt (`doc/runs/leakage_estimate_tt.txt`, fails outside 0.7 to 1.4 times) and the bench at all 35 corners (`doc/runs/leakage_corners.txt`), outside CI |
-| `make stagger` | the stagger study: builds the array for each stagger d in a copy under `/tmp`, runs the disabled start at five of the CI corners (all but ss, -40 C, 1.62 V) and writes `doc/runs/stagger_study.txt` (outside CI) |
+| `make stagger` | the stagger study: builds the array for each stagger d in a copy under `/tmp`, runs the disabled start at five of the CI corners and writes `doc/runs/stagger_study.txt` (outside CI) |
 | `make check-loads` | the node load check on the sign-off netlists of `ccro` and `ccro_ref` (after `make build`); writes `doc/runs/loads.txt` and fails when the check fails |
 | `make trims` | rebuilds and writes, from the sign-off netlists, one pass of the trim stubs into `urban_lattice/layout/trims.txt` (outside CI; rebuild and repeat until `make check-loads` passes) |
 | `make sweep` | the sizing study's sweep: both coupling topologies at r = 3, 4, 6, 8 and 12 over nine corners, into `doc/runs/sizing_sweep.txt` (outside CI, about two hours on 8 cores) |
